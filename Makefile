@@ -1,0 +1,48 @@
+BUILD  := build
+COSIM  := $(BUILD)/cosim
+SYNTH  := $(BUILD)/synth
+RTL    := rtl/ctrl.sv rtl/ctrl_cosim.sv
+
+.PHONY: all cosim lint synth clean
+
+all: lint synth cosim
+
+# vlnggen names the library after the first .v argument, so the wrapper is
+# given to it through a .v link; Verilator still parses it as SystemVerilog
+cosim: $(COSIM)/ctrl_cosim.so
+
+$(COSIM)/ctrl_cosim.so: $(RTL)
+	rm -rf $(COSIM)
+	mkdir -p $(COSIM)
+	ln -s ../../rtl/ctrl_cosim.sv $(COSIM)/ctrl_cosim.v
+	cd $(COSIM) && ngspice vlnggen -- -Wall --top-module ctrl_cosim \
+		../../rtl/ctrl.sv ctrl_cosim.v </dev/null >vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat $(COSIM)/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
+	@echo "built $@"
+
+lint:
+	verilator --lint-only -Wall --top-module ctrl_cosim $(RTL)
+
+# a latch or set-reset cell after mapping fails the run
+SYNTH_SCRIPT := read_slang rtl/ctrl.sv; synth -top ctrl; \
+	select -assert-none t:$$_DLATCH* t:$$_SR_* t:$$dlatch t:$$sr; \
+	tee -q -o $(SYNTH)/stat.txt stat; write_json $(SYNTH)/ctrl.json
+
+synth: $(RTL)
+	mkdir -p $(SYNTH)
+	yosys -q -l $(SYNTH)/yosys.log -p '$(SYNTH_SCRIPT)'
+	@grep -E '^ +[0-9]+ +cells$$' $(SYNTH)/stat.txt | sed 's/^ */cells: /;s/ cells$$//'
+
+clean:
+	rm -rf $(COSIM) $(SYNTH)
+
+# whole-channel conversion at the typical corner
+convert: cosim
+	signoff sim signoff/cinder_slope.toml convert --corner typical
+
+# the project's tests and the whole sign-off
+check: cosim
+	python3 -m pytest -q tests
+	@status=0; signoff run signoff/cinder_slope.toml || status=$$?; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status

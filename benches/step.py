@@ -1,0 +1,27 @@
+from cinder import bench
+from cinder.conversion import Conversion, run as convert
+from cinder.spice import SimulationError, bench_main, figures, note
+
+
+def main(run):
+    code, _ = bench.trim_search(run)
+    conversions = [Conversion(signal=0.020, ramp_len=128),
+                   Conversion(signal=0.0005, ramp_len=128),
+                   Conversion(signal=0.001, ramp_len=128)]
+    convert(run, "step", conversions, code)
+    for conversion in conversions:
+        result = conversion.results
+        note(f"{conversion.signal * 1e3:.1f} mV: cds {result['cds']}, D_rst {result['d_rst']:.1f} half codes, "
+             f"over {result['over']}, under {result['under']}")
+        if result["over"] or result["under"]:
+            raise SimulationError(f"{conversion.signal * 1e3:.1f} mV conversion flagged over or under")
+    step, one, two = conversions
+    figures(code_cds=step.results["cds"],
+            t_cds_us=step.results["t_cds"] * 1e6,
+            one_code_cds=one.results["cds"],
+            two_code_cds=two.results["cds"],
+            trim_code=code)
+
+
+if __name__ == "__main__":
+    bench_main(main)

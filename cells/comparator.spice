@@ -1,0 +1,104 @@
+.subckt comparator vdd vss pix ramp az ramp_rst vbp_cmp vbp_cmp2 cmp
+
+* switch drivers
+* az_n_late rises only after az_p has fallen, so the tee middles meet the
+* mirror node after the series switches have opened
+XIaz1 az_n az vdd vss comparator_inverter
+XIaz2 az_p az_n vdd vss comparator_inverter
+XIaz3 az_n_late az_p vdd vss comparator_inverter
+XNreset out1_reset_n ramp_rst az_n vdd vss comparator_nand
+XIreset out1_reset out1_reset_n vdd vss comparator_inverter
+
+* input network, top plates on the floating nodes
+XCs sum pix cap_cmim w=18.2u l=18.2u
+XCr sum ramp cap_cmim w=18.2u l=18.2u
+XCh1 hold vss cap_cmim w=18.2u l=18.2u
+XCh2 hold vss cap_cmim w=18.2u l=18.2u
+
+* auto-zero offset
+* the smallest cmim lifts hold by about 2.3 mV as az opens, which puts the
+* reset crossing about 15 to 21 codes into the reset ramp, so stage 1 has
+* left its reset state before the reset decision
+XCoffset hold az_n_late cap_cmim w=1.14u l=1.14u
+
+* auto-zero switches
+* each is a tee whose middle sits on the mirror node while open, so no
+* switch terminal on sum or hold faces a rail (leakage at fast)
+XSsum1 sum sum_tee az_p az_n vdd vss comparator_switch
+XSsum2 sum_tee out1 az_p az_n vdd vss comparator_switch
+XSsum3 sum_tee az_n_late mirror vss sg13_lv_nmos w=0.15u l=0.13u
+XShold1 hold hold_tee az_p az_n vdd vss comparator_switch
+XShold2 hold_tee mirror az_p az_n vdd vss comparator_switch
+XShold3 hold_tee az_n_late mirror vss sg13_lv_nmos w=0.15u l=0.13u
+
+* tail, 1.2 uA
+XMtail tail vbp_cmp vdd vdd sg13_lv_pmos w=1u l=4u m=6
+
+* auto-zero boost to 3.6 uA
+* the mirror grows with the tail, so the stored level and the headroom at slow stay put
+XMboost boost vbp_cmp vdd vdd sg13_lv_pmos w=1u l=4u m=12
+XMboost_sw tail az_n boost vdd sg13_lv_pmos w=1u l=0.13u
+XM3b out1 mirror boost3 vss sg13_lv_nmos w=0.5u l=10u m=2
+XM4b mirror mirror boost4 vss sg13_lv_nmos w=0.5u l=10u m=2
+XM3b_sw boost3 az_p vss vss sg13_lv_nmos w=0.5u l=0.13u
+XM4b_sw boost4 az_p vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* input pair, weak inversion
+* 4 um2 of gate each, because thin-oxide gate leakage at fast grows with area
+* and with the summing node's swing below hold
+XM1 out1 sum tail vdd sg13_lv_pmos w=4u l=1u ng=2
+XM2 mirror hold tail vdd sg13_lv_pmos w=4u l=1u ng=2
+
+* mirror load
+* strong inversion near its zero-tc point holds the auto-zero level at
+* 0.44 to 0.50 V, which keeps the summing node above 0.19 V over the span
+XM3 out1 mirror vss vss sg13_lv_nmos w=0.5u l=10u
+XM4 mirror mirror vss vss sg13_lv_nmos w=0.5u l=10u
+
+* stage-1 output reset
+* out1 is shorted to the tail, its not-crossed level, which leaves the tail
+* current and the mirror where they are
+XMreset out1 out1_reset_n tail vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* stage 2 and band limit
+* the long nmos trips near the auto-zero level; cbl sets t_i by the 0.4 uA slew
+XM8 out2 out1 vss vss sg13_lv_nmos w=0.3u l=6u
+XM9 out2 vbp_cmp2 vdd vdd sg13_lv_pmos w=1u l=4u m=2
+XMclear out2 out1_reset vss vss sg13_lv_nmos w=0.3u l=0.13u
+XCbl out2 vss cap_cmim w=17u l=17u
+
+* buffer
+* the first inverter draws at most 0.2 uA while out2 slews through it
+XMbuffer_limit buffer_source vbp_cmp2 vdd vdd sg13_lv_pmos w=1u l=4u
+XMbuffer_p out2_n out2 buffer_source vdd sg13_lv_pmos w=0.5u l=0.13u
+XMbuffer_n out2_n out2 vss vss sg13_lv_nmos w=0.3u l=4u
+XIbuffer cmp out2_n vdd vss comparator_inverter
+
+* wire loads
+XWsum sum vss cparasitic c=3f
+XWhold hold vss cparasitic c=3f
+XWsum_tee sum_tee vss cparasitic c=1f
+XWhold_tee hold_tee vss cparasitic c=1f
+XWtail tail vss cparasitic c=2f
+XWout1 out1 vss cparasitic c=2f
+XWmirror mirror vss cparasitic c=2f
+XWout2 out2 vss cparasitic c=2f
+XWout2_n out2_n vss cparasitic c=1f
+.ends comparator
+
+.subckt comparator_inverter out in vdd vss
+XMp out in vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMn out in vss vss sg13_lv_nmos w=0.3u l=0.13u
+.ends comparator_inverter
+
+.subckt comparator_nand out a b vdd vss
+XMpa out a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMpb out b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMna out a stack vss sg13_lv_nmos w=0.6u l=0.13u
+XMnb stack b vss vss sg13_lv_nmos w=0.6u l=0.13u
+.ends comparator_nand
+
+.subckt comparator_switch a b on on_n vdd vss
+XMn a on b vss sg13_lv_nmos w=0.3u l=0.13u
+XMp a on_n b vdd sg13_lv_pmos w=0.3u l=0.13u
+.ends comparator_switch

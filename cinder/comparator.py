@@ -1,0 +1,103 @@
+"""Small-signal view of the comparator at its decision: .noise and .ac at the
+operating point that a conversion transient found."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import bench, noise, timing
+from .spice import SimulationError, measures, read_table
+
+SUM = "sum"
+HOLD = "hold"
+STAGE2 = "out2"
+PROBES = [f"v(xchannel.xcmp.{node})" for node in (SUM, HOLD, STAGE2)]
+SWEEP = 0.03
+SWEEP_STEP = 20e-6
+
+
+@dataclass
+class Decision:
+    time: float
+    hold: float
+    ramp: float
+    pix: float
+
+
+def decision(table, time):
+    """Node voltages of the channel at a decision time."""
+    def at(name):
+        return float(np.interp(time, table["time"], table[name]))
+    return Decision(time=time,
+                    hold=at(f"v(xchannel.xcmp.{HOLD})"),
+                    ramp=at("v(ramp)"),
+                    pix=at("v(pix)"))
+
+
+def small_signal(run, point, name="noise_small_signal"):
+    """Balance point, input-referred spectrum and stage-2 response at a decision."""
+    vdd = run.vdd
+    body = "\n".join([
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "iref vdd iref 1u",
+        "xbias vdd vss iref vbp_cmp vbp_cmp2 vbp_ramp vcp_ramp bias",
+        "xcmp vdd vss pix ramp az ramp_rst vbp_cmp vbp_cmp2 cmp comparator",
+        "* the ramp is common to every column and is left out of this figure",
+        f"vramp ramp vss {point.ramp:.6f}",
+        "vaz az vss 0",
+        "vramp_rst ramp_rst vss 0",
+        f"vpixel pixel_open vss dc {point.pix:.6f} ac 1",
+        "rpixel pixel_open pix 20k noisy=0",
+        "cpixel pix vss 1p",
+        "* noiseless dc paths for the floating gates, far below the band",
+        f"rsum_dc xcmp.{SUM} sum_dc 1e9 noisy=0",
+        f"vsum sum_dc vss {point.hold:.6f}",
+        f"rhold_dc xcmp.{HOLD} hold_dc 1e9 noisy=0",
+        f"vhold hold_dc vss {point.hold:.6f}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"dc vsum {point.hold - SWEEP:.6f} {point.hold + SWEEP:.6f} {SWEEP_STEP:.3e}",
+        f"meas dc balance when v(cmp)={vdd / 2} cross=1",
+        "alter vsum = $&balance",
+        "op",
+        f"let stage2 = v(xcmp.{STAGE2})",
+        "echo \"stage2_balance = $&stage2\"",
+        f"noise v(xcmp.{STAGE2}) vpixel dec 40 100 1e9",
+        "setplot noise1",
+        f"wrdata {name}_noise.txt onoise_spectrum",
+        f"ac dec 40 100 1e9",
+        f"let gain = mag(v(xcmp.{STAGE2}))",
+        f"wrdata {name}_ac.txt gain",
+        ".endc",
+    ])
+    log = run.simulate(name, body, channel=False)
+    values = measures(log, ["balance", "stage2_balance"])
+    f, output = noise.read_spectrum(run.path(f"{name}_noise.txt"))
+    response = read_table(run.path(f"{name}_ac.txt"), ["frequency", "gain"])
+    if response["frequency"].shape != f.shape or not np.allclose(response["frequency"], f, rtol=1e-6):
+        raise SimulationError("the .ac and .noise sweeps do not share their frequencies")
+    try:
+        tau_o = noise.time_constant(f, response["gain"])
+        psd = noise.input_psd(f, output, response["gain"], tau_o)
+    except ValueError as error:
+        raise SimulationError(f"stage-2 response: {error}") from None
+    return values["balance"], values["stage2_balance"], f, psd, tau_o
+
+
+def decision_delay(table, point, balance, stage2_level, after):
+    """t_i: the summing node reaching its balance against hold, to stage 2 passing
+    its own balance level."""
+    t = table["time"]
+    difference = table[f"v(xchannel.xcmp.{SUM})"] - table[f"v(xchannel.xcmp.{HOLD})"] - (balance - point.hold)
+    start = timing.first_crossing(t, difference, 0.0, after)
+    output = table[f"v(xchannel.xcmp.{STAGE2})"]
+    rising = timing.crossings(t, output, stage2_level, True)
+    falling = timing.crossings(t, output, stage2_level, False)
+    both = np.sort(np.concatenate([rising, falling]))
+    both = both[both >= start]
+    if both.size == 0:
+        raise SimulationError("stage 2 never passes its balance level after the crossing")
+    return float(both[0] - start), start

@@ -1,0 +1,200 @@
+"""Whole-channel conversions with the conversion logic in d_cosim."""
+
+from dataclasses import dataclass, field
+
+from . import bench
+from .bench import CYCLE, pwl
+from .spice import ROOT, SimulationError, measures
+
+COSIM = ROOT / "build" / "cosim" / "ctrl_cosim.so"
+FIRST_EDGE = 20e-9
+EDGE = 1e-9
+RESET_RELEASE = 100e-9
+RESET_CYCLES = 64
+TX_CYCLE = 73
+INPUTS = ["clk", "rst_n", "start", "cmp"] + [f"len{bit}" for bit in range(11)]
+OUTPUTS = (["az_logic", "ramp_rst_logic", "tx"] + [f"code{bit}" for bit in range(10)]
+           + [f"cds{bit}" for bit in range(12)] + ["valid", "over", "under"])
+
+
+def edge(k):
+    """Mid-point of the k-th rising clock edge."""
+    return FIRST_EDGE + EDGE / 2 + k * CYCLE
+
+
+@dataclass
+class Conversion:
+    signal: float          # pixel step at tx, V
+    ramp_len: int
+    idle_before: float = 0.0  # idle time before a start from idle, s; 0 for back to back
+    # filled in by the schedule
+    first_edge: int = 0       # edge that begins the pre-run (cycle 2)
+    end_edge: int = 0         # edge that registers the result
+    results: dict = field(default_factory=dict)
+
+    @property
+    def ideal(self):
+        return self.signal / 0.5e-3
+
+
+def schedule(conversions, reset_idle):
+    """Edges of every conversion; the first starts from idle after reset_idle."""
+    k = int((RESET_RELEASE + reset_idle) / CYCLE) + 1
+    previous = None
+    for conversion in conversions:
+        if previous is None or conversion.idle_before > 0:
+            if previous is not None:
+                k = previous.end_edge + int(conversion.idle_before / CYCLE) + 1
+            conversion.first_edge = k
+        else:
+            # back to back: cycle 1 resets the ramp, the pre-run follows
+            conversion.first_edge = previous.end_edge + 1
+        conversion.end_edge = conversion.first_edge + 74 + min(max(conversion.ramp_len, 1), 1088)
+        previous = conversion
+    return conversions
+
+
+def stimulus(conversions, vdd):
+    starts = []
+    level = 0
+    for index, conversion in enumerate(conversions):
+        following = conversions[index + 1] if index + 1 < len(conversions) else None
+        back_to_back = following is not None and following.idle_before == 0
+        if level == 0:
+            starts.append((edge(conversion.first_edge) - CYCLE / 2, vdd))
+            level = 1
+        if not back_to_back and level == 1:
+            # start low again before the last edge of this conversion
+            starts.append((edge(conversion.end_edge - 10), 0.0))
+            level = 0
+    lengths = [conversions[0].ramp_len]
+    changes = []
+    for previous, conversion in zip(conversions, conversions[1:]):
+        changes.append((edge(previous.first_edge + TX_CYCLE), conversion.ramp_len))
+    return starts, lengths[0], changes
+
+
+def pixel_levels(conversions):
+    """The pixel returns to its reset level in each conversion's first cycle and
+    falls by the signal at tx."""
+    levels = []
+    for conversion in conversions:
+        first = conversion.first_edge - (0 if conversion.idle_before or conversion is conversions[0] else 1)
+        levels.append((edge(first), bench.PIXEL_RESET))
+        levels.append((edge(conversion.first_edge + TX_CYCLE - 2), bench.PIXEL_RESET - conversion.signal))
+    return levels
+
+
+def source(name, node, points, vdd, steps_from=0.0):
+    data = [(0.0, steps_from)]
+    level = steps_from
+    for time, value in points:
+        if value == level:
+            continue
+        data += [(time, level), (time + EDGE, value)]
+        level = value
+    return f"v{name} {node} vss {pwl(data)}"
+
+
+def logic(conversions, vdd):
+    starts, first_length, changes = stimulus(conversions, vdd)
+    lines = [
+        "* clock from the tester through its source impedance",
+        f"vclk clk_open vss pulse(0 {vdd} {FIRST_EDGE} {EDGE} {EDGE} {CYCLE / 2 - EDGE} {CYCLE})",
+        "rclk clk_open clk 50",
+        "cclk clk vss 10f",
+        source("rst_n", "rst_n", [(RESET_RELEASE, vdd)], vdd),
+        source("start", "start", starts, vdd),
+    ]
+    for bit in range(11):
+        points = [(time, vdd if length >> bit & 1 else 0.0) for time, length in changes]
+        lines.append(source(f"len{bit}", f"len{bit}", points, vdd,
+                            vdd if first_length >> bit & 1 else 0.0))
+    half = vdd / 2
+    lines += [
+        "aadc [" + " ".join(INPUTS) + "] [" + " ".join(f"d_{n}" for n in INPUTS) + "] adc_in",
+        f".model adc_in adc_bridge(in_low={half} in_high={half} rise_delay=10p fall_delay=10p)",
+        "* vlnggen takes both vectors most significant bit first",
+        "actrl [" + " ".join(f"d_{n}" for n in reversed(INPUTS)) + "] ["
+        + " ".join(f"d_{n}" for n in reversed(OUTPUTS)) + "] null ctrl",
+        f'.model ctrl d_cosim simulation="{COSIM}" delay=200p',
+        "adac [" + " ".join(f"d_{n}" for n in OUTPUTS) + "] [" + " ".join(OUTPUTS) + "] dac_out",
+        f".model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={half} "
+        f"input_load=1e-15 t_rise={EDGE} t_fall={EDGE})",
+        "* logic outputs reach the blocks through the standard-cell output resistance",
+        "raz az_logic az 1k",
+        "rramp_rst ramp_rst_logic ramp_rst 1k",
+    ]
+    return "\n".join(lines)
+
+
+def decode(values, vdd, count, prefix):
+    return sum(1 << bit for bit in range(count) if values[f"{prefix}{bit}"] > vdd / 2)
+
+
+def run(run_, name, conversions, trim_code, reset_idle=2e-6, extra_save=(), extra_control=(),
+        noise_sigma=None):
+    if not COSIM.is_file():
+        raise SimulationError(f"{COSIM} is missing; run make cosim")
+    vdd = run_.vdd
+    schedule(conversions, reset_idle)
+    stop = edge(conversions[-1].end_edge) + 4 * CYCLE
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+               "save " + " ".join(["v(ramp)", "v(cmp)", "v(pix)", "v(valid)", "v(tx)", "v(over)", "v(under)"]
+                                  + [f"v(code{b})" for b in range(10)] + [f"v(cds{b})" for b in range(12)]
+                                  + list(extra_save)),
+               f"tran 1n {stop:.6e} 0 20n"]
+    names = []
+    for index, conversion in enumerate(conversions, 1):
+        control.append(f"meas tran tvalid{index} when v(valid)={vdd / 2} rise={index}")
+        control.append(f"let probe = tvalid{index} + {CYCLE / 2}")
+        for node in [f"code{b}" for b in range(10)] + [f"cds{b}" for b in range(12)] + ["over", "under"]:
+            control.append(f"meas tran {node}_{index} find v({node}) at=$&probe")
+            names.append(f"{node}_{index}")
+        names.append(f"tvalid{index}")
+        control.append(f"meas tran ttx{index} when v(tx)={vdd / 2} rise={index}")
+        names.append(f"ttx{index}")
+        reset_ramp = edge(conversion.first_edge + 9)
+        signal_ramp = edge(conversion.first_edge + 74)
+        control.append(f"meas tran trst{index} when v(cmp)={vdd / 2} rise=1 td={reset_ramp:.6e}")
+        control.append(f"meas tran tsig{index} when v(cmp)={vdd / 2} rise=1 td={signal_ramp:.6e}")
+        names += [f"trst{index}", f"tsig{index}"]
+    control += list(extra_control)
+    body = "\n".join([
+        bench.supplies(),
+        bench.pixel(pixel_levels(conversions)),
+        bench.trim_sources(trim_code, vdd),
+        logic(conversions, vdd),
+        bench.channel() if noise_sigma is None else bench.input_noise(noise_sigma),
+        "" if noise_sigma is None else bench.channel("pix_noisy"),
+        ".control",
+        *control,
+        ".endc",
+    ])
+    log = run_.simulate(name, body)
+    values = measures(log, names)
+    for index, conversion in enumerate(conversions, 1):
+        expected = edge(conversion.end_edge)
+        got = values[f"tvalid{index}"]
+        if abs(got - expected) > CYCLE / 4:
+            raise SimulationError(f"conversion {index}: valid at {got:.4e} s, expected near {expected:.4e} s")
+        tx = values[f"ttx{index}"]
+        if abs(tx - edge(conversion.first_edge + TX_CYCLE - 2)) > CYCLE / 4:
+            raise SimulationError(f"conversion {index}: tx at {tx:.4e} s, off the schedule")
+        code = decode({k[:-len(f'_{index}')]: v for k, v in values.items() if k.endswith(f"_{index}")},
+                      vdd, 10, "code")
+        raw = decode({k[:-len(f'_{index}')]: v for k, v in values.items() if k.endswith(f"_{index}")},
+                     vdd, 12, "cds")
+        conversion.results = {
+            "code": code,
+            "cds": raw - 4096 if raw >= 2048 else raw,
+            "over": values[f"over_{index}"] > vdd / 2,
+            "under": values[f"under_{index}"] > vdd / 2,
+            "valid_time": got,
+            # the reset count as the counter would take it, in half codes
+            "d_rst": 2 * (values[f"trst{index}"] - edge(conversion.first_edge + 9)) / CYCLE,
+            "t_cds": values[f"tsig{index}"] - values[f"trst{index}"],
+            "t_reset": values[f"trst{index}"],
+            "reset_ramp": edge(conversion.first_edge + 9),
+        }
+    return log

@@ -1,0 +1,105 @@
+"""Transient-based AC noise estimate of a single-slope comparator.
+
+The transfer functions are those of the noise analysis section of "Design and
+Analysis on Low-Power and Low-Noise Single Slope ADC for Digital Pixel Sensors"
+(Jung et al., Electronic Imaging 2022), equations 1 to 5.
+"""
+
+import numpy as np
+
+from .spice import SimulationError, read_table
+
+
+def h_ota2(f, tau_o):
+    return 1.0 / (1.0 + (2 * np.pi * f * tau_o) ** 2)
+
+
+def h_w2(f, t_i, tau_o):
+    a = np.exp(-t_i / tau_o)
+    return (1 - 2 * a * np.cos(2 * np.pi * f * t_i) + a * a) / (1 - a) ** 2
+
+
+def h_cds2(f, t_cds):
+    return 4 * np.sin(np.pi * f * t_cds) ** 2
+
+
+def integrate(f, y):
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(f)))
+
+
+def variance(f, psd, t_i, tau_o, t_cds):
+    """Input-referred variance after CDS, V^2, from a one-sided PSD in V^2/Hz."""
+    f = np.asarray(f, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    check_spectrum(f, psd)
+    for name, value in (("t_i", t_i), ("tau_o", tau_o), ("t_cds", t_cds)):
+        if not np.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} must be positive, got {value}")
+    shape = h_ota2(f, tau_o) * h_w2(f, t_i, tau_o) * h_cds2(f, t_cds)
+    return integrate(f, psd * shape)
+
+
+def check_spectrum(f, psd):
+    if f.ndim != 1 or f.shape != psd.shape or f.size < 10:
+        raise ValueError("a spectrum needs matching frequency and PSD columns of 10 points or more")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(psd))):
+        raise ValueError("the spectrum holds values that are not finite")
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise ValueError("frequencies must be positive and rising")
+    if np.any(psd < 0):
+        raise ValueError("a noise PSD cannot be negative")
+
+
+def read_spectrum(path):
+    """Frequency and output noise PSD (V^2/Hz) from a wrdata noise table."""
+    table = read_table(path, ["frequency", "onoise_spectrum"])
+    f = table["frequency"]
+    # ngspice writes the spectrum as a density in V/sqrt(Hz)
+    psd = table["onoise_spectrum"] ** 2
+    try:
+        check_spectrum(f, psd)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    return f, psd
+
+
+def passband(f, gain):
+    f = np.asarray(f, dtype=float)
+    gain = np.abs(np.asarray(gain, dtype=float))
+    if f.size < 10 or gain.shape != f.shape or not np.all(np.isfinite(gain)):
+        raise ValueError("a response needs 10 finite points or more")
+    peak = int(np.argmax(gain))
+    return f, gain, peak
+
+
+def time_constant(f, gain):
+    """tau_o of the response from its -3 dB frequency above the passband peak.
+
+    The bench holds the floating gates with large resistors, which cut the
+    response below a few hundred hertz, so the passband is its peak, not its
+    first point.
+    """
+    f, gain, peak = passband(f, gain)
+    level = gain[peak] / np.sqrt(2)
+    below = np.nonzero(gain[peak:] < level)[0]
+    if below.size == 0:
+        raise ValueError("the response never falls 3 dB inside the sweep")
+    k = peak + below[0]
+    # interpolate on a log-frequency axis
+    x0, x1 = np.log(f[k - 1]), np.log(f[k])
+    y0, y1 = gain[k - 1], gain[k]
+    f3db = np.exp(x0 + (level - y0) * (x1 - x0) / (y1 - y0))
+    return 1.0 / (2 * np.pi * f3db)
+
+
+def input_psd(f, output_psd, gain, tau_o):
+    """The OTA's input-referred PSD as equation 1 takes it.
+
+    The output PSD is referred back through the passband gain and the
+    single-pole H_OTA, so the later poles of the real circuit stay in the
+    estimate instead of raising the input-referred noise at high frequency.
+    """
+    f, gain, peak = passband(f, gain)
+    output_psd = np.asarray(output_psd, dtype=float)
+    check_spectrum(f, output_psd)
+    return output_psd / (gain[peak] ** 2 * h_ota2(f, tau_o))
