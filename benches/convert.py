@@ -1,5 +1,5 @@
 from cinder import bench
-from cinder.conversion import CYCLE, Conversion, run as convert
+from cinder.conversion import Conversion, lost_decision, run as convert
 from cinder.spice import SimulationError, bench_main, figures, note
 
 
@@ -24,8 +24,10 @@ def main(run):
         note(f"conversion {index}: {conversion.signal * 1e3:.0f} mV, ramp {conversion.ramp_len}, "
              f"code {result['code']}, cds {result['cds']}, ideal {conversion.ideal:.0f}, D_rst {result['d_rst']:.1f}, "
              f"over {result['over']}, under {result['under']}")
-        if result["over"] or result["under"]:
-            raise SimulationError(f"conversion {index} flagged over or under")
+        problem = lost_decision(conversion) or (
+            (result["over"] or result["under"]) and "a result clipped at the end of the range")
+        if problem:
+            raise SimulationError(f"conversion {index}: {problem}")
         errors.append(abs(result["code"] - conversion.ideal))
     period = conversions[1].results["valid_time"] - conversions[0].results["valid_time"]
     figures(code_error_lsb=max(errors),

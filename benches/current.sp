@@ -43,6 +43,7 @@ adac [d_az d_ramp_rst d_valid] [az_logic ramp_rst_logic valid] dac_out
 raz az_logic az 1k
 rramp_rst ramp_rst_logic ramp_rst 1k
 
+.ic v(az)={vdd} v(ramp_rst)={vdd}
 .control
 save v(valid) i(vdd_cmp) i(vdd_ramp)
 tran 1n 89.2u 0 20n

@@ -1,7 +1,7 @@
 import numpy as np
 
 from cinder import bench, comparator, noise
-from cinder.conversion import Conversion, run as convert
+from cinder.conversion import Conversion, lost_decision, run as convert
 from cinder.spice import SimulationError, bench_main, figures, note, read_table
 from cinder.trim import TYPICAL_CODE
 
@@ -34,8 +34,9 @@ def main(run):
         result = conversion.results
         note(f"dark conversion {index}: cds {result['cds']}, D_rst {result['d_rst']:.2f} half codes, "
              f"over {result['over']}, under {result['under']}")
-        if result["over"] or result["under"]:
-            raise SimulationError(f"dark conversion {index} lost a decision (over or under set)")
+        problem = lost_decision(conversion)
+        if problem:
+            raise SimulationError(f"dark conversion {index}: {problem}")
     judged = conversions[1].results
     figures(code_cds=judged["cds"],
             d_rst_half_codes=judged["d_rst"],

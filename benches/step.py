@@ -1,5 +1,5 @@
 from cinder import bench
-from cinder.conversion import Conversion, run as convert
+from cinder.conversion import Conversion, lost_decision, run as convert
 from cinder.spice import SimulationError, bench_main, figures, note
 
 
@@ -13,8 +13,10 @@ def main(run):
         result = conversion.results
         note(f"{conversion.signal * 1e3:.1f} mV: cds {result['cds']}, D_rst {result['d_rst']:.1f} half codes, "
              f"over {result['over']}, under {result['under']}")
-        if result["over"] or result["under"]:
-            raise SimulationError(f"{conversion.signal * 1e3:.1f} mV conversion flagged over or under")
+        problem = lost_decision(conversion) or (
+            (result["over"] or result["under"]) and "a result clipped at the end of the range")
+        if problem:
+            raise SimulationError(f"{conversion.signal * 1e3:.1f} mV conversion: {problem}")
     step, one, two = conversions
     figures(code_cds=step.results["cds"],
             t_cds_us=step.results["t_cds"] * 1e6,

@@ -165,6 +165,9 @@ def run(run_, name, conversions, trim_code, reset_idle=2e-6, extra_save=(), extr
         bench.pixel(pixel_levels(conversions)),
         bench.trim_sources(trim_code, vdd),
         logic(conversions, vdd),
+        # the cosim outputs read 0 at the operating point, which leaves the comparator's
+        # gates floating and the op alternating with the logic, so the op is taken in reset
+        ".ic v(az)={vdd} v(ramp_rst)={vdd}",
         bench.channel() if noise_sigma is None else bench.input_noise(noise_sigma),
         "" if noise_sigma is None else bench.channel("pix_noisy"),
         ".control",
@@ -196,5 +199,25 @@ def run(run_, name, conversions, trim_code, reset_idle=2e-6, extra_save=(), extr
             "t_cds": values[f"tsig{index}"] - values[f"trst{index}"],
             "t_reset": values[f"trst{index}"],
             "reset_ramp": edge(conversion.first_edge + 9),
+            "reset_in_window": values[f"trst{index}"] < edge(conversion.first_edge + 9 + RESET_CYCLES),
+            "signal_in_window": values[f"tsig{index}"] < edge(conversion.end_edge),
         }
     return log
+
+
+def lost_decision(conversion):
+    """Why a conversion has no real decision in a window, or None.
+
+    over and under also flag a code clipped at 1023 or 0, which a dark pixel
+    reaches with noise alone, so only an unclipped result counts against them.
+    """
+    result = conversion.results
+    if not result["reset_in_window"]:
+        return "cmp did not rise inside the reset window"
+    if not result["signal_in_window"]:
+        return "cmp did not rise inside the signal window"
+    if result["over"] and result["cds"] <= 1023:
+        return "over set with the result in range"
+    if result["under"] and result["cds"] >= 0:
+        return "under set with the result in range"
+    return None

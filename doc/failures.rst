@@ -52,3 +52,52 @@ Outputs unknown or wrong until the first clock edge
    falling edge. Icarus left the outputs unknown and Verilator started az at 0.
    Fix: every flop resets to 0, and az and ramp_rst are driven inverted from
    flops, so the zero state is the reset state.
+
+Comparator
+----------
+
+Stage 2 tripped too early at fast
+   Cause: a 0.3/2 um stage-2 NMOS switched at 0.23 V at fast, just above the
+   low level of stage 1, so stage 2 never slewed. t_i was 1.41 us and cmp
+   fired early. Fix: a 0.3/6 um NMOS, which trips near the auto-zero level.
+
+Reset crossing too early in the ramp
+   Cause: with no built-in offset, the reset crossing came only 3 codes into
+   the ramp, before stage 1 had left its reset state, and a 20 mV step read
+   39.2 codes. Fix: a 2 fF cap_cmim from hold to a late az driver stores
+   about -2.3 mV as az opens, which puts the crossing 15 to 21 codes into the
+   ramp.
+
+Gate leakage of the input pair at fast
+   Cause: a 10/2 um input pair draws 356 pA of gate tunnelling current at the
+   bottom of the span at fast, so a 500 mV input read 11.4 codes low. Fix, in
+   part: a 4/1 um pair draws 79 pA and reads 3.3 codes low. This is still
+   above the 15 pA budget for the difference of the two gate nodes (see the
+   design review, R3).
+
+Integration and measurement
+---------------------------
+
+Noise estimate five times too high
+   Cause: the input-referred PSD from .noise rises above the second pole of
+   the comparator, and the single-pole H_OTA of the estimator does not fall
+   fast enough to cancel it, so 10 MHz to 1 GHz was counted (1018 uVrms at
+   typical). Fix: the input PSD is the output PSD referred through the
+   passband gain and the single-pole H_OTA, so the real poles stay in the
+   estimate. The passband is the peak of the response, because the large
+   resistors that hold the floating gates at DC cut the response below a few
+   hundred hertz.
+
+Decision level not found in the noise bench
+   Cause: 1e15 ohm resistors meant to hold the summing node and hold at their
+   decision levels were weaker than the leakage of the open auto-zero
+   switches, so the DC sweep never moved the comparator. Fix: 1 Gohm,
+   whose corner at 160 Hz is far below the band that CDS passes.
+
+Operating point of the channel failed at fast
+   Cause: the d_cosim outputs read 0 at the operating point, so az was open,
+   the comparator's gates floated and the operating point alternated with the
+   logic until ngspice gave up. Fix: the operating point is taken with az and
+   ramp_rst held at vdd by .ic, the state that reset gives. A start from zero
+   (uic) was tried first and read a 20 mV step as 36 codes at typical,
+   because 2 us after power-up is too short for the channel to settle.
