@@ -46,3 +46,7 @@ check: cosim
 	python3 -m pytest -q tests
 	@status=0; signoff run signoff/cinder_slope.toml || status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# datasheet plots from the last whole sign-off run (needs matplotlib)
+plots:
+	python3 doc/plots/make_plots.py build/signoff/cinder_slope

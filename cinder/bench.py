@@ -74,11 +74,13 @@ def channel(pix="pix"):
 
 
 NOISE_STEP = 20e-9
+# steps that fall on clock edges stopped one mismatch sample with a timestep too small
+NOISE_DELAY = 7e-9
 
 
 def input_noise(sigma):
     """Seeded white noise in series with the comparator input (signoff seeds each run)."""
-    return f"vnoise pix_noisy pix dc 0 trrandom(2 {NOISE_STEP:.3e} 0 {sigma:.6e} 0)"
+    return f"vnoise pix_noisy pix dc 0 trrandom(2 {NOISE_STEP:.3e} {NOISE_DELAY:.3e} {sigma:.6e} 0)"
 
 
 RAMP_RELEASE = 8 * CYCLE

@@ -22,6 +22,15 @@ def edge(k):
     return FIRST_EDGE + EDGE / 2 + k * CYCLE
 
 
+def cycle_start(conversion, cycle):
+    """Edge that begins a cycle of the sequence; the pre-run is cycle 2."""
+    return edge(conversion.first_edge + cycle - 2)
+
+
+RESET_RAMP_CYCLE = 11
+SIGNAL_RAMP_CYCLE = 76
+
+
 @dataclass
 class Conversion:
     signal: float          # pixel step at tx, V
@@ -67,11 +76,10 @@ def stimulus(conversions, vdd):
             # start low again before the last edge of this conversion
             starts.append((edge(conversion.end_edge - 10), 0.0))
             level = 0
-    lengths = [conversions[0].ramp_len]
-    changes = []
-    for previous, conversion in zip(conversions, conversions[1:]):
-        changes.append((edge(previous.first_edge + TX_CYCLE), conversion.ramp_len))
-    return starts, lengths[0], changes
+    # ramp_len is taken as a conversion starts, so it changes halfway through the one before
+    changes = [(cycle_start(previous, TX_CYCLE + 2), conversion.ramp_len)
+               for previous, conversion in zip(conversions, conversions[1:])]
+    return starts, conversions[0].ramp_len, changes
 
 
 def pixel_levels(conversions):
@@ -79,9 +87,9 @@ def pixel_levels(conversions):
     falls by the signal at tx."""
     levels = []
     for conversion in conversions:
-        first = conversion.first_edge - (0 if conversion.idle_before or conversion is conversions[0] else 1)
-        levels.append((edge(first), bench.PIXEL_RESET))
-        levels.append((edge(conversion.first_edge + TX_CYCLE - 2), bench.PIXEL_RESET - conversion.signal))
+        from_idle = conversion.idle_before or conversion is conversions[0]
+        levels.append((cycle_start(conversion, 2 if from_idle else 1), bench.PIXEL_RESET))
+        levels.append((cycle_start(conversion, TX_CYCLE), bench.PIXEL_RESET - conversion.signal))
     return levels
 
 
@@ -128,15 +136,15 @@ def logic(conversions, vdd):
     return "\n".join(lines)
 
 
-def decode(values, vdd, count, prefix):
-    return sum(1 << bit for bit in range(count) if values[f"{prefix}{bit}"] > vdd / 2)
+def word(values, prefix, count, index, vdd):
+    return sum(1 << bit for bit in range(count) if values[f"{prefix}{bit}_{index}"] > vdd / 2)
 
 
-def run(run_, name, conversions, trim_code, reset_idle=2e-6, extra_save=(), extra_control=(),
+def run(simulation, name, conversions, trim_code, reset_idle=2e-6, extra_save=(), extra_control=(),
         noise_sigma=None):
     if not COSIM.is_file():
         raise SimulationError(f"{COSIM} is missing; run make cosim")
-    vdd = run_.vdd
+    vdd = simulation.vdd
     schedule(conversions, reset_idle)
     stop = edge(conversions[-1].end_edge) + 4 * CYCLE
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=9",
@@ -154,12 +162,16 @@ def run(run_, name, conversions, trim_code, reset_idle=2e-6, extra_save=(), extr
         names.append(f"tvalid{index}")
         control.append(f"meas tran ttx{index} when v(tx)={vdd / 2} rise={index}")
         names.append(f"ttx{index}")
-        reset_ramp = edge(conversion.first_edge + 9)
-        signal_ramp = edge(conversion.first_edge + 74)
+        reset_ramp = cycle_start(conversion, RESET_RAMP_CYCLE)
+        signal_ramp = cycle_start(conversion, SIGNAL_RAMP_CYCLE)
         control.append(f"meas tran trst{index} when v(cmp)={vdd / 2} rise=1 td={reset_ramp:.6e}")
         control.append(f"meas tran tsig{index} when v(cmp)={vdd / 2} rise=1 td={signal_ramp:.6e}")
         names += [f"trst{index}", f"tsig{index}"]
     control += list(extra_control)
+    if noise_sigma is None:
+        channel = [bench.channel()]
+    else:
+        channel = [bench.input_noise(noise_sigma), bench.channel("pix_noisy")]
     body = "\n".join([
         bench.supplies(),
         bench.pixel(pixel_levels(conversions)),
@@ -168,13 +180,12 @@ def run(run_, name, conversions, trim_code, reset_idle=2e-6, extra_save=(), extr
         # the cosim outputs read 0 at the operating point, which leaves the comparator's
         # gates floating and the op alternating with the logic, so the op is taken in reset
         ".ic v(az)={vdd} v(ramp_rst)={vdd}",
-        bench.channel() if noise_sigma is None else bench.input_noise(noise_sigma),
-        "" if noise_sigma is None else bench.channel("pix_noisy"),
+        *channel,
         ".control",
         *control,
         ".endc",
     ])
-    log = run_.simulate(name, body)
+    log = simulation.simulate(name, body)
     values = measures(log, names)
     for index, conversion in enumerate(conversions, 1):
         expected = edge(conversion.end_edge)
@@ -182,24 +193,22 @@ def run(run_, name, conversions, trim_code, reset_idle=2e-6, extra_save=(), extr
         if abs(got - expected) > CYCLE / 4:
             raise SimulationError(f"conversion {index}: valid at {got:.4e} s, expected near {expected:.4e} s")
         tx = values[f"ttx{index}"]
-        if abs(tx - edge(conversion.first_edge + TX_CYCLE - 2)) > CYCLE / 4:
+        if abs(tx - cycle_start(conversion, TX_CYCLE)) > CYCLE / 4:
             raise SimulationError(f"conversion {index}: tx at {tx:.4e} s, off the schedule")
-        code = decode({k[:-len(f'_{index}')]: v for k, v in values.items() if k.endswith(f"_{index}")},
-                      vdd, 10, "code")
-        raw = decode({k[:-len(f'_{index}')]: v for k, v in values.items() if k.endswith(f"_{index}")},
-                     vdd, 12, "cds")
+        raw = word(values, "cds", 12, index, vdd)
+        reset_ramp = cycle_start(conversion, RESET_RAMP_CYCLE)
         conversion.results = {
-            "code": code,
+            "code": word(values, "code", 10, index, vdd),
             "cds": raw - 4096 if raw >= 2048 else raw,
             "over": values[f"over_{index}"] > vdd / 2,
             "under": values[f"under_{index}"] > vdd / 2,
             "valid_time": got,
             # the reset count as the counter would take it, in half codes
-            "d_rst": 2 * (values[f"trst{index}"] - edge(conversion.first_edge + 9)) / CYCLE,
+            "d_rst": 2 * (values[f"trst{index}"] - reset_ramp) / CYCLE,
             "t_cds": values[f"tsig{index}"] - values[f"trst{index}"],
             "t_reset": values[f"trst{index}"],
-            "reset_ramp": edge(conversion.first_edge + 9),
-            "reset_in_window": values[f"trst{index}"] < edge(conversion.first_edge + 9 + RESET_CYCLES),
+            "reset_ramp": reset_ramp,
+            "reset_in_window": values[f"trst{index}"] < reset_ramp + RESET_CYCLES * CYCLE,
             "signal_in_window": values[f"tsig{index}"] < edge(conversion.end_edge),
         }
     return log

@@ -101,3 +101,9 @@ Operating point of the channel failed at fast
    ramp_rst held at vdd by .ic, the state that reset gives. A start from zero
    (uic) was tried first and read a 20 mV step as 36 codes at typical,
    because 2 us after power-up is too short for the channel to settle.
+
+Dark run stopped with a timestep too small
+   Cause: the seeded noise source stepped every 20 ns on the clock's own
+   edges, and one mismatch sample (seed 9 at typical) stopped at 80 ns on the
+   shared breakpoint. Fix: the noise steps are delayed 7 ns from the clock
+   edges.
