@@ -5,7 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import bench, noise, timing
+from . import noise, timing
+from .conversion import Conversion, run as convert
 from .spice import SimulationError, measures, read_table
 
 SUM = "sum"
@@ -101,3 +102,32 @@ def decision_delay(table, point, balance, stage2_level, after):
     if both.size == 0:
         raise SimulationError("stage 2 never passes its balance level after the crossing")
     return float(both[0] - start), start
+
+
+@dataclass
+class NoiseView:
+    f: np.ndarray
+    psd: np.ndarray
+    t_i: float
+    tau_o: float
+    t_cds: float
+    point: Decision
+    balance: float
+    stage2: float
+
+    def variance(self, t_cds=None):
+        return noise.variance(self.f, self.psd, self.t_i, self.tau_o, t_cds or self.t_cds)
+
+
+def noise_at_decision(run, trim_code, name):
+    """A dark conversion for t_i, T_CDS and the decision bias, then .noise there."""
+    dark = Conversion(signal=0.0, ramp_len=64)
+    probes = ["v(ramp)", "v(pix)"] + PROBES
+    convert(run, f"{name}_transient", [dark], trim_code, extra_save=PROBES,
+            extra_control=[f"wrdata {name}_transient.txt " + " ".join(probes)])
+    table = read_table(run.path(f"{name}_transient.txt"), ["time"] + probes)
+    point = decision(table, dark.results["t_reset"])
+    balance, stage2, f, psd, tau_o = small_signal(run, point, f"{name}_small_signal")
+    t_i, _ = decision_delay(table, point, balance, stage2, dark.results["reset_ramp"])
+    return NoiseView(f=f, psd=psd, t_i=t_i, tau_o=tau_o, t_cds=dark.results["t_cds"],
+                     point=point, balance=balance, stage2=stage2)
