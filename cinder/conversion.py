@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from . import bench
+from . import bench, ramp
 from .bench import CYCLE, pwl
 from .spice import ROOT, SimulationError, measures
 
@@ -43,7 +43,7 @@ class Conversion:
 
     @property
     def ideal(self):
-        return self.signal / 0.5e-3
+        return self.signal / ramp.LSB
 
 
 def schedule(conversions, reset_idle):
