@@ -116,9 +116,11 @@ fix, and the test or run that covers it. A run named as pending is listed in
      - A comparator that never decides gives equal counts in both windows and
        a perfect dark code, so failures improve the dark rows.
      - high
-     - A decision is a low-to-high transition of cmp inside its window. A
-       missing one sets over or under, and any sample with a flag, or with no
-       cmp edge after either ramp starts, voids the dark run.
+     - A decision is a low-to-high transition of cmp inside its window, and a
+       missing one sets over or under. A dark sample voids the run when cmp
+       does not rise inside either window, or when over or under is set with
+       an unclipped result. under alone with a negative cds is the clip flag,
+       which a dark pixel reaches with noise.
      - ``dark``; ``tests/test_ctrl.py`` checks a stuck-high cmp.
    * - S4
      - Noise and dark code are signed off on the schematic, not on the drawn
