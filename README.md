@@ -34,7 +34,7 @@ transient-based AC estimate, because ngspice devices are silent in a transient.
 ## Results
 
 Every figure below comes from the sign-off run `signoff run signoff/cinder_slope.toml`
-of commit 5eed021 on 2026-12-20, made by `.ci/run` in a clean clone. Every
+of commit fa15cbb on 2026-12-20, made by `.ci/run` in a clean clone. Every
 figure is from the schematic (no block is drawn yet), with the kit's estimated
 wire loads and junction areas; none is from the model or an extracted layout.
 The noise figures are transient-based AC estimates, because ngspice devices
