@@ -24,8 +24,7 @@ def main(run):
         note(f"conversion {index}: {conversion.signal * 1e3:.0f} mV, ramp {conversion.ramp_len}, "
              f"code {result['code']}, cds {result['cds']}, ideal {conversion.ideal:.0f}, D_rst {result['d_rst']:.1f}, "
              f"over {result['over']}, under {result['under']}")
-        problem = lost_decision(conversion) or (
-            (result["over"] or result["under"]) and "a result clipped at the end of the range")
+        problem = lost_decision(conversion, clipped_ok=False)
         if problem:
             raise SimulationError(f"conversion {index}: {problem}")
         errors.append(abs(result["code"] - conversion.ideal))

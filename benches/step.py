@@ -13,8 +13,7 @@ def main(run):
         result = conversion.results
         note(f"{conversion.signal * 1e3:.1f} mV: cds {result['cds']}, D_rst {result['d_rst']:.1f} half codes, "
              f"over {result['over']}, under {result['under']}")
-        problem = lost_decision(conversion) or (
-            (result["over"] or result["under"]) and "a result clipped at the end of the range")
+        problem = lost_decision(conversion, clipped_ok=False)
         if problem:
             raise SimulationError(f"{conversion.signal * 1e3:.1f} mV conversion: {problem}")
     step, one, two = conversions

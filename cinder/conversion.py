@@ -214,13 +214,16 @@ def run(simulation, name, conversions, trim_code, reset_idle=2e-6, extra_save=()
     return log
 
 
-def lost_decision(conversion):
+def lost_decision(conversion, clipped_ok=True):
     """Why a conversion has no real decision in a window, or None.
 
     over and under also flag a code clipped at 1023 or 0, which a dark pixel
-    reaches with noise alone, so only an unclipped result counts against them.
+    reaches with noise alone, so only an unclipped result counts against them
+    unless clipped_ok is false.
     """
     result = conversion.results
+    if not clipped_ok and (result["over"] or result["under"]):
+        return "a result clipped at the end of the range"
     if not result["reset_in_window"]:
         return "cmp did not rise inside the reset window"
     if not result["signal_in_window"]:

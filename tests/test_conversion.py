@@ -30,6 +30,12 @@ def test_lost_decisions_are_caught(changes):
     assert lost_decision(result(**changes))
 
 
+@pytest.mark.parametrize("changes", [dict(cds=-1, under=True), dict(cds=1030, over=True)])
+def test_clipped_result_fails_where_clipping_is_not_expected(changes):
+    assert lost_decision(result(**changes)) is None
+    assert lost_decision(result(**changes), clipped_ok=False)
+
+
 def test_back_to_back_and_idle_schedule():
     conversions = schedule([Conversion(0.5, 1088), Conversion(0.256, 1024),
                             Conversion(0.02, 128, idle_before=2e-6)], reset_idle=2e-6)
