@@ -3,7 +3,7 @@ COSIM  := $(BUILD)/cosim
 SYNTH  := $(BUILD)/synth
 RTL    := rtl/ctrl.sv rtl/ctrl_cosim.sv
 
-.PHONY: all cosim lint synth clean
+.PHONY: all cosim lint synth clean convert check crossings plots
 
 all: lint synth cosim
 
@@ -46,6 +46,10 @@ check: cosim
 	python3 -m pytest -q tests
 	@status=0; signoff run signoff/cinder_slope.toml || status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# each block's shortest bench at the corner crossings, recorded in doc/crossings.rst
+crossings: cosim
+	python3 doc/record_crossings.py 4
 
 # datasheet plots from the last whole sign-off run (needs matplotlib)
 plots:

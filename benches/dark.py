@@ -1,8 +1,8 @@
 import numpy as np
 
 from cinder import bench, noise
-from cinder.comparator import noise_at_decision
-from cinder.conversion import Conversion, lost_decision, run as convert
+from cinder.comparator import checked_conversions, noise_at_decision
+from cinder.conversion import Conversion, lost_decision
 from cinder.spice import SimulationError, bench_main, figures, note
 from cinder.trim import TYPICAL_CODE
 
@@ -10,19 +10,19 @@ from cinder.trim import TYPICAL_CODE
 TRIM_CODE = TYPICAL_CODE
 
 
-def injected_sigma(run):
+def injected_sigma(view):
     """White noise at the input that gives the .noise estimate after the comparator's
     own windowing and CDS."""
-    view = noise_at_decision(run, TRIM_CODE, "dark_bias")
     flat = noise.variance(view.f, np.ones_like(view.f), view.t_i, view.tau_o, view.t_cds)
     # a held or interpolated sequence of step T has a one-sided density of 2 sigma^2 T
     return np.sqrt(view.variance() / flat / (2 * bench.NOISE_STEP))
 
 
 def main(run):
-    sigma = injected_sigma(run)
+    view = noise_at_decision(run, TRIM_CODE, "dark_bias")
+    sigma = injected_sigma(view)
     conversions = [Conversion(signal=0.0, ramp_len=64), Conversion(signal=0.0, ramp_len=64)]
-    convert(run, "dark", conversions, TRIM_CODE, noise_sigma=sigma)
+    checked_conversions(run, "dark", conversions, TRIM_CODE, noise_sigma=sigma)
     for index, conversion in enumerate(conversions, 1):
         result = conversion.results
         note(f"dark conversion {index}: cds {result['cds']}, D_rst {result['d_rst']:.2f} half codes, "

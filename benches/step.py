@@ -1,5 +1,6 @@
 from cinder import bench
-from cinder.conversion import Conversion, lost_decision, run as convert
+from cinder.comparator import checked_conversions
+from cinder.conversion import Conversion, lost_decision
 from cinder.spice import SimulationError, bench_main, figures, note
 
 
@@ -8,7 +9,7 @@ def main(run):
     conversions = [Conversion(signal=0.020, ramp_len=128),
                    Conversion(signal=0.0005, ramp_len=128),
                    Conversion(signal=0.001, ramp_len=128)]
-    convert(run, "step", conversions, code)
+    checked_conversions(run, "step", conversions, code)
     for conversion in conversions:
         result = conversion.results
         note(f"{conversion.signal * 1e3:.1f} mV: cds {result['cds']}, D_rst {result['d_rst']:.1f} half codes, "
@@ -21,6 +22,8 @@ def main(run):
             t_cds_us=step.results["t_cds"] * 1e6,
             one_code_cds=one.results["cds"],
             two_code_cds=two.results["cds"],
+            reset_crossing_code=step.results["reset_crossing_code"],
+            latency_codes=step.results["latency_codes"],
             trim_code=code)
 
 

@@ -12,12 +12,14 @@ TRIM_BITS = 5
 SPAN = 0.544
 
 
-def supplies():
+def supplies(rise=None):
+    """Supply, reference current and the ramp's neighbours; with rise set, the
+    supply and the reference current come up from zero over that time."""
     return "\n".join([
-        "vdd vdd 0 {vdd}",
+        "vdd vdd 0 " + ("{vdd}" if rise is None else f"pwl(0 0 {rise:.6e} {{vdd}})"),
         "vss vss 0 0",
         "* reference current from the tester",
-        "iref vdd iref 1u",
+        "iref vdd iref " + ("1u" if rise is None else f"pwl(0 0 {rise:.6e} 1u)"),
         "* the neighbours on the ramp",
         "xload ramp vss cap_cmim w=51.64u l=51.64u",
     ])

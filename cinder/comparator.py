@@ -6,7 +6,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import noise, timing
-from .conversion import Conversion, run as convert
+from .conversion import Conversion, decision_order, run as convert
+from .bench import CYCLE
 from .spice import SimulationError, measures, read_table
 
 SUM = "sum"
@@ -35,10 +36,9 @@ def decision(table, time):
                     pix=at("v(pix)"))
 
 
-def small_signal(run, point, name="noise_small_signal"):
-    """Balance point, input-referred spectrum and stage-2 response at a decision."""
-    vdd = run.vdd
-    body = "\n".join([
+def fixture(point, vdd):
+    """The comparator alone at a decision, with its floating gates held far below the band."""
+    return [
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
         "iref vdd iref 1u",
@@ -66,6 +66,19 @@ def small_signal(run, point, name="noise_small_signal"):
         "op",
         f"let stage2 = v(xcmp.{STAGE2})",
         "echo \"stage2_balance = $&stage2\"",
+    ]
+
+
+def balance(run, point, name):
+    """Summing-node level at which cmp switches, with hold at its decision level."""
+    body = "\n".join(fixture(point, run.vdd) + [".endc"])
+    log = run.simulate(name, body, channel=False)
+    return measures(log, ["balance"])["balance"]
+
+
+def small_signal(run, point, name="noise_small_signal"):
+    """Balance point, input-referred spectrum and stage-2 response at a decision."""
+    body = "\n".join(fixture(point, run.vdd) + [
         f"noise v(xcmp.{STAGE2}) vpixel dec 40 100 1e9",
         "setplot noise1",
         f"wrdata {name}_noise.txt onoise_spectrum",
@@ -89,19 +102,16 @@ def small_signal(run, point, name="noise_small_signal"):
 
 
 def decision_delay(table, point, balance, stage2_level, after):
-    """t_i: the summing node reaching its balance against hold, to stage 2 passing
-    its own balance level."""
+    """t_i: the summing node rising through its balance against hold, to stage 2
+    rising through its own balance level."""
     t = table["time"]
     difference = table[f"v(xchannel.xcmp.{SUM})"] - table[f"v(xchannel.xcmp.{HOLD})"] - (balance - point.hold)
-    start = timing.first_crossing(t, difference, 0.0, after)
-    output = table[f"v(xchannel.xcmp.{STAGE2})"]
-    rising = timing.crossings(t, output, stage2_level, True)
-    falling = timing.crossings(t, output, stage2_level, False)
-    both = np.sort(np.concatenate([rising, falling]))
-    both = both[both >= start]
-    if both.size == 0:
-        raise SimulationError("stage 2 never passes its balance level after the crossing")
-    return float(both[0] - start), start
+    try:
+        delay, start, _ = timing.decision_delay(t, difference, table[f"v(xchannel.xcmp.{STAGE2})"],
+                                                stage2_level, after)
+    except ValueError as error:
+        raise SimulationError(f"decision delay: {error}") from None
+    return delay, start
 
 
 @dataclass
@@ -118,16 +128,46 @@ class NoiseView:
     def variance(self, t_cds=None):
         return noise.variance(self.f, self.psd, self.t_i, self.tau_o, t_cds or self.t_cds)
 
+    def worst(self, span_codes, step_codes=8):
+        """Worst variance over the CDS intervals from dark to span_codes above it."""
+        intervals = [self.t_cds + codes * CYCLE for codes in range(0, span_codes + 1, step_codes)]
+        return noise.worst_variance(self.f, self.psd, self.t_i, self.tau_o, intervals)
+
+
+def check_decisions(table, conversions, offset, vdd, name):
+    """Fail the run where a decision comes before its summing-node crossing."""
+    difference = table[f"v(xchannel.xcmp.{SUM})"] - table[f"v(xchannel.xcmp.{HOLD})"] - offset
+    for index, conversion in enumerate(conversions, 1):
+        problem = decision_order(table["time"], difference, table["v(cmp)"], vdd / 2, conversion)
+        if problem:
+            raise SimulationError(f"{name}, conversion {index}: {problem}")
+
+
+def probed(run, name, conversions, trim_code, **options):
+    """A channel run whose nodes at the comparator are written out for the decision checks."""
+    probes = ["v(ramp)", "v(pix)", "v(cmp)"] + PROBES
+    convert(run, name, conversions, trim_code, extra_save=PROBES,
+            extra_control=[f"wrdata {name}_probes.txt " + " ".join(probes)], **options)
+    return read_table(run.path(f"{name}_probes.txt"), ["time"] + probes)
+
+
+def checked_conversions(run, name, conversions, trim_code, **options):
+    """Conversions whose every decision follows a real summing-node crossing."""
+    table = probed(run, name, conversions, trim_code, **options)
+    point = decision(table, conversions[0].results["t_reset"])
+    level = balance(run, point, f"{name}_balance")
+    check_decisions(table, conversions, level - point.hold, run.vdd, name)
+    return table
+
 
 def noise_at_decision(run, trim_code, name):
     """A dark conversion for t_i, T_CDS and the decision bias, then .noise there."""
     dark = Conversion(signal=0.0, ramp_len=64)
-    probes = ["v(ramp)", "v(pix)"] + PROBES
-    convert(run, f"{name}_transient", [dark], trim_code, extra_save=PROBES,
-            extra_control=[f"wrdata {name}_transient.txt " + " ".join(probes)])
-    table = read_table(run.path(f"{name}_transient.txt"), ["time"] + probes)
+    table = probed(run, f"{name}_transient", [dark], trim_code)
     point = decision(table, dark.results["t_reset"])
-    balance, stage2, f, psd, tau_o = small_signal(run, point, f"{name}_small_signal")
-    t_i, _ = decision_delay(table, point, balance, stage2, dark.results["reset_ramp"])
+    level, stage2, f, psd, tau_o = small_signal(run, point, f"{name}_small_signal")
+    f, psd = noise.resample(f, psd)
+    check_decisions(table, [dark], level - point.hold, run.vdd, f"{name}_transient")
+    t_i, _ = decision_delay(table, point, level, stage2, dark.results["reset_ramp"])
     return NoiseView(f=f, psd=psd, t_i=t_i, tau_o=tau_o, t_cds=dark.results["t_cds"],
-                     point=point, balance=balance, stage2=stage2)
+                     point=point, balance=level, stage2=stage2)

@@ -2,7 +2,9 @@
 
 from dataclasses import dataclass, field
 
-from . import bench, ramp
+import numpy as np
+
+from . import bench, ramp, timing
 from .bench import CYCLE, pwl
 from .spice import ROOT, SimulationError, measures
 
@@ -46,9 +48,9 @@ class Conversion:
         return self.signal / ramp.LSB
 
 
-def schedule(conversions, reset_idle):
+def schedule(conversions, reset_idle, reset_release=RESET_RELEASE):
     """Edges of every conversion; the first starts from idle after reset_idle."""
-    k = int((RESET_RELEASE + reset_idle) / CYCLE) + 1
+    k = int((reset_release + reset_idle) / CYCLE) + 1
     previous = None
     for conversion in conversions:
         if previous is None or conversion.idle_before > 0:
@@ -104,14 +106,14 @@ def source(name, node, points, vdd, steps_from=0.0):
     return f"v{name} {node} vss {pwl(data)}"
 
 
-def logic(conversions, vdd):
+def logic(conversions, vdd, reset_release=RESET_RELEASE):
     starts, first_length, changes = stimulus(conversions, vdd)
     lines = [
         "* clock from the tester through its source impedance",
         f"vclk clk_open vss pulse(0 {vdd} {FIRST_EDGE} {EDGE} {EDGE} {CYCLE / 2 - EDGE} {CYCLE})",
         "rclk clk_open clk 50",
         "cclk clk vss 10f",
-        source("rst_n", "rst_n", [(RESET_RELEASE, vdd)], vdd),
+        source("rst_n", "rst_n", [(reset_release, vdd)], vdd),
         source("start", "start", starts, vdd),
     ]
     for bit in range(11):
@@ -141,17 +143,24 @@ def word(values, prefix, count, index, vdd):
 
 
 def run(simulation, name, conversions, trim_code, reset_idle=2e-6, extra_save=(), extra_control=(),
-        noise_sigma=None):
+        noise_sigma=None, power_up=None, undecided=()):
+    """Conversions of the whole channel; returns the ngspice log and fills in each result.
+
+    With power_up set, the supply and the reference current rise from zero over
+    that time, the run starts from zero and rst_n is released after the rise.
+    Conversions whose index is in undecided need no comparator decision.
+    """
     if not COSIM.is_file():
         raise SimulationError(f"{COSIM} is missing; run make cosim")
     vdd = simulation.vdd
-    schedule(conversions, reset_idle)
+    reset_release = RESET_RELEASE if power_up is None else power_up + RESET_RELEASE
+    schedule(conversions, reset_idle, reset_release)
     stop = edge(conversions[-1].end_edge) + 4 * CYCLE
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=9",
                "save " + " ".join(["v(ramp)", "v(cmp)", "v(pix)", "v(valid)", "v(tx)", "v(over)", "v(under)"]
                                   + [f"v(code{b})" for b in range(10)] + [f"v(cds{b})" for b in range(12)]
                                   + list(extra_save)),
-               f"tran 1n {stop:.6e} 0 20n"]
+               f"tran 1n {stop:.6e} 0 20n" + (" uic" if power_up else "")]
     names = []
     for index, conversion in enumerate(conversions, 1):
         control.append(f"meas tran tvalid{index} when v(valid)={vdd / 2} rise={index}")
@@ -162,6 +171,8 @@ def run(simulation, name, conversions, trim_code, reset_idle=2e-6, extra_save=()
         names.append(f"tvalid{index}")
         control.append(f"meas tran ttx{index} when v(tx)={vdd / 2} rise={index}")
         names.append(f"ttx{index}")
+        if index in undecided:
+            continue
         reset_ramp = cycle_start(conversion, RESET_RAMP_CYCLE)
         signal_ramp = cycle_start(conversion, SIGNAL_RAMP_CYCLE)
         control.append(f"meas tran trst{index} when v(cmp)={vdd / 2} rise=1 td={reset_ramp:.6e}")
@@ -173,13 +184,13 @@ def run(simulation, name, conversions, trim_code, reset_idle=2e-6, extra_save=()
     else:
         channel = [bench.input_noise(noise_sigma), bench.channel("pix_noisy")]
     body = "\n".join([
-        bench.supplies(),
+        bench.supplies(power_up),
         bench.pixel(pixel_levels(conversions)),
         bench.trim_sources(trim_code, vdd),
-        logic(conversions, vdd),
+        logic(conversions, vdd, reset_release),
         # the cosim outputs read 0 at the operating point, which leaves the comparator's
         # gates floating and the op alternating with the logic, so the op is taken in reset
-        ".ic v(az)={vdd} v(ramp_rst)={vdd}",
+        "" if power_up else ".ic v(az)={vdd} v(ramp_rst)={vdd}",
         *channel,
         ".control",
         *control,
@@ -203,15 +214,62 @@ def run(simulation, name, conversions, trim_code, reset_idle=2e-6, extra_save=()
             "over": values[f"over_{index}"] > vdd / 2,
             "under": values[f"under_{index}"] > vdd / 2,
             "valid_time": got,
+            "reset_ramp": reset_ramp,
+        }
+        if index in undecided:
+            continue
+        conversion.results.update({
             # the reset count as the counter would take it, in half codes
             "d_rst": 2 * (values[f"trst{index}"] - reset_ramp) / CYCLE,
             "t_cds": values[f"tsig{index}"] - values[f"trst{index}"],
             "t_reset": values[f"trst{index}"],
-            "reset_ramp": reset_ramp,
             "reset_in_window": values[f"trst{index}"] < reset_ramp + RESET_CYCLES * CYCLE,
             "signal_in_window": values[f"tsig{index}"] < edge(conversion.end_edge),
-        }
+        })
     return log
+
+
+SYNCHRONISER_CODES = 2
+RESET_CROSSING_FIRST = 2
+WINDOW_MARGIN = 4
+
+
+def windows(conversion):
+    """Start and end of the reset and the signal ramp of a conversion."""
+    return {"reset": (cycle_start(conversion, RESET_RAMP_CYCLE), cycle_start(conversion, RESET_RAMP_CYCLE + RESET_CYCLES)),
+            "signal": (cycle_start(conversion, SIGNAL_RAMP_CYCLE), edge(conversion.end_edge))}
+
+
+def decision_order(t, difference, cmp, level, conversion):
+    """Why the comparator's decisions in a conversion are not real ones, or None.
+
+    difference is the summing node less hold less the balance offset. In each
+    window the summing node must rise through its balance before cmp rises, and
+    the reset crossing must fall between code 2 and 64 - L - 4, where L is the
+    latency from the crossing to the counter. Fills in the crossing code and L.
+    """
+    for window, (start, stop) in windows(conversion).items():
+        if np.interp(start, t, cmp) > level:
+            return f"cmp is high as the {window} ramp starts"
+        crossing = timing.crossings(t, difference, 0.0, rising=True)
+        crossing = crossing[(crossing >= start) & (crossing < stop)]
+        if crossing.size == 0:
+            return f"the summing node does not cross its balance in the {window} window"
+        rise = timing.crossings(t, cmp, level, rising=True)
+        rise = rise[rise >= start]
+        if rise.size == 0 or rise[0] >= stop:
+            return f"cmp does not rise in the {window} window"
+        if rise[0] < crossing[0]:
+            return f"cmp rose {(crossing[0] - rise[0]) * 1e9:.0f} ns before the summing node crossed in the {window} window"
+        if window == "reset":
+            code = (crossing[0] - start) / CYCLE
+            latency = (rise[0] - crossing[0]) / CYCLE + SYNCHRONISER_CODES
+            conversion.results["reset_crossing_code"] = code
+            conversion.results["latency_codes"] = latency
+            last = RESET_CYCLES - latency - WINDOW_MARGIN
+            if not RESET_CROSSING_FIRST <= code <= last:
+                return f"reset crossing at code {code:.1f}, outside {RESET_CROSSING_FIRST} to {last:.1f}"
+    return None
 
 
 def lost_decision(conversion, clipped_ok=True):

@@ -39,6 +39,32 @@ def variance(f, psd, t_i, tau_o, t_cds):
     return integrate(f, psd * shape)
 
 
+def resample(f, psd, per_decade=2000):
+    """The spectrum on a dense log grid, interpolated in log-log.
+
+    H_CDS^2 ripples with a period of 1/T_CDS in frequency, which a .noise grid
+    of 40 points a decade cannot follow for a full-scale T_CDS of 44 us.
+    """
+    f = np.asarray(f, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    check_spectrum(f, psd)
+    if np.any(psd <= 0):
+        raise ValueError("a spectrum to resample must be positive")
+    count = int(np.ceil(np.log10(f[-1] / f[0]) * per_decade)) + 1
+    dense = np.geomspace(f[0], f[-1], count)
+    return dense, np.exp(np.interp(np.log(dense), np.log(f), np.log(psd)))
+
+
+def worst_variance(f, psd, t_i, tau_o, intervals):
+    """The largest variance over a set of CDS intervals, and the interval that gives it."""
+    intervals = list(intervals)
+    if not intervals:
+        raise ValueError("no CDS interval given")
+    values = [variance(f, psd, t_i, tau_o, t_cds) for t_cds in intervals]
+    worst = int(np.argmax(values))
+    return values[worst], intervals[worst]
+
+
 def check_spectrum(f, psd):
     if f.ndim != 1 or f.shape != psd.shape or f.size < 10:
         raise ValueError("a spectrum needs matching frequency and PSD columns of 10 points or more")

@@ -1,6 +1,7 @@
+import numpy as np
 import pytest
 
-from cinder.conversion import Conversion, lost_decision, schedule
+from cinder.conversion import Conversion, decision_order, lost_decision, schedule
 
 
 def result(**changes):
@@ -51,3 +52,56 @@ def test_ramp_length_is_clamped():
     long, short = schedule([Conversion(0.1, 2000), Conversion(0.1, 0)], reset_idle=1e-6)
     assert long.end_edge - long.first_edge == 74 + 1088
     assert short.end_edge - short.first_edge == 75
+
+
+def dark_with_crossings(reset_code, reset_delay, signal_code, signal_delay, early_glitch=None):
+    """Waveforms of a dark conversion: the summing node rises through its
+    balance at the given codes of each ramp, and cmp follows after its delays."""
+    from cinder.bench import CYCLE
+    from cinder.conversion import windows
+    conversion = schedule([Conversion(0.0, 64)], reset_idle=1e-6)[0]
+    conversion.results = {}
+    spans = windows(conversion)
+    t = np.arange(0, spans["signal"][1] + 1e-6, 2e-9)
+    difference = np.full_like(t, -1e-3)
+    cmp = np.zeros_like(t)
+    for (start, stop), code, delay in ((spans["reset"], reset_code, reset_delay),
+                                       (spans["signal"], signal_code, signal_delay)):
+        crossing = start + code * CYCLE
+        inside = (t >= start) & (t < stop)
+        difference[inside] = (t[inside] - crossing) * 1e3
+        cmp[(t >= crossing + delay) & (t < stop)] = 1.2
+    if early_glitch is not None:
+        cmp[(t >= early_glitch) & (t < early_glitch + 20e-9)] = 1.2
+    return conversion, t, difference, cmp, spans
+
+
+def test_real_decisions_pass_and_give_crossing_code_and_latency():
+    conversion, t, difference, cmp, _ = dark_with_crossings(15, 1e-6, 15, 1e-6)
+    assert decision_order(t, difference, cmp, 0.6, conversion) is None
+    assert conversion.results["reset_crossing_code"] == pytest.approx(15, abs=0.1)
+    assert conversion.results["latency_codes"] == pytest.approx(25 + 2, abs=0.1)
+
+
+def test_comparator_that_ignores_its_input_is_caught():
+    # cmp rises at a fixed time after each ramp starts, before the summing node crosses
+    conversion, t, difference, cmp, spans = dark_with_crossings(30, -0.5e-6, 30, -0.5e-6)
+    assert "before the summing node crossed" in decision_order(t, difference, cmp, 0.6, conversion)
+
+
+def test_glitch_before_the_crossing_is_caught():
+    conversion, t, difference, cmp, spans = dark_with_crossings(15, 1e-6, 15, 1e-6)
+    _, _, _, glitched, _ = dark_with_crossings(15, 1e-6, 15, 1e-6, early_glitch=spans["signal"][0] + 100e-9)
+    assert decision_order(t, difference, glitched, 0.6, conversion)
+
+
+@pytest.mark.parametrize("reset_code, delay", [(1.0, 0.4e-6), (46, 0.6e-6), (23, 1.5e-6)])
+def test_reset_crossing_outside_its_window_is_caught(reset_code, delay):
+    conversion, t, difference, cmp, _ = dark_with_crossings(reset_code, delay, 15, delay)
+    assert "reset crossing" in decision_order(t, difference, cmp, 0.6, conversion)
+
+
+def test_comparator_high_at_the_ramp_start_is_caught():
+    conversion, t, difference, cmp, spans = dark_with_crossings(15, 1e-6, 15, 1e-6)
+    cmp[(t >= spans["signal"][0] - 100e-9) & (t < spans["signal"][0] + 100e-9)] = 1.2
+    assert "high as the signal ramp starts" in decision_order(t, difference, cmp, 0.6, conversion)

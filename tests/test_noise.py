@@ -124,3 +124,36 @@ def test_input_psd_keeps_a_second_pole():
     psd = noise.input_psd(f, 1e-15 * gain ** 2, gain, tau)
     assert psd[-1] < 1e-17
     assert psd[0] == pytest.approx(1e-15, rel=1e-3)
+
+
+def test_resample_keeps_a_power_law():
+    f = np.logspace(2, 8, 241)
+    dense, psd = noise.resample(f, 1e-12 / f)
+    assert dense[0] == pytest.approx(f[0]) and dense[-1] == pytest.approx(f[-1])
+    assert np.allclose(psd * dense, 1e-12, rtol=1e-9)
+    assert dense.size > 10 * f.size
+
+
+def test_resample_refuses_a_garbled_spectrum():
+    f = np.logspace(2, 8, 100)
+    with pytest.raises(ValueError):
+        noise.resample(f[::-1], np.full_like(f, 1e-15))
+    with pytest.raises(ValueError):
+        noise.resample(f, np.zeros_like(f))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_interval_is_picked_in_either_order(order):
+    # flicker noise grows with the CDS interval, so the longest one is the worst
+    f, psd = noise.resample(np.logspace(2, 8, 241), 1e-10 / np.logspace(2, 8, 241) + 2.6e-15)
+    intervals = [2.6e-6, 43.5e-6][::order]
+    value, interval = noise.worst_variance(f, psd, 1e-6, 3e-6, intervals)
+    assert interval == 43.5e-6
+    assert value == pytest.approx(noise.variance(f, psd, 1e-6, 3e-6, 43.5e-6))
+    assert value > 1.1 * noise.variance(f, psd, 1e-6, 3e-6, 2.6e-6)
+
+
+def test_worst_needs_an_interval():
+    f = np.logspace(2, 8, 100)
+    with pytest.raises(ValueError):
+        noise.worst_variance(f, np.full_like(f, 1e-15), 1e-6, 1e-6, [])

@@ -1,0 +1,53 @@
+from cinder import bench
+from cinder.comparator import balance, check_decisions, decision, probed
+from cinder.conversion import Conversion, cycle_start, lost_decision, schedule, RESET_RELEASE
+from cinder.spice import SimulationError, bench_main, figures, note
+
+RISE = 10e-6
+COUNT = 8
+# the first conversion that starts this long after the supply begins to rise is judged
+WAIT = 30e-6
+LOW = 37
+HIGH = 43
+
+
+def start(conversion):
+    return cycle_start(conversion, 2)
+
+
+def main(run):
+    code, _ = bench.trim_search(run)
+    conversions = [Conversion(signal=0.020, ramp_len=128) for _ in range(COUNT)]
+    schedule(conversions, 0.5e-6, RISE + RESET_RELEASE)
+    judged = [index for index, conversion in enumerate(conversions, 1) if start(conversion) >= WAIT]
+    if not judged:
+        raise SimulationError(f"no conversion starts after {WAIT * 1e6:.0f} us")
+    undecided = set(range(1, judged[0]))
+    table = probed(run, "power_up", conversions, code, reset_idle=0.5e-6, power_up=RISE, undecided=undecided)
+
+    for index, conversion in enumerate(conversions, 1):
+        note(f"conversion {index} from {start(conversion) * 1e6:.2f} us: cds {conversion.results['cds']}, "
+             f"over {conversion.results['over']}, under {conversion.results['under']}")
+    good = [LOW <= c.results["cds"] <= HIGH and not (c.results["over"] or c.results["under"]) for c in conversions]
+    if not good[-1]:
+        raise SimulationError(f"the last conversion, {start(conversions[-1]) * 1e6:.1f} us after the supply "
+                              f"began to rise, still reads {conversions[-1].results['cds']}")
+    first_good = len(good)
+    while first_good > 1 and good[first_good - 2]:
+        first_good -= 1
+
+    later = conversions[judged[0] - 1:]
+    point = decision(table, later[0].results["t_reset"])
+    check_decisions(table, later, balance(run, point, "power_up_balance") - point.hold, run.vdd, "power_up")
+    for conversion in later:
+        problem = lost_decision(conversion, clipped_ok=False)
+        if problem:
+            raise SimulationError(f"conversion from {start(conversion) * 1e6:.1f} us: {problem}")
+    figures(code_cds=later[0].results["cds"],
+            first_good_us=start(conversions[first_good - 1]) * 1e6,
+            judged_start_us=start(later[0]) * 1e6,
+            trim_code=code)
+
+
+if __name__ == "__main__":
+    bench_main(main)
