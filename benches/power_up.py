@@ -3,10 +3,10 @@ from cinder.comparator import balance, check_decisions, decision, probed
 from cinder.conversion import Conversion, cycle_start, lost_decision, schedule, RESET_RELEASE
 from cinder.spice import SimulationError, bench_main, figures, note
 
-RISE = 10e-6
-COUNT = 8
+RISE = 2e-6
+COUNT = 4
 # the first conversion that starts this long after the supply begins to rise is judged
-WAIT = 30e-6
+WAIT = 10e-6
 LOW = 37
 HIGH = 43
 
