@@ -3,7 +3,7 @@ COSIM  := $(BUILD)/cosim
 SYNTH  := $(BUILD)/synth
 RTL    := rtl/ctrl.sv rtl/ctrl_cosim.sv
 
-.PHONY: all cosim lint synth clean
+.PHONY: all cosim lint synth clean layout layout-image
 
 all: lint synth cosim
 
@@ -34,17 +34,29 @@ synth: $(RTL)
 	yosys -q -l $(SYNTH)/yosys.log -p '$(SYNTH_SCRIPT)'
 	@grep -E '^ +[0-9]+ +cells$$' $(SYNTH)/stat.txt | sed 's/^ */cells: /;s/ cells$$//'
 
+# the drawn comparator; rebuilt on every call, as it takes seconds
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+LAYOUT  := $(BUILD)/layout
+
+layout:
+	mkdir -p $(LAYOUT)
+	LAYOUT_OUT=$(LAYOUT)/comparator.gds $(KLAYOUT) -r layout/comparator.py
+
+layout-image: layout
+	$(KLAYOUT) -r layout/snapshot.py -rd gds=$(LAYOUT)/comparator.gds -rd image=doc/layout.png
+
 clean:
-	rm -rf $(COSIM) $(SYNTH)
+	rm -rf $(COSIM) $(SYNTH) $(LAYOUT)
 
 # whole-channel conversion at the typical corner
 convert: cosim
 	signoff sim signoff/cinder_slope.toml convert --corner typical
 
 # the project's tests and the whole sign-off
-check: cosim
+check: cosim layout
 	python3 -m pytest -q tests
-	@status=0; signoff run signoff/cinder_slope.toml || status=$$?; \
+	@status=0; signoff run signoff/comparator.toml || status=$$?; \
+	signoff run signoff/cinder_slope.toml || status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # datasheet plots from the last whole sign-off run (needs matplotlib)

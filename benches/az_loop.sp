@@ -4,16 +4,23 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 1u
 Xbias vdd 0 iref vbp_cmp vbp_cmp2 vbp_ramp vcp_ramp bias
 
-* pixel column and ramp node held in reset
+* pixel column
 Vpixel pixel_level 0 0.9
 Rpixel pixel_level pix 20k
 Cpixel pix 0 1p
-Rramp ramp 0 300
-Cramp ramp 0 16.1p
 
-* auto-zero closed, ramp reset released
+* ramp generator held in reset at trim code 15, with the neighbours' load
+Xramp vdd 0 ramp ramp_rst trim0 trim1 trim2 trim3 trim4 vbp_ramp vcp_ramp ramp_gen
+Xload ramp 0 cap_cmim w=51.64u l=51.64u
+Vtrim0 trim0 0 {vdd}
+Vtrim1 trim1 0 {vdd}
+Vtrim2 trim2 0 {vdd}
+Vtrim3 trim3 0 {vdd}
+Vtrim4 trim4 0 0
+
+* auto-zero closed; with az high the comparator ignores ramp_rst
 Vaz az 0 {vdd}
-Vramp_rst ramp_rst 0 0
+Vramp_rst ramp_rst 0 {vdd}
 Xcmp vdd 0 pix ramp az ramp_rst vbp_cmp vbp_cmp2 cmp comparator
 Ccmp cmp 0 5f
 

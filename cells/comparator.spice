@@ -10,16 +10,19 @@ XNreset out1_reset_n ramp_rst az_n vdd vss comparator_nand
 XIreset out1_reset out1_reset_n vdd vss comparator_inverter
 
 * input network, top plates on the floating nodes
-XCs sum pix cap_cmim w=18.2u l=18.2u
-XCr sum ramp cap_cmim w=18.2u l=18.2u
+* cs and cr in two units each, interleaved in the drawn array
+XCs1 sum pix cap_cmim w=12.87u l=12.87u
+XCs2 sum pix cap_cmim w=12.87u l=12.87u
+XCr1 sum ramp cap_cmim w=12.87u l=12.87u
+XCr2 sum ramp cap_cmim w=12.87u l=12.87u
 XCh1 hold vss cap_cmim w=18.2u l=18.2u
 XCh2 hold vss cap_cmim w=18.2u l=18.2u
 
 * auto-zero offset
-* the smallest cmim lifts hold by about 2.3 mV as az opens, which puts the
-* reset crossing about 15 to 21 codes into the reset ramp, so stage 1 has
-* left its reset state before the reset decision
-XCoffset hold az_n_late cap_cmim w=1.14u l=1.14u
+* the smallest cmim (1.3 um2 of mim at least) lifts hold by about 2.3 mV as
+* az opens, which puts the reset crossing about 15 to 21 codes into the reset
+* ramp, so stage 1 has left its reset state before the reset decision
+XCoffset hold az_n_late cap_cmim w=1.14u l=1.15u
 
 * auto-zero switches
 * each is a tee whose middle sits on the mirror node while open, so no
@@ -46,8 +49,15 @@ XM4b_sw boost4 az_p vss vss sg13_lv_nmos w=0.5u l=0.13u
 * input pair, weak inversion
 * 4 um2 of gate each, because thin-oxide gate leakage at fast grows with area
 * and with the summing node's swing below hold
-XM1 out1 sum tail vdd sg13_lv_pmos w=4u l=1u ng=2
-XM2 mirror hold tail vdd sg13_lv_pmos w=4u l=1u ng=2
+* four units a side, common-centroid in the drawn pair
+XM1a out1 sum tail vdd sg13_lv_pmos w=1u l=1u
+XM1b out1 sum tail vdd sg13_lv_pmos w=1u l=1u
+XM1c out1 sum tail vdd sg13_lv_pmos w=1u l=1u
+XM1d out1 sum tail vdd sg13_lv_pmos w=1u l=1u
+XM2a mirror hold tail vdd sg13_lv_pmos w=1u l=1u
+XM2b mirror hold tail vdd sg13_lv_pmos w=1u l=1u
+XM2c mirror hold tail vdd sg13_lv_pmos w=1u l=1u
+XM2d mirror hold tail vdd sg13_lv_pmos w=1u l=1u
 
 * mirror load
 * strong inversion near its zero-tc point holds the auto-zero level at
@@ -73,17 +83,6 @@ XMbuffer_limit buffer_source vbp_cmp2 vdd vdd sg13_lv_pmos w=1u l=4u
 XMbuffer_p out2_n out2 buffer_source vdd sg13_lv_pmos w=0.5u l=0.13u
 XMbuffer_n out2_n out2 vss vss sg13_lv_nmos w=0.3u l=4u
 XIbuffer cmp out2_n vdd vss comparator_inverter
-
-* wire loads
-XWsum sum vss cparasitic c=3f
-XWhold hold vss cparasitic c=3f
-XWsum_tee sum_tee vss cparasitic c=1f
-XWhold_tee hold_tee vss cparasitic c=1f
-XWtail tail vss cparasitic c=2f
-XWout1 out1 vss cparasitic c=2f
-XWmirror mirror vss cparasitic c=2f
-XWout2 out2 vss cparasitic c=2f
-XWout2_n out2_n vss cparasitic c=1f
 .ends comparator
 
 .subckt comparator_inverter out in vdd vss

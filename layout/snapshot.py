@@ -1,0 +1,11 @@
+import os
+
+import klayout.lay as lay
+
+# gds and image are given with klayout -rd
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.save_image(image, 900, 760)
