@@ -110,8 +110,8 @@ ROWS = [
     ("load_caps", "up", ["XCoffset", "XCbl"]),
 ]
 
-# nets whose spine runs on the left, beside the input capacitors
-LEFT_SPINES = ["sum", "hold"]
+# nets that get their spines first, so nearest their devices
+SPINE_FIRST = ["sum", "hold", "out1", "mirror", "tail", "sum_tee", "hold_tee", "out2"]
 
 # geometry in um
 GAP = 1.0
@@ -120,7 +120,8 @@ CHANNEL_MARGIN = 1.0
 TRACK_PITCH = 0.6
 TRACK_GAP = 0.5
 SPINE_PITCH = 0.6
-SPINE_MARGIN = 1.5
+SPINE_CLEAR = 0.55
+SPINE_STEP = 0.05
 VIA = 0.19
 PAD = 0.29
 WIRE = PAD
@@ -355,6 +356,41 @@ def pack(intervals):
     return levels
 
 
+def place_spines(arranged, sides, presence, spined):
+    """A metal4 spine for each net with tracks in several channels, at the
+    free column nearest the middle of its terminals. Bands alternate rows and
+    channels from the top; metal4 is found at the terminals that face down,
+    which stack up to it, and over the capacitors."""
+    bands = []
+    for index, ((_, _, items, _), (upper, lower, _, _)) in enumerate(zip(arranged, sides)):
+        blocked = [(x - SPINE_CLEAR, x + SPINE_CLEAR) for _, x, _, _ in lower]
+        blocked += [(x - SPINE_CLEAR, x + SPINE_CLEAR) for _, x, _, metal in upper if metal == "metal4"]
+        for element, x in items:
+            if element.kind == "cap":
+                bbox = element.cell.dbbox()
+                blocked.append((x + bbox.left - SPINE_CLEAR, x + bbox.right + SPINE_CLEAR))
+        bands.append(blocked)
+        if index < len(sides) - 1:
+            bands.append([(x - SPINE_CLEAR, x + SPINE_CLEAR) for _, x, _, _ in lower])
+    terminals = {}
+    for upper, lower, _, _ in sides:
+        for net, x, _, _ in upper + lower:
+            terminals.setdefault(net, []).append(x)
+    spine_x = {}
+    for net in spined:
+        first, last = 2 * min(presence[net]) + 1, 2 * max(presence[net]) + 1
+        xs = sorted(terminals[net])
+        centre = round(xs[len(xs) // 2] / SPINE_STEP) * SPINE_STEP
+        for step in range(100000):
+            x = centre + (step + 1) // 2 * SPINE_STEP * (1 if step % 2 else -1)
+            if all(not start < x < end for band in bands[first:last + 1] for start, end in band):
+                break
+        spine_x[net] = round(x, 3)
+        for band in bands[first:last + 1]:
+            band.append((x - SPINE_PITCH + 0.01, x + SPINE_PITCH - 0.01))
+    return spine_x
+
+
 def main():
     drawing = Drawing()
     top = drawing.top
@@ -404,13 +440,8 @@ def main():
         for net, *_ in above + below:
             presence.setdefault(net, set()).add(index)
     spined = sorted(net for net, where in presence.items() if len(where) > 1)
-    left = [net for net in LEFT_SPINES if net in spined]
-    right = [net for net in spined if net not in left]
-    spine_x = {}
-    for order, net in enumerate(left):
-        spine_x[net] = -SPINE_MARGIN - order * SPINE_PITCH
-    for order, net in enumerate(right):
-        spine_x[net] = width + SPINE_MARGIN + order * SPINE_PITCH
+    spined.sort(key=lambda net: SPINE_FIRST.index(net) if net in SPINE_FIRST else len(SPINE_FIRST))
+    spine_x = place_spines(arranged, sides, presence, spined)
 
     # tracks in each channel
     channel_levels = []
