@@ -93,8 +93,8 @@ PARTS = {"XMboost": 2}
 # the pair's units between two dummies
 ROWS = [
     ("input_caps", "down", ["XCh1", "XCs1", "XCr1", "XCr2", "XCs2", "XCh2"]),
-    ("pair_upper", "up", ["ntap", "pair_upper", "ntap", "XMtail", "ntap"]),
-    ("pair_lower", "down", ["ntap", "pair_lower", "ntap", "XMboost.1", "ntap", "XMboost.2",
+    ("pair_upper", "up", ["ntap", "XMtail", "ntap", "pair_upper", "ntap"]),
+    ("pair_lower", "down", ["ntap", "XMboost.1", "ntap", "pair_lower", "ntap", "XMboost.2",
                             "ntap"]),
     ("switches", "down", ["ntap", "XSsum1.XMp", "XSsum2.XMp", "XShold1.XMp", "XShold2.XMp",
                           "ntap", "ptap", "XSsum1.XMn", "XSsum2.XMn", "XSsum3", "XShold1.XMn",
@@ -109,6 +109,9 @@ ROWS = [
                         "XM3b_sw", "XM4b_sw", "ptap"]),
     ("load_caps", "up", ["XCoffset", "XCbl"]),
 ]
+
+# rows that hold the pair are shifted so that its units line up
+ALIGNED = ["pair_lower", "pair_upper"]
 
 # nets that get their spines first, so nearest their devices
 SPINE_FIRST = ["sum", "hold", "out1", "mirror", "tail", "sum_tee", "hold_tee", "out2"]
@@ -315,6 +318,7 @@ def draw_elements(drawing):
                 if token == "dummy":
                     elements.append(drawing.transistor(label, "pmos", PAIR_UNIT_W, PAIR_UNIT_L,
                                                        1, "vdd", "vdd", "vdd"))
+                    elements[-1].kind = "dummy"
                 else:
                     elements.append(drawing.tap(label, token))
                 continue
@@ -412,6 +416,14 @@ def main():
     for _, _, items, row_width in arranged:
         for item in items:
             item[1] += round((width - row_width) / 2, 2)
+    anchors = {}
+    for row_name, _, items, _ in arranged:
+        if row_name in ALIGNED:
+            anchors[row_name] = next(x for element, x in items if element.kind == "dummy")
+    for row_name, _, items, _ in arranged:
+        if row_name in ALIGNED:
+            for item in items:
+                item[1] += anchors[ALIGNED[0]] - anchors[row_name]
 
     # terminals per row and side, in row coordinates (y from the row's origin)
     sides = []
@@ -482,7 +494,7 @@ def main():
             top.insert(db.DCellInstArray(element.cell.cell_index(), trans))
 
             # one nwell over each run of pmos and ntap
-            if element.kind in ("pmos", "ntap"):
+            if element.kind in ("pmos", "dummy", "ntap"):
                 box = trans * element.cell.dbbox_per_layer(nwell)
                 run = box if run is None else run + box
             elif run is not None:
