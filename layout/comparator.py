@@ -347,12 +347,17 @@ def draw_elements(drawing):
     return rows
 
 
-def pack(intervals):
-    """Left-edge packing of (start, end, net) into track levels."""
+def pack(intervals, rank):
+    """Tracks (start, end, net) in levels from the top. A net whose terminals
+    are mostly in the row above gets a higher level, which keeps stubs short
+    and crossings few; nets whose spans do not overlap share a level."""
     levels = []
-    for start, end, net in sorted(intervals):
-        for level in levels:
-            if level[-1][1] + TRACK_GAP + PAD < start:
+    for start, end, net in sorted(intervals, key=lambda item: (-rank[item[2]], item[0])):
+        floor = max([index for index, level in enumerate(levels)
+                     if any(rank[other] > rank[net] for _, _, other in level)], default=0)
+        for level in levels[floor:]:
+            if all(end + TRACK_GAP + PAD < other_start or other_end + TRACK_GAP + PAD < start
+                   for other_start, other_end, _ in level):
                 level.append((start, end, net))
                 break
         else:
@@ -459,11 +464,16 @@ def main():
     channel_levels = []
     for above, below in channels:
         spans = {}
+        rank = {}
         for net, x, *_ in above + below:
             spans.setdefault(net, []).append(x)
             if net in spine_x:
                 spans[net].append(spine_x[net])
-        levels = pack([(min(xs), max(xs), net) for net, xs in spans.items()])
+        for net in spans:
+            up = sum(other == net for other, *_ in above)
+            down = sum(other == net for other, *_ in below)
+            rank[net] = round(up / (up + down), 1)
+        levels = pack([(min(xs), max(xs), net) for net, xs in spans.items()], rank)
         channel_levels.append(levels)
 
     # vertical placement
