@@ -210,7 +210,7 @@ class Drawing:
         if len(stripes) != fingers + 1 or len(fingers_x) != fingers:
             sys.exit(f"{name}: unexpected PCell geometry")
 
-        # source on the outer stripes, drain between
+        # sources on the even stripes, drains on the odd
         upper = []
         for index, x in enumerate(stripes):
             net = source if index % 2 == 0 else drain
