@@ -129,3 +129,85 @@ fix, and the test or run that covers it. A run named as pending is listed in
      - The comparator gets its layout and a configuration of kind analog
        that holds the noise and dark rows on the extracted netlist.
      - pending (layout, extraction and the analog configuration).
+
+Review of the first cut
+-----------------------
+
+The netlists, benches and sign-off run of the first cut were read again, and
+the logic was run in Icarus. These cases followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With the pixel 500 mV down, sum sits 0.15 to 0.22 V, the mirror caps
+       M1 at M2's current and out1 rises to the tail. M1 in triode puts its
+       whole gate voltage across the oxide, so 72 to 117 pA flow into sum
+       against 8 pA into hold at fast, and 500 mV reads 5 codes low.
+     - high
+     - A clamp holds out1 below the tail, so M1 stays saturated, and the
+       stage-1 reset pulls out1 to the clamp level. The pair was then widened
+       for 1/f noise.
+     - ``az_leakage`` at every corner (net leakage of sum and hold over the
+       span, at most 15 pA), ``convert`` at fast.
+   * - C2
+     - Noise was judged at the dark CDS interval only. The full-scale
+       interval read 212.7 uVrms at fast, above 200.
+     - high
+     - ``noise.cds_uvrms`` is the worst over the CDS intervals from dark to
+       full scale, with both ends printed. t_i was brought into 0.8 to
+       1.2 us and the pair given more gate area.
+     - ``noise`` at every corner.
+   * - C3
+     - The ramp's copy of iref was one 1 x 4 um NMOS with 3 to 6 % of current
+       mismatch, and the trim had only 4 to 5 % left at slow and fast.
+     - high
+     - The slope's current path is matched in strong inversion, and the trim
+       range covers the corners plus three sigma.
+     - ``trim_margin`` with mismatch samples at slow and fast.
+   * - C4
+     - A comparator that trips a fixed time after each ramp release read
+       cds 0 in the dark, and t_i taken from the next crossing in either
+       direction lowered the noise estimate.
+     - medium
+     - t_i is taken from the rising crossing of stage 2. Every channel bench
+       fails a run in which cmp is high as a ramp starts, cmp rises before
+       the summing node crosses its balance, or the reset crossing falls
+       outside codes 2 to 64 - L - 4.
+     - ``dark``, ``noise``, ``step``, ``convert``, ``power_up``;
+       ``tests/test_conversion.py``.
+   * - C5
+     - D_rst is 26 to 43 codes, so at ramp_len 1024 inputs above about 981
+       codes have no signal decision.
+     - medium
+     - The input range at ramp_len 1024 and the ramp_len that covers 512 mV
+       are measured and stated. ``convert`` converts 475 mV at ramp_len 1024.
+     - ``convert`` (third conversion, ``range_1024_codes`` and
+       ``ramp_len_full_span``).
+   * - C6
+     - A start from zero read a 20 mV step as 36 codes after 2 us.
+     - medium
+     - The wait from the supply's rise to the first good conversion is
+       measured at every corner and held by a bench.
+     - ``power_up_step`` at every corner.
+   * - L1 to L4
+     - cmp high through the signal window read cds 1013 with over; a 10 ns
+       glitch became the decision; the windows sit one cycle early against
+       the ramps; rst_n has no synchroniser.
+     - medium
+     - pending, with the logic's own bench.
+     - pending (``logic_bench``, ``logic_reset``).
+   * - N1
+     - The estimate refers the output spectrum through the passband gain and
+       one fitted pole, so the later poles stay in it. For a white input and
+       a second pole between 0.5 and 5 MHz it reads 3 to 26 % below the
+       referral through the whole response.
+     - medium
+     - pending, with a seeded transient-noise reference.
+     - pending (``noise_reference``).
