@@ -1,14 +1,16 @@
 .subckt ramp_gen vdd vss ramp ramp_rst trim0 trim1 trim2 trim3 trim4 vbp_ramp vcp_ramp
 
 * slope source
-* one atom is the bias reference's own device at about 1 nA, half a trim step
-* base of 84.5 %, then trim bits of 1, 2, 4, 8 and 16 %
-Xsrc_base src vbp_ramp vdd vdd sg13_lv_pmos w=0.5u l=4u m=169
-Xsrc0 bit0 vbp_ramp vdd vdd sg13_lv_pmos w=0.5u l=4u m=2
-Xsrc1 bit1 vbp_ramp vdd vdd sg13_lv_pmos w=0.5u l=4u m=4
-Xsrc2 bit2 vbp_ramp vdd vdd sg13_lv_pmos w=0.5u l=4u m=8
-Xsrc3 bit3 vbp_ramp vdd vdd sg13_lv_pmos w=0.5u l=4u m=16
-Xsrc4 bit4 vbp_ramp vdd vdd sg13_lv_pmos w=0.5u l=4u m=32
+* one atom is the bias reference's own device at about 1 nA, half a trim step,
+* base of 84.5 %, then trim bits of 1, 2, 4, 8 and 16 %. Atoms are 1 x 8 um, so
+* the arrays' area keeps their weak-inversion mismatch near 0.2 % and a width
+* error of one draw moves the current little.
+Xsrc_base src vbp_ramp vdd vdd sg13_lv_pmos w=1u l=8u m=169
+Xsrc0 bit0 vbp_ramp vdd vdd sg13_lv_pmos w=1u l=8u m=2
+Xsrc1 bit1 vbp_ramp vdd vdd sg13_lv_pmos w=1u l=8u m=4
+Xsrc2 bit2 vbp_ramp vdd vdd sg13_lv_pmos w=1u l=8u m=8
+Xsrc3 bit3 vbp_ramp vdd vdd sg13_lv_pmos w=1u l=8u m=16
+Xsrc4 bit4 vbp_ramp vdd vdd sg13_lv_pmos w=1u l=8u m=32
 
 * trim switches
 Xsw0 src trim0_n bit0 vdd sg13_lv_pmos w=0.5u l=0.5u

@@ -28,6 +28,21 @@ def predict(slopes, target=NOMINAL_SLOPE):
     return min(max(guess, CODES[0]), CODES[-1])
 
 
+def needed_code(low, high, target=NOMINAL_SLOPE):
+    """Code, not rounded, at which the line through the end codes' slopes meets the target."""
+    if not low > 0:
+        raise ValueError(f"code {CODES[0]} gave a slope of {low}")
+    if not high > low:
+        raise ValueError("the slope does not rise with the trim code")
+    return CODES[0] + (target - low) / (high - low) * (CODES[-1] - CODES[0])
+
+
+def margin(low, high, target=NOMINAL_SLOPE):
+    """Codes left between the needed code and the nearer end of the range; negative outside it."""
+    needed = needed_code(low, high, target)
+    return min(needed - CODES[0], CODES[-1] - needed)
+
+
 def search(measure, target=NOMINAL_SLOPE):
     """measure(codes) returns {code: slope}; returns the chosen code and every slope seen."""
     slopes = dict(measure([CODES[0], CODES[-1]]))
@@ -45,4 +60,4 @@ def search(measure, target=NOMINAL_SLOPE):
     raise RuntimeError(f"trim search did not settle after {len(slopes)} codes")
 
 # code found at the typical corner, reported at every corner as the untrimmed default
-TYPICAL_CODE = 15
+TYPICAL_CODE = 16

@@ -59,3 +59,20 @@ def test_falling_dac_fails():
 def test_dead_ramp_fails():
     with pytest.raises(ValueError):
         trim.nearest({0: 0.0, 31: NOMINAL_SLOPE})
+
+
+def test_needed_code_and_margin():
+    low, high = NOMINAL_SLOPE * 0.845, NOMINAL_SLOPE * 1.155
+    assert trim.needed_code(low, high) == pytest.approx(15.5)
+    assert trim.margin(low, high) == pytest.approx(15.5)
+    # a slope 10 % low at every code needs code 26.6, so 4.4 codes are left at the top
+    assert trim.margin(low * 0.9, high * 0.9) == pytest.approx(31 - (1 / 0.9 - 0.845) / 0.01)
+    assert trim.margin(low * 1.1, high * 1.1) == pytest.approx((1 / 1.1 - 0.845) / 0.01)
+    assert trim.margin(low * 0.7, high * 0.7) < 0
+
+
+def test_margin_of_a_bad_range_fails():
+    with pytest.raises(ValueError):
+        trim.margin(NOMINAL_SLOPE * 1.1, NOMINAL_SLOPE * 0.9)
+    with pytest.raises(ValueError):
+        trim.margin(0.0, NOMINAL_SLOPE)
