@@ -12,12 +12,12 @@ xramp vdd_ramp vss ramp ramp_rst trim0 trim1 trim2 trim3 trim4 vbp_ramp vcp_ramp
 xcmp vdd_cmp vss pix ramp az ramp_rst vbp_cmp vbp_cmp2 cmp comparator
 xload ramp vss cap_cmim w=51.64u l=51.64u
 
-* typical trim code 15
-vtrim0 trim0 vss {vdd}
-vtrim1 trim1 vss {vdd}
-vtrim2 trim2 vss {vdd}
-vtrim3 trim3 vss {vdd}
-vtrim4 trim4 vss 0
+* typical trim code 16
+vtrim0 trim0 vss 0
+vtrim1 trim1 vss 0
+vtrim2 trim2 vss 0
+vtrim3 trim3 vss 0
+vtrim4 trim4 vss {vdd}
 
 * pixel: 256 mV rows, reset level restored in each conversion's first cycle
 vpixel pixel_open vss pwl(0 0.8 3.9805u 0.8 4.0305u 0.544 45.0605u 0.544 45.1105u 0.8 47.9405u 0.8 47.9905u 0.544)

@@ -1,32 +1,89 @@
+import numpy as np
+
 from cinder import bench, ramp
-from cinder.spice import SimulationError, bench_main, figures, measures, note
+from cinder.spice import SimulationError, bench_main, figures, measures, note, read_table
 
 INL_LOW = 0.002
 INL_HIGH = bench.SPAN
 # drain current of the reset switch where it meets the ramp node
 SWITCH_CURRENT = "@n.xramp.xrst.nsg13_lv_nmos[ids]"
+RAMP_PORTS = ["vdd", "vss", "ramp", "ramp_rst", "trim0", "trim1", "trim2", "trim3", "trim4",
+              "vbp_ramp", "vcp_ramp"]
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+LEAK_TIME = 46.4e-6
+RESET_AGAIN = 46.5e-6
+
+
+def ramp_devices(netlist):
+    """(name, drain, gate, source, body) of every MOS device in the ramp_gen subcircuit."""
+    devices = []
+    inside = False
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == "ramp_gen":
+            inside = True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX" and len(words) > 5 and words[5] in MOS_MODELS:
+            devices.append(tuple(words[:5]))
+    if not devices:
+        raise SimulationError(f"no MOS device of ramp_gen found in {netlist}")
+    return devices
+
+
+def node(name):
+    return f"v({name})" if name in RAMP_PORTS else f"v(xramp.{name})"
+
+
+def oxide(table, devices):
+    """Largest gate-oxide voltage, gate to drain, source and body, and the device that sees it."""
+    worst = (-1.0, "")
+    for name, *terminals in devices:
+        drain, gate, source, body = (table[node(n).lower()] for n in terminals)
+        stress = max(np.max(np.abs(gate - other)) for other in (drain, source, body))
+        worst = max(worst, (float(stress), name))
+    return worst
 
 
 def leakage(run, code):
-    """Current that the off reset switch takes from the ramp held at the top of the span."""
+    """Leakage of the off reset switch with the ramp held at the top of the span, and the
+    largest gate-oxide voltage in the ramp generator over the ramp and the next reset."""
+    devices = ramp_devices(run.netlist)
+    nodes = sorted({node(n) for device in devices for n in device[1:]})
+    vdd = run.vdd
+    # the ramp is held at the top through the first reset and the ramp, then falls with
+    # the second reset, so both reset states see both ends of the span
+    top = bench.pwl([(0, bench.SPAN), (RESET_AGAIN, bench.SPAN), (RESET_AGAIN + 20e-9, 0)])
+    reset = bench.pwl([(0, vdd), (100e-9, vdd), (101e-9, 0), (RESET_AGAIN, 0),
+                       (RESET_AGAIN + 1e-9, vdd), (RESET_AGAIN + 300e-9, vdd),
+                       (RESET_AGAIN + 301e-9, 0)])
     body = "\n".join([
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
         "iref vdd iref 1u",
         "xbias vdd vss iref vbp_cmp vbp_cmp2 vbp_ramp vcp_ramp bias",
-        "xramp vdd vss ramp ramp_rst trim0 trim1 trim2 trim3 trim4 vbp_ramp vcp_ramp ramp_gen",
-        bench.trim_sources(code, run.vdd),
-        f"vtop ramp vss {bench.SPAN}",
-        "vramp_rst ramp_rst vss pwl(0 {vdd} 100n {vdd} 101n 0)",
+        "xramp " + " ".join(RAMP_PORTS) + " ramp_gen",
+        bench.trim_sources(code, vdd),
+        f"vtop ramp vss {top}",
+        f"vramp_rst ramp_rst vss {reset}",
         ".control",
-        f"save {SWITCH_CURRENT}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"save {SWITCH_CURRENT} " + " ".join(nodes),
         "* the pump droops over a ramp, so the leakage is taken where a 1088-code ramp ends",
-        "tran 1n 46.5u 0 100n",
-        f"meas tran switch_leak find {SWITCH_CURRENT} at=46.4u",
+        f"tran 1n {RESET_AGAIN + 2e-6:.4e} 0 100n",
+        f"meas tran switch_leak find {SWITCH_CURRENT} at={LEAK_TIME:.4e}",
+        "wrdata ramp_oxide.txt " + " ".join(nodes),
         ".endc",
     ])
     log = run.simulate("ramp_leakage", body, channel=False)
-    return measures(log, ["switch_leak"])["switch_leak"]
+    table = read_table(run.path("ramp_oxide.txt"), ["time"] + nodes)
+    if table["time"][-1] < RESET_AGAIN + 1e-6:
+        raise SimulationError("the leakage run stopped before the second reset")
+    return measures(log, ["switch_leak"])["switch_leak"], oxide(table, devices)
 
 
 def main(run):
@@ -36,9 +93,10 @@ def main(run):
     if v.max() < INL_HIGH:
         raise SimulationError(f"the ramp stops at {v.max():.4f} V, short of {INL_HIGH} V")
     inl = ramp.inl_lsb(t, v, INL_LOW, INL_HIGH)
-    leak = leakage(run, code)
+    leak, (stress, device) = leakage(run, code)
     note(f"trim code {code}, INL {inl:.3f} LSB, switch leakage {leak * 1e12:.2f} pA at {bench.SPAN} V")
-    figures(inl_lsb=inl, leakage_na=leak * 1e9, trim_code=code)
+    note(f"largest gate-oxide voltage {stress:.3f} V, on {device}")
+    figures(inl_lsb=inl, leakage_na=leak * 1e9, trim_code=code, oxide_v=stress)
 
 
 if __name__ == "__main__":

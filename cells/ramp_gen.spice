@@ -74,6 +74,10 @@ Xdel1_p kick1 kick0 vdd vdd sg13_lv_pmos w=0.3u l=1u
 Xdel1_n kick1 kick0 vss vss sg13_lv_nmos w=0.15u l=1u
 Xdel2_p kick kick1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 Xdel2_n kick kick1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* the long first stage dumps its channel charge onto kick0 at each fast edge of
+* rst_n, which threw kick0 0.45 V past the rails and put 1.8 V on the oxide of
+* the next stage at ff. 20 fF on kick0 keeps that bump near 0.15 V.
+Xdel_hold kick0 vss cap_cmim w=3.65u l=3.65u
 
 * pump capacitors
 * 0.26 pF of kick over 1.1 pF in all sets the depth near 0.22 vdd
