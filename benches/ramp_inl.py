@@ -1,6 +1,4 @@
-import numpy as np
-
-from cinder import bench, ramp
+from cinder import bench, oxide, ramp
 from cinder.spice import SimulationError, bench_main, figures, measures, note, read_table
 
 INL_LOW = 0.002
@@ -9,48 +7,18 @@ INL_HIGH = bench.SPAN
 SWITCH_CURRENT = "@n.xramp.xrst.nsg13_lv_nmos[ids]"
 RAMP_PORTS = ["vdd", "vss", "ramp", "ramp_rst", "trim0", "trim1", "trim2", "trim3", "trim4",
               "vbp_ramp", "vcp_ramp"]
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 LEAK_TIME = 46.4e-6
 RESET_AGAIN = 46.5e-6
-
-
-def ramp_devices(netlist):
-    """(name, drain, gate, source, body) of every MOS device in the ramp_gen subcircuit."""
-    devices = []
-    inside = False
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == "ramp_gen":
-            inside = True
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0] in "xX" and len(words) > 5 and words[5] in MOS_MODELS:
-            devices.append(tuple(words[:5]))
-    if not devices:
-        raise SimulationError(f"no MOS device of ramp_gen found in {netlist}")
-    return devices
 
 
 def node(name):
     return f"v({name})" if name in RAMP_PORTS else f"v(xramp.{name})"
 
 
-def oxide(table, devices):
-    """Largest gate-oxide voltage, gate to drain, source and body, and the device that sees it."""
-    worst = (-1.0, "")
-    for name, *terminals in devices:
-        drain, gate, source, body = (table[node(n).lower()] for n in terminals)
-        stress = max(np.max(np.abs(gate - other)) for other in (drain, source, body))
-        worst = max(worst, (float(stress), name))
-    return worst
-
-
 def leakage(run, code):
     """Leakage of the off reset switch with the ramp held at the top of the span, and the
     largest gate-oxide voltage in the ramp generator over the ramp and the next reset."""
-    devices = ramp_devices(run.netlist)
+    devices = oxide.devices(run.netlist.read_text(), "ramp_gen")
     nodes = sorted({node(n) for device in devices for n in device[1:]})
     vdd = run.vdd
     # the ramp is held at the top through the first reset and the ramp, then falls with
@@ -83,7 +51,8 @@ def leakage(run, code):
     table = read_table(run.path("ramp_oxide.txt"), ["time"] + nodes)
     if table["time"][-1] < RESET_AGAIN + 1e-6:
         raise SimulationError("the leakage run stopped before the second reset")
-    return measures(log, ["switch_leak"])["switch_leak"], oxide(table, devices)
+    voltages = {name: table[node(name).lower()] for device in devices for name in device[1:]}
+    return measures(log, ["switch_leak"])["switch_leak"], oxide.largest(voltages, devices)
 
 
 def main(run):

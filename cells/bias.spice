@@ -5,10 +5,9 @@
 * vgs, so the 1:5 ratios hold for any drain above about 0.45 V
 Xref_cas iref iref ref_mid vss sg13_lv_nmos w=1u l=4u m=5
 
-* the bottom diode is five separate 2 x 50 um units in moderate to strong
-* inversion (gm/id near 11), and every copy is one more such unit. The ramp's
-* copy then matches the reference to about 0.5 %, where 1 x 4 um units in weak
-* inversion gave 4 to 5 %.
+* the bottom diode is five separate 2 x 50 um units near gm/id of 11, and each
+* copy is one more unit, so the ramp's copy matches the reference to about
+* 0.5 % where a 1 x 4 um copy in weak inversion missed it by 4 %
 Xref_bot0 ref_mid ref_mid vss vss sg13_lv_nmos w=2u l=50u
 Xref_bot1 ref_mid ref_mid vss vss sg13_lv_nmos w=2u l=50u
 Xref_bot2 ref_mid ref_mid vss vss sg13_lv_nmos w=2u l=50u

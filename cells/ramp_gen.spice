@@ -2,9 +2,10 @@
 
 * slope source
 * one atom is the bias reference's own device at about 1 nA, half a trim step,
-* base of 84.5 %, then trim bits of 1, 2, 4, 8 and 16 %. Atoms are 1 x 8 um, so
-* the arrays' area keeps their weak-inversion mismatch near 0.2 % and a width
-* error of one draw moves the current little.
+* so the base is 84.5 % and the trim bits are 1, 2, 4, 8 and 16 %
+* 1 x 8 um atoms keep each array's weak-inversion mismatch near 0.2 %. The kit
+* scales the vt draw of an m array by its whole area but gives it one width
+* draw, which moves a 1 um atom's current about 0.3 %.
 Xsrc_base src vbp_ramp vdd vdd sg13_lv_pmos w=1u l=8u m=169
 Xsrc0 bit0 vbp_ramp vdd vdd sg13_lv_pmos w=1u l=8u m=2
 Xsrc1 bit1 vbp_ramp vdd vdd sg13_lv_pmos w=1u l=8u m=4
@@ -55,8 +56,9 @@ Xin_n rst_n ramp_rst vss vss sg13_lv_nmos w=0.3u l=0.13u
 * gate sits below it, which cuts the pull-up's drain leakage into pump
 Xgate_p gate_up rst_n vdd vdd sg13_lv_pmos w=0.3u l=1u
 Xgate_guard gate vss gate_up vdd sg13_lv_pmos w=0.3u l=0.13u
-* gate_n carries vdd plus the pump depth across its oxide (1.6 V at ff),
-* and its small area keeps the tunnelling current out of pump low
+* gate_n carries vdd plus the pump depth across its oxide, 1.60 V at ff
+* against the 1.65 V that the process allows, and its small area keeps the
+* tunnelling current out of pump low
 Xgate_n gate rst_n pump pump sg13_lv_nmos w=0.15u l=0.13u
 
 * pump clamp
