@@ -1,14 +1,17 @@
 .subckt ramp_gen vdd vss ramp ramp_rst trim0 trim1 trim2 trim3 trim4 vbp_ramp vcp_ramp
 
 * slope source
-* one atom is the bias reference's own device at about 1 nA, half a trim step
-* base of 84.5 %, then trim bits of 1, 2, 4, 8 and 16 %
-Xsrc_base src vbp_ramp vdd vdd sg13_lv_pmos w=0.5u l=4u m=169
-Xsrc0 bit0 vbp_ramp vdd vdd sg13_lv_pmos w=0.5u l=4u m=2
-Xsrc1 bit1 vbp_ramp vdd vdd sg13_lv_pmos w=0.5u l=4u m=4
-Xsrc2 bit2 vbp_ramp vdd vdd sg13_lv_pmos w=0.5u l=4u m=8
-Xsrc3 bit3 vbp_ramp vdd vdd sg13_lv_pmos w=0.5u l=4u m=16
-Xsrc4 bit4 vbp_ramp vdd vdd sg13_lv_pmos w=0.5u l=4u m=32
+* one atom is the bias reference's own device at about 1 nA, half a trim step,
+* so the base is 84.5 % and the trim bits are 1, 2, 4, 8 and 16 %
+* 1 x 8 um atoms keep each array's weak-inversion mismatch near 0.2 %. The kit
+* scales the vt draw of an m array by its whole area but gives it one width
+* draw, which moves a 1 um atom's current about 0.3 %.
+Xsrc_base src vbp_ramp vdd vdd sg13_lv_pmos w=1u l=8u m=169
+Xsrc0 bit0 vbp_ramp vdd vdd sg13_lv_pmos w=1u l=8u m=2
+Xsrc1 bit1 vbp_ramp vdd vdd sg13_lv_pmos w=1u l=8u m=4
+Xsrc2 bit2 vbp_ramp vdd vdd sg13_lv_pmos w=1u l=8u m=8
+Xsrc3 bit3 vbp_ramp vdd vdd sg13_lv_pmos w=1u l=8u m=16
+Xsrc4 bit4 vbp_ramp vdd vdd sg13_lv_pmos w=1u l=8u m=32
 
 * trim switches
 Xsw0 src trim0_n bit0 vdd sg13_lv_pmos w=0.5u l=0.5u
@@ -53,8 +56,9 @@ Xin_n rst_n ramp_rst vss vss sg13_lv_nmos w=0.3u l=0.13u
 * gate sits below it, which cuts the pull-up's drain leakage into pump
 Xgate_p gate_up rst_n vdd vdd sg13_lv_pmos w=0.3u l=1u
 Xgate_guard gate vss gate_up vdd sg13_lv_pmos w=0.3u l=0.13u
-* gate_n carries vdd plus the pump depth across its oxide (1.6 V at ff),
-* and its small area keeps the tunnelling current out of pump low
+* gate_n carries vdd plus the pump depth across its oxide, 1.60 V at ff
+* against the 1.65 V that the process allows, and its small area keeps the
+* tunnelling current out of pump low
 Xgate_n gate rst_n pump pump sg13_lv_nmos w=0.15u l=0.13u
 
 * pump clamp
@@ -72,6 +76,10 @@ Xdel1_p kick1 kick0 vdd vdd sg13_lv_pmos w=0.3u l=1u
 Xdel1_n kick1 kick0 vss vss sg13_lv_nmos w=0.15u l=1u
 Xdel2_p kick kick1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 Xdel2_n kick kick1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* the long first stage dumps its channel charge onto kick0 at each fast edge of
+* rst_n, which threw kick0 0.45 V past the rails and put 1.8 V on the oxide of
+* the next stage at ff. 20 fF on kick0 keeps that bump near 0.15 V.
+Xdel_hold kick0 vss cap_cmim w=3.65u l=3.65u
 
 * pump capacitors
 * 0.26 pF of kick over 1.1 pF in all sets the depth near 0.22 vdd
