@@ -32,6 +32,27 @@ Pump droop of 72 mV over a ramp at fast
    clamp devices in series and a guard PMOS on the gate pull-up. The leakage
    is now 0.25 nA and the droop 11 mV.
 
+Slope mismatch of 4.3 to 4.6 % sigma
+   Cause: the ramp's copy of the reference was one 1 x 4 um NMOS near gm/Id
+   of 20, and the reference diode itself was no better, so no copy of it
+   could match to 1 %. Ten mismatch samples of ``ramp_match`` left margins
+   down to -1.2 codes at slow and -3.5 at fast. Fix: the bottom diode is five
+   separate 2 x 50 um units near gm/Id of 11, and every copy is one more
+   such unit. The slope sigma is now 0.58 to 0.65 % (``ramp_match``, 10
+   samples at slow and fast).
+
+Shared width draw of the ramp atoms
+   Cause: the kit draws width and length mismatch once an instance and does
+   not divide it by m, so an array of 0.5 um atoms moved by 0.7 % as one.
+   Fix: atoms of 1 x 8 um, whose width draw is worth 0.34 %.
+
+Gate oxide of the kick delay at 1.81 V
+   Cause: the long first stage of the kick delay dumped its channel charge
+   onto kick0 at each fast edge of rst_n and threw it 0.45 V past the rails,
+   so Xdel1_n saw 1.81 V at fast (``ramp_inl``, oxide figure). Fix: 20 fF of
+   cap_cmim on kick0. The largest oxide voltage is now the static one of
+   Xgate_n, 1.60 V at fast against the 1.65 V rating.
+
 Reset from the top of the ramp incomplete at slow
    Cause: a 4 um switch is current-limited while its drain is high, and left
    63 uV (0.13 LSB) after one cycle from 544 mV. Fix: a 5 um switch, which
@@ -102,8 +123,41 @@ Operating point of the channel failed at fast
    (uic) was tried first and read a 20 mV step as 36 codes at typical,
    because 2 us after power-up is too short for the channel to settle.
 
+Full-scale noise estimate 4 % off
+   Cause: H_CDS^2 ripples with a period of 1/T_CDS in frequency, which the
+   .noise grid of 40 points a decade cannot follow for a full-scale T_CDS
+   of 44 us. The first cut read 191.1 uVrms at typical for that interval.
+   Fix: the spectrum is interpolated in log-log onto 2000 points a decade
+   before it is integrated, which read 183.6 uVrms for the same comparator
+   (``noise`` at typical, scratch run).
+
 Dark run stopped with a timestep too small
    Cause: the seeded noise source stepped every 20 ns on the clock's own
    edges, and one mismatch sample (seed 9 at typical) stopped at 80 ns on the
    shared breakpoint. Fix: the noise steps are delayed 7 ns from the clock
    edges.
+
+Comparator layout
+-----------------
+
+Narrow NMOS gate open in LVS
+   Cause: the kit's PCell starts the poly of a 0.15 um device at another
+   height, so the gate strap missed it. Fix: the strap reaches down to the
+   PCell's own poly.
+
+Minimum-area and notch errors on Metal1 to Metal3
+   Cause: via pads and the gate bar were under the minimum area, and
+   0.29 um pads on 0.26 um tracks left 0.14 um notches. Fix: inner pads of
+   0.29 x 0.5 um, a 0.36 um gate bar, and tracks and stubs 0.29 um wide.
+
+Offset capacitor under the MIM area rule
+   Cause: the kit's smallest cap_cmim, 1.14 x 1.14 um, is under the 1.3 um2
+   of MIM.f, and its TopMetal1 is narrower than TM1.a allows. Fix: 1.14 x
+   1.15 um, with a 1.64 um TopMetal1 bar over it.
+
+Wiring capacitance of the first draft
+   Cause: every net's vertical spine ran at the right edge of the block,
+   which put 118 fF on out1 and 116 fF on mirror and left 60.5 deg of phase
+   margin in the auto-zero loop at slow. Fix: each spine runs at the free
+   column nearest its net's devices, and each channel orders its tracks by
+   the side from which their terminals come.
