@@ -244,13 +244,12 @@ def decision_order(t, difference, cmp, level, conversion):
     """Why the comparator's decisions in a conversion are not real ones, or None.
 
     difference is the summing node less hold less the balance offset. In each
-    window the summing node must rise through its balance before cmp rises, and
-    the reset crossing must fall between code 2 and 64 - L - 4, where L is the
-    latency from the crossing to the counter. Fills in the crossing code and L.
+    window cmp must be low when the summing node rises through its balance and
+    must rise only after it. The reset crossing must fall between code 2 and
+    64 - L - 4, where L is the latency from the crossing to the counter. Fills
+    in the crossing code and L.
     """
     for window, (start, stop) in windows(conversion).items():
-        if np.interp(start, t, cmp) > level:
-            return f"cmp is high as the {window} ramp starts"
         crossing = timing.crossings(t, difference, 0.0, rising=True)
         crossing = crossing[(crossing >= start) & (crossing < stop)]
         if crossing.size == 0:
@@ -261,6 +260,8 @@ def decision_order(t, difference, cmp, level, conversion):
             return f"cmp does not rise in the {window} window"
         if rise[0] < crossing[0]:
             return f"cmp rose {(crossing[0] - rise[0]) * 1e9:.0f} ns before the summing node crossed in the {window} window"
+        if np.interp(crossing[0], t, cmp) > level:
+            return f"cmp is still high when the summing node crosses in the {window} window"
         if window == "reset":
             code = (crossing[0] - start) / CYCLE
             latency = (rise[0] - crossing[0]) / CYCLE + SYNCHRONISER_CODES

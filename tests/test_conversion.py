@@ -101,7 +101,14 @@ def test_reset_crossing_outside_its_window_is_caught(reset_code, delay):
     assert "reset crossing" in decision_order(t, difference, cmp, 0.6, conversion)
 
 
-def test_comparator_high_at_the_ramp_start_is_caught():
+def test_comparator_still_high_at_the_crossing_is_caught():
+    conversion, t, difference, cmp, spans = dark_with_crossings(15, 1e-6, 15, 1e-6)
+    cmp[(t >= spans["signal"][0] - 100e-9) & (t < spans["signal"][0] + 15.5 * 40e-9)] = 1.2
+    assert "still high when the summing node crosses in the signal" in decision_order(
+        t, difference, cmp, 0.6, conversion)
+
+
+def test_buffer_recovering_after_the_ramp_start_passes():
     conversion, t, difference, cmp, spans = dark_with_crossings(15, 1e-6, 15, 1e-6)
     cmp[(t >= spans["signal"][0] - 100e-9) & (t < spans["signal"][0] + 100e-9)] = 1.2
-    assert "high as the signal ramp starts" in decision_order(t, difference, cmp, 0.6, conversion)
+    assert decision_order(t, difference, cmp, 0.6, conversion) is None
