@@ -21,7 +21,7 @@ Ccmp cmp 0 5f
 * the loop closes inside the comparator, so it is not cut; two injections
 * give the 2x2 impedance matrix of these nodes, and the return ratio of the
 * input pair follows from it with the switch path taken as reciprocal
-Isum 0 xcmp.hold dc 0 ac 1
+Ihold 0 xcmp.hold dc 0 ac 1
 Iout1 0 xcmp.out1 dc 0 ac 0
 
 .control
@@ -30,7 +30,7 @@ let z11 = v(xcmp.hold)
 let z21 = v(xcmp.out1)
 set first = $curplot
 
-alter isum acmag=0
+alter ihold acmag=0
 alter iout1 acmag=1
 ac dec 40 1k 1g
 let z11 = {$first}.z11

@@ -15,16 +15,20 @@ XCr sum ramp cap_cmim w=18.2u l=18.2u
 XCh1 hold vss cap_cmim w=18.2u l=18.2u
 XCh2 hold vss cap_cmim w=18.2u l=18.2u
 
-* auto-zero offset
-* the smallest cmim lifts hold by about 2.3 mV as az opens, so the reset
-* crossing falls well inside the reset ramp
-XCoffset hold az_n_late cap_cmim w=1.14u l=1.14u
-
 * auto-zero level of the summing node, 0.2 uA
 * a long nmos diode near its zero-tc point holds about 0.45 V at every corner,
 * which keeps the summing node above 0.2 V over the span
 XMlevel_source level vbp_cmp vdd vdd sg13_lv_pmos w=1u l=4u
 XMlevel level level vss vss sg13_lv_nmos w=0.3u l=20u
+
+* level boost to 4.2 uA during auto-zero
+* the summing node dumps up to 0.25 pC on the level node when the pixel
+* returns from a bright row; twenty more copies of the diode at the same
+* density absorb it within the pre-run without moving the level
+XMlevel_boost_source level_boost vbp_cmp vdd vdd sg13_lv_pmos w=1u l=4u m=20
+XMlevel_boost_sw level az_n level_boost vdd sg13_lv_pmos w=1u l=0.13u
+XMlevel_boost level level level_boost_n vss sg13_lv_nmos w=0.3u l=20u m=20
+XMlevel_boost_nsw level_boost_n az_p vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * auto-zero switches
 * sum is sampled on the level node; hold closes the loop around stage 1, and
