@@ -15,6 +15,11 @@ XCr sum ramp cap_cmim w=18.2u l=18.2u
 XCh1 hold vss cap_cmim w=18.2u l=18.2u
 XCh2 hold vss cap_cmim w=18.2u l=18.2u
 
+* auto-zero offset
+* the smallest cmim lifts hold by about 2.3 mV as az opens, so stage 1 has
+* left its reset state before the reset decision
+XCoffset hold az_n_late cap_cmim w=1.14u l=1.14u
+
 * auto-zero level of the summing node, 0.2 uA
 * a long nmos diode near its zero-tc point holds about 0.45 V at every corner,
 * which keeps the summing node above 0.2 V over the span
