@@ -20,26 +20,27 @@ XCh2 hold vss cap_cmim w=18.2u l=18.2u
 * left its reset state before the reset decision
 XCoffset hold az_n_late cap_cmim w=1.14u l=1.14u
 
-* auto-zero level of the summing node, 0.2 uA
+* auto-zero level and replica bias, 0.2 uA
 * a long nmos diode near its zero-tc point holds about 0.45 V at every corner,
 * which keeps the summing node above 0.2 V over the span
 XMlevel_source level vbp_cmp vdd vdd sg13_lv_pmos w=1u l=4u
 XMlevel level level vss vss sg13_lv_nmos w=0.3u l=20u
 
-* level boost to 4.2 uA during auto-zero
-* the summing node dumps up to 0.25 pC on the level node when the pixel
-* returns from a bright row; twenty more copies of the diode at the same
-* density absorb it within the pre-run without moving the level
-XMlevel_boost_source level_boost vbp_cmp vdd vdd sg13_lv_pmos w=1u l=4u m=20
-XMlevel_boost_sw level az_n level_boost vdd sg13_lv_pmos w=1u l=0.13u
-XMlevel_boost level level level_boost_n vss sg13_lv_nmos w=0.3u l=20u m=20
-XMlevel_boost_nsw level_boost_n az_p vss vss sg13_lv_nmos w=0.5u l=0.13u
+* auto-zero target of the summing node, 4 uA during auto-zero
+* twenty copies of the level diode at its current density take the charge
+* that the summing node dumps when the pixel returns from a bright row; the
+* node floats near the level while az is open, which keeps the sum switch
+* off with no voltage across it, and the level itself is never disturbed
+XMtarget_source target_source vbp_cmp vdd vdd sg13_lv_pmos w=1u l=4u m=20
+XMtarget_sw target az_n target_source vdd sg13_lv_pmos w=1u l=0.13u
+XMtarget target target target_n vss sg13_lv_nmos w=0.3u l=20u m=20
+XMtarget_nsw target_n az_p vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * auto-zero switches
-* sum is sampled on the level node; hold closes the loop around stage 1, and
+* sum is sampled on the target node; hold closes the loop around stage 1, and
 * its tee middle sits on the level node while open, so no switch terminal on
 * sum or hold faces a rail (leakage at fast)
-XSsum sum level az_p az_n vdd vss comparator_switch
+XSsum sum target az_p az_n vdd vss comparator_switch
 XShold1 hold hold_tee az_p az_n vdd vss comparator_switch
 XShold2 hold_tee out1 az_p az_n vdd vss comparator_switch
 XShold3 hold_tee az_n_late level vss sg13_lv_nmos w=0.3u l=0.13u
@@ -104,6 +105,7 @@ XWsum sum vss cparasitic c=3f
 XWhold hold vss cparasitic c=3f
 XWhold_tee hold_tee vss cparasitic c=1f
 XWlevel level vss cparasitic c=1f
+XWtarget target vss cparasitic c=1f
 XWtail tail vss cparasitic c=2f
 XWout1 out1 vss cparasitic c=2f
 XWmirror mirror vss cparasitic c=2f
