@@ -110,14 +110,13 @@ ROWS = [
     ("input_caps", "down", ["XCh1", "XCs1", "XCr1", "XCr2", "XCs2", "XCh2"]),
     ("pair", "up", ["ntap", "XMboost.1", "ntap", "pair_tap", "pair", "XMdummy", "pair_tap",
                     "ntap", "XMboost.2", "ntap"]),
-    ("switches", "down", ["ntap", "XMtail", "ntap", "XShold2.XMp", "XShold1.XMp", "XSsum.XMp",
-                          "XMboost_sw", "ntap", "ptap", "XSsum.XMn", "XShold1.XMn",
-                          "XShold2.XMn", "XShold3", "ptap", "XCoffset"]),
-    ("mirror", "up", ["ptap", "XMinvert", "ptap", "XM3b", "ptap", "XM3", "XM4", "ptap", "XM4b",
-                      "ptap", "XM3b_sw", "XM4b_sw", "XMreset", "ptap"]),
+    ("stage_1", "down", ["ptap", "XSsum.XMn", "XShold1.XMn", "XShold3", "ptap", "ntap", "XSsum.XMp",
+                         "XShold1.XMp", "XShold2.XMp", "ntap", "ptap", "XShold2.XMn", "XMreset", "XM3",
+                         "ptap", "XM3b", "XM3b_sw", "ptap", "XM4", "ptap", "XM4b", "XM4b_sw", "ptap"]),
+    ("inverter", "up", ["ntap", "XMboost_sw", "ntap", "ptap", "XMinvert", "ptap", "XCoffset"]),
     ("pmos_bias", "down", ["ntap", "XMtarget_source.1", "ntap", "XMtarget_source.2", "ntap",
                            "XMtarget_source.3", "ntap", "XMtarget_source.4", "ntap"]),
-    ("pmos_misc", "up", ["ntap", "XMlevel_source", "XMtarget_sw", "XMbuffer_load",
+    ("pmos_misc", "up", ["ntap", "XMtail", "ntap", "XMlevel_source", "XMtarget_sw", "XMbuffer_load",
                          "XMinvert_diode", "XM8", "ntap", "XIaz1.XMp", "XIaz2.XMp", "XIaz3.XMp",
                          "XNreset.XMpa", "XNreset.XMpb", "XIreset.XMp", "XIbuffer.XMp", "ntap"]),
     ("nmos_misc", "down", ["ptap", "XMtarget_nsw", "XMclear", "XMclear_az", "XMbuffer_n",
@@ -134,10 +133,16 @@ ROWS = [
 # nets that get their spines first, so nearest their devices
 SPINE_FIRST = ["sum", "hold", "out1", "mirror", "tail", "target", "hold_tee", "level", "out2"]
 
+# nets whose tracks lie next to the row that holds most of their terminals,
+# so their stubs are short; the az loop's phase margin is lost to the
+# capacitance of out1
+SHORT_STUBS = ["out1", "mirror", "hold_tee"]
+
 # geometry in um
 GAP = 1.0
 CAP_GAP = 3.0
 WELL_GAP = 1.8
+NECK_LENGTH = 2.0
 CHANNEL_MARGIN = 1.0
 TRACK_PITCH = 0.6
 TRACK_GAP = 0.5
@@ -243,9 +248,15 @@ class Drawing:
         centres = [(left + right) / 2 for left, right in fingers_x]
         strap_left = min(fingers_x[0][0], centres[0] - 0.15)
         strap_right = max(fingers_x[-1][1], centres[-1] + 0.15)
-        for left, right in fingers_x:
-            self.rect(cell, "gatpoly", left, -0.30, right, poly_bottom + 0.01)
-        self.rect(cell, "gatpoly", strap_left, -0.66, strap_right, -0.30)
+        if length < NECK_LENGTH:
+            for left, right in fingers_x:
+                self.rect(cell, "gatpoly", left, -0.30, right, poly_bottom + 0.01)
+            self.rect(cell, "gatpoly", strap_left, -0.66, strap_right, -0.30)
+        else:
+            # long fingers meet the metal1 bar through a narrow poly neck each,
+            # because a strap along the whole gate adds field capacitance to it
+            for x in centres:
+                self.rect(cell, "gatpoly", x - 0.15, -0.66, x + 0.15, poly_bottom + 0.01)
         for x in centres:
             self.square(cell, "cont", x, -0.48, 0.08)
         middle = round((centres[0] + centres[-1]) / 2, 3)
@@ -481,7 +492,7 @@ def main():
 
     # tracks in each channel
     channel_levels = []
-    for above, below in channels:
+    for index, (above, below) in enumerate(channels):
         spans = {}
         rank = {}
         for net, x, *_ in above + below:
@@ -491,7 +502,12 @@ def main():
         for net in spans:
             up = sum(other == net for other, *_ in above)
             down = sum(other == net for other, *_ in below)
+            if net in spine_x:
+                up += min(presence[net]) < index
+                down += max(presence[net]) > index
             rank[net] = round(up / (up + down), 1)
+            if net in SHORT_STUBS:
+                rank[net] = 1.1 if up > down else -0.1
         # a track with one terminal is stretched to the minimum metal3 area
         intervals = []
         for net, xs in spans.items():
