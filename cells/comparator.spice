@@ -80,7 +80,7 @@ XMreset out1 out1_reset vss vss sg13_lv_nmos w=0.3u l=0.13u
 * stage-1 current inverter
 * a copy of the level diode turns out1 into a current that reaches 0.2 uA
 * exactly at the auto-zero level; its limit of 0.4 uA sets the stage-2 slew
-XMinvert invert_diode out1 invert_limit vss sg13_lv_nmos w=0.3u l=20u
+XMinvert invert_diode out1 invert_limit vss sg13_lv_nmos w=0.45u l=20u
 XMinvert_limit invert_limit level vss vss sg13_lv_nmos w=0.3u l=20u m=2
 XMinvert_diode invert_diode invert_diode vdd vdd sg13_lv_pmos w=1u l=1u
 
