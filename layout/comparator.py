@@ -36,7 +36,7 @@ TRANSISTORS = [
     ("XMtarget", "nmos", 0.3, 20.0, 20, "target", "target", "target_n"),
     ("XMtarget_nsw", "nmos", 0.5, 0.13, 1, "target_n", "az_p", "vss"),
     ("XShold3", "nmos", 0.3, 0.13, 1, "hold_tee", "az_n_late", "level"),
-    ("XMinvert", "nmos", 0.3, 20.0, 1, "invert_diode", "out1", "invert_limit"),
+    ("XMinvert", "nmos", 0.45, 20.0, 1, "invert_diode", "out1", "invert_limit"),
     ("XMinvert_limit", "nmos", 0.3, 20.0, 2, "invert_limit", "level", "vss"),
     ("XMinvert_diode", "pmos", 1.0, 1.0, 1, "invert_diode", "invert_diode", "vdd"),
     ("XM8", "pmos", 1.0, 1.0, 2, "out2", "invert_diode", "vdd"),
@@ -134,8 +134,8 @@ ROWS = [
 SPINE_FIRST = ["sum", "hold", "out1", "mirror", "tail", "target", "hold_tee", "level", "out2"]
 
 # nets whose tracks lie next to the row that holds most of their terminals,
-# so their stubs are short; the az loop's phase margin is lost to the
-# capacitance of out1
+# the first nearest, so their stubs are short, with more space to the tracks
+# beside them; the az loop's phase margin is lost to the capacitance of out1
 SHORT_STUBS = ["out1", "mirror", "hold_tee"]
 
 # geometry in um
@@ -143,6 +143,7 @@ GAP = 1.0
 CAP_GAP = 3.0
 WELL_GAP = 1.8
 NECK_LENGTH = 2.0
+QUIET_GAP = 0.3
 CHANNEL_MARGIN = 1.0
 TRACK_PITCH = 0.6
 TRACK_GAP = 0.5
@@ -507,7 +508,8 @@ def main():
                 down += max(presence[net]) > index
             rank[net] = round(up / (up + down), 1)
             if net in SHORT_STUBS:
-                rank[net] = 1.1 if up > down else -0.1
+                outside = (len(SHORT_STUBS) - SHORT_STUBS.index(net)) / 10
+                rank[net] = 1 + outside if up > down else -outside
         # a track with one terminal is stretched to the minimum metal3 area
         intervals = []
         for net, xs in spans.items():
@@ -529,9 +531,11 @@ def main():
             tracks = {}
             level_y = y - CHANNEL_MARGIN
             for level in levels:
+                spread = QUIET_GAP if any(net in SHORT_STUBS for *_, net in level) else 0.0
+                level_y -= spread
                 for start, end, net in level:
                     tracks[net] = (level_y, start, end)
-                level_y -= TRACK_PITCH
+                level_y -= TRACK_PITCH + spread
             channel_tracks.append(tracks)
             y = level_y + TRACK_PITCH - CHANNEL_MARGIN
 
