@@ -98,7 +98,7 @@ CAPACITORS = [
 ]
 
 # devices drawn in parts of equal fingers, placed as NAME.1, NAME.2 and so on
-PARTS = {"XMboost": 2, "XMtarget_source": 4, "XMtarget": 4}
+PARTS = {"XMtail": 2, "XMboost": 2, "XMtarget_source": 4, "XMtarget": 4}
 
 # taps: the well or substrate they tie, and to which net
 TAPS = {"ntap": ("ntap", "vdd"), "ptap": ("ptap", "vss"), "pair_tap": ("ntap", PAIR_BODY)}
@@ -108,15 +108,16 @@ TAPS = {"ntap": ("ntap", "vdd"), "ptap": ("ptap", "vss"), "pair_tap": ("ntap", P
 # two dummies
 ROWS = [
     ("input_caps", "down", ["XCh1", "XCs1", "XCr1", "XCr2", "XCs2", "XCh2"]),
-    ("pair", "up", ["ntap", "XMboost.1", "ntap", "pair_tap", "pair", "XMdummy", "pair_tap",
-                    "ntap", "XMboost.2", "ntap"]),
+    ("pair", "up", ["ntap", "XMtail.1", "ntap", "pair_tap", "pair", "XMdummy", "pair_tap",
+                    "ntap", "XMtail.2", "ntap"]),
     ("stage_1", "down", ["ptap", "XSsum.XMn", "XShold1.XMn", "XShold3", "ptap", "ntap", "XSsum.XMp",
                          "XShold1.XMp", "XShold2.XMp", "ntap", "ptap", "XShold2.XMn", "XMreset", "XM3",
                          "ptap", "XM3b", "XM3b_sw", "ptap", "XM4", "ptap", "XM4b", "XM4b_sw", "ptap"]),
-    ("inverter", "up", ["ntap", "XMboost_sw", "ntap", "ptap", "XMinvert", "ptap", "XCoffset"]),
+    ("inverter", "up", ["ntap", "XMboost.1", "ntap", "XMboost_sw", "ntap", "ptap", "XMinvert", "ptap",
+                        "ntap", "XMboost.2", "ntap", "XCoffset"]),
     ("pmos_bias", "down", ["ntap", "XMtarget_source.1", "ntap", "XMtarget_source.2", "ntap",
                            "XMtarget_source.3", "ntap", "XMtarget_source.4", "ntap"]),
-    ("pmos_misc", "up", ["ntap", "XMtail", "ntap", "XMlevel_source", "XMtarget_sw", "XMbuffer_load",
+    ("pmos_misc", "up", ["ntap", "XMlevel_source", "XMtarget_sw", "XMbuffer_load",
                          "XMinvert_diode", "XM8", "ntap", "XIaz1.XMp", "XIaz2.XMp", "XIaz3.XMp",
                          "XNreset.XMpa", "XNreset.XMpb", "XIreset.XMp", "XIbuffer.XMp", "ntap"]),
     ("nmos_misc", "down", ["ptap", "XMtarget_nsw", "XMclear", "XMclear_az", "XMbuffer_n",
