@@ -115,7 +115,7 @@ ROWS = [
                          "XShold1.XMp", "XShold2.XMp", "ntap", "ptap", "XShold2.XMn", "XMreset", "XM3",
                          "ptap", "XM3b", "XM3b_sw", "ptap", "XM4", "ptap", "XM4b", "XM4b_sw", "ptap"]),
     ("inverter", "up", ["ntap", "XMboost.1", "ntap", "XMboost_sw", "ntap", "ptap", "XMinvert", "ptap",
-                        "ntap", "XMboost.2", "ntap", "XCoffset"]),
+                        "XCoffset", "ntap", "XMboost.2", "ntap"]),
     ("pmos_bias", "down", ["ntap", "XMtarget_source.1", "ntap", "XMtarget_source.2", "ntap",
                            "XMtarget_source.3", "ntap", "XMtarget_source.4", "ntap"]),
     ("pmos_misc", "up", ["ntap", "XMlevel_source", "XMtarget_sw", "XMbuffer_load",
@@ -137,8 +137,9 @@ SPINE_FIRST = ["sum", "hold", "out1", "mirror", "tail", "target", "hold_tee", "l
 
 # nets whose tracks lie next to the row that holds most of their terminals,
 # the first nearest, so their stubs are short, with more space to the tracks
-# beside them; the az loop's phase margin is lost to the capacitance of out1
-SHORT_STUBS = ["out1", "mirror", "hold_tee"]
+# beside them. The az loop's phase margin is lost to the capacitance of out1,
+# and hold must see az_n_late through the offset capacitor alone.
+SHORT_STUBS = ["out1", "mirror", "hold_tee", "hold"]
 
 # geometry in um
 GAP = 1.0
