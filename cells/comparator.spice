@@ -27,13 +27,13 @@ XMlevel_source level vbp_cmp vdd vdd sg13_lv_pmos w=1u l=4u
 XMlevel level level vss vss sg13_lv_nmos w=0.3u l=20u
 
 * auto-zero target of the summing node, 4 uA during auto-zero
-* ten diodes at the level's current density, half as long, take the charge
+* twenty copies of the level diode at its current density take the charge
 * that the summing node dumps when the pixel returns from a bright row, so
 * the level itself is never disturbed; while az is open the target is tied
 * to the level, which keeps the sum switch off with no voltage across it
 XMtarget_sw target_top az_n vdd vdd sg13_lv_pmos w=4u l=0.13u
 XMtarget_source target vbp_cmp target_top vdd sg13_lv_pmos w=1u l=4u m=20
-XMtarget target target target_n vss sg13_lv_nmos w=0.3u l=10u m=10
+XMtarget target target target_n vss sg13_lv_nmos w=0.3u l=20u m=20
 XMtarget_nsw target_n az_p vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMtarget_hold target az_n_late level vss sg13_lv_nmos w=0.3u l=0.13u
 
