@@ -33,7 +33,7 @@ TRANSISTORS = [
     ("XMlevel", "nmos", 0.3, 20.0, 1, "level", "level", "vss"),
     ("XMtarget_sw", "pmos", 1.0, 0.13, 4, "target_top", "az_n", "vdd"),
     ("XMtarget_source", "pmos", 1.0, 4.0, 20, "target", "vbp_cmp", "target_top"),
-    ("XMtarget", "nmos", 0.3, 10.0, 10, "target", "target", "target_n"),
+    ("XMtarget", "nmos", 0.3, 20.0, 20, "target", "target", "target_n"),
     ("XMtarget_nsw", "nmos", 0.5, 0.13, 1, "target_n", "az_p", "vss"),
     ("XMtarget_hold", "nmos", 0.3, 0.13, 1, "target", "az_n_late", "level"),
     ("XShold3", "nmos", 0.3, 0.13, 1, "hold_tee", "az_n_late", "level"),
@@ -99,7 +99,7 @@ CAPACITORS = [
 ]
 
 # devices drawn in parts of equal fingers, placed as NAME.1, NAME.2 and so on
-PARTS = {"XMtail": 2, "XMboost": 2, "XMtarget_source": 4, "XMtarget": 2}
+PARTS = {"XMtail": 2, "XMboost": 2, "XMtarget_source": 4, "XMtarget": 4}
 
 # taps: the well or substrate they tie, and to which net
 TAPS = {"ntap": ("ntap", "vdd"), "ptap": ("ptap", "vss"), "pair_tap": ("ntap", PAIR_BODY)}
@@ -125,7 +125,10 @@ ROWS = [
                            "XIbuffer.XMn", "ptap", "XIaz1.XMn", "XIaz2.XMn", "XIaz3.XMn",
                            "XNreset.XMna", "XNreset.XMnb", "XIreset.XMn", "ptap"]),
     ("level", "up", ["ptap", "XMlevel", "XMinvert_limit", "XM9", "ptap"]),
-    ("target", "down", ["ptap", "XMtarget.1", "ptap", "XMtarget.2", "ptap"]),
+    ("target_1", "down", ["ptap", "XMtarget.1", "ptap"]),
+    ("target_2", "up", ["ptap", "XMtarget.2", "ptap"]),
+    ("target_3", "down", ["ptap", "XMtarget.3", "ptap"]),
+    ("target_4", "up", ["ptap", "XMtarget.4", "ptap"]),
     ("load_caps", "up", ["XCbl"]),
 ]
 
