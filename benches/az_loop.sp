@@ -24,25 +24,25 @@ Vramp_rst ramp_rst 0 {vdd}
 Xcmp vdd 0 pix ramp az ramp_rst vbp_cmp vbp_cmp2 cmp comparator
 Ccmp cmp 0 5f
 
-* test currents on hold and the stage-1 output
+* test currents on the summing node and the stage-1 output
 * the loop closes inside the comparator, so it is not cut; two injections
 * give the 2x2 impedance matrix of these nodes, and the return ratio of the
 * input pair follows from it with the switch path taken as reciprocal
-Ihold 0 xcmp.hold dc 0 ac 1
+Isum 0 xcmp.sum dc 0 ac 1
 Iout1 0 xcmp.out1 dc 0 ac 0
 
 .control
 ac dec 40 1k 1g
-let z11 = v(xcmp.hold)
+let z11 = v(xcmp.sum)
 let z21 = v(xcmp.out1)
 set first = $curplot
 
-alter ihold acmag=0
+alter isum acmag=0
 alter iout1 acmag=1
 ac dec 40 1k 1g
 let z11 = {$first}.z11
 let z21 = {$first}.z21
-let z12 = v(xcmp.hold)
+let z12 = v(xcmp.sum)
 let z22 = v(xcmp.out1)
 
 * admittances, forward part of the pair, return ratio

@@ -7,12 +7,11 @@ OUTPUT = os.environ.get("LAYOUT_OUT", "build/layout/comparator.gds")
 
 PORTS = ["vdd", "vss", "pix", "ramp", "az", "ramp_rst", "vbp_cmp", "vbp_cmp2", "cmp"]
 
-# input pair units, A for M1 and B for M2, common-centroid in one row between
-# two dummies, all in their own n-well on the pair's body net
-PAIR_UNIT_W = 2.0
+# input pair units, A for M1 and B for M2, common-centroid over two rows
+PAIR_UNIT_W = 1.0
 PAIR_UNIT_L = 1.0
-PAIR_PATTERN = "ABBA"
-PAIR_BODY = "tail"
+PAIR_UPPER = "ABBA"
+PAIR_LOWER = "BAAB"
 
 # transistors: name, model, finger width, length, fingers, drain, gate, source
 # several fingers are drawn as one device with that many gates, which the
@@ -21,35 +20,22 @@ TRANSISTORS = [
     ("XMtail", "pmos", 1.0, 4.0, 6, "tail", "vbp_cmp", "vdd"),
     ("XMboost", "pmos", 1.0, 4.0, 12, "boost", "vbp_cmp", "vdd"),
     ("XMboost_sw", "pmos", 1.0, 0.13, 1, "tail", "az_n", "boost"),
-    ("XMdummy", "pmos", 2.0, 0.13, 1, "mirror", "hold", "mirror"),
-    ("XM3b", "nmos", 2.0, 8.0, 2, "out1", "mirror", "boost3"),
-    ("XM4b", "nmos", 2.0, 8.0, 2, "mirror", "mirror", "boost4"),
+    ("XM3b", "nmos", 0.5, 10.0, 2, "out1", "mirror", "boost3"),
+    ("XM4b", "nmos", 0.5, 10.0, 2, "mirror", "mirror", "boost4"),
     ("XM3b_sw", "nmos", 0.5, 0.13, 1, "boost3", "az_p", "vss"),
     ("XM4b_sw", "nmos", 0.5, 0.13, 1, "boost4", "az_p", "vss"),
-    ("XM3", "nmos", 2.0, 8.0, 1, "out1", "mirror", "vss"),
-    ("XM4", "nmos", 2.0, 8.0, 1, "mirror", "mirror", "vss"),
-    ("XMreset", "nmos", 0.3, 0.13, 1, "out1", "out1_reset", "vss"),
-    ("XMlevel_source", "pmos", 1.0, 4.0, 1, "level", "vbp_cmp", "vdd"),
-    ("XMlevel", "nmos", 0.3, 20.0, 1, "level", "level", "vss"),
-    ("XMtarget_sw", "pmos", 1.0, 0.13, 4, "target_top", "az_n", "vdd"),
-    ("XMtarget_source", "pmos", 1.0, 4.0, 20, "target", "vbp_cmp", "target_top"),
-    ("XMtarget", "nmos", 0.3, 20.0, 20, "target", "target", "target_n"),
-    ("XMtarget_nsw", "nmos", 0.5, 0.13, 1, "target_n", "az_p", "vss"),
-    ("XMtarget_hold", "nmos", 0.3, 0.13, 1, "target", "az_n_late", "level"),
-    ("XShold3", "nmos", 0.3, 0.13, 1, "hold_tee", "az_n_late", "level"),
-    ("XMinvert", "nmos", 0.45, 20.0, 1, "invert_diode", "out1", "invert_limit"),
-    ("XMinvert_limit", "nmos", 0.3, 20.0, 2, "invert_limit", "level", "vss"),
-    ("XMinvert_diode", "pmos", 1.0, 1.0, 1, "invert_diode", "invert_diode", "vdd"),
-    ("XM8", "pmos", 1.0, 1.0, 2, "out2", "invert_diode", "vdd"),
-    ("XM9", "nmos", 0.3, 20.0, 2, "out2", "level", "vss"),
+    ("XM3", "nmos", 0.5, 10.0, 1, "out1", "mirror", "vss"),
+    ("XM4", "nmos", 0.5, 10.0, 1, "mirror", "mirror", "vss"),
+    ("XMreset", "pmos", 0.5, 0.13, 1, "out1", "out1_reset_n", "tail"),
+    ("XM8", "nmos", 0.3, 6.0, 1, "out2", "out1", "vss"),
+    ("XM9", "pmos", 1.0, 4.0, 2, "out2", "vbp_cmp2", "vdd"),
     ("XMclear", "nmos", 0.3, 0.13, 1, "out2", "out1_reset", "vss"),
-    ("XMclear_az", "nmos", 0.3, 0.13, 1, "out2", "az_p", "vss"),
-    ("XMbuffer_load", "pmos", 1.0, 4.0, 1, "out2_n", "vbp_cmp2", "vdd"),
-    ("XMbuffer_n", "nmos", 0.3, 20.0, 1, "out2_n", "out2", "vss"),
+    ("XMbuffer_limit", "pmos", 1.0, 4.0, 1, "buffer_source", "vbp_cmp2", "vdd"),
+    ("XMbuffer_p", "pmos", 0.5, 0.13, 1, "out2_n", "out2", "buffer_source"),
+    ("XMbuffer_n", "nmos", 0.3, 4.0, 1, "out2_n", "out2", "vss"),
+    ("XSsum3", "nmos", 0.15, 0.13, 1, "sum_tee", "az_n_late", "mirror"),
+    ("XShold3", "nmos", 0.15, 0.13, 1, "hold_tee", "az_n_late", "mirror"),
 ]
-
-# pmos bodies other than vdd, each drawn in a well of its own net
-BODIES = {"XMdummy": PAIR_BODY}
 
 # subcircuit instances: name, kind, nets in the subcircuit's pin order
 GATES = [
@@ -59,9 +45,10 @@ GATES = [
     ("XNreset", "nand", ["out1_reset_n", "ramp_rst", "az_n"]),
     ("XIreset", "inverter", ["out1_reset", "out1_reset_n"]),
     ("XIbuffer", "inverter", ["cmp", "out2_n"]),
-    ("XSsum", "switch", ["sum", "target", "az_p", "az_n"]),
+    ("XSsum1", "switch", ["sum", "sum_tee", "az_p", "az_n"]),
+    ("XSsum2", "switch", ["sum_tee", "out1", "az_p", "az_n"]),
     ("XShold1", "switch", ["hold", "hold_tee", "az_p", "az_n"]),
-    ("XShold2", "switch", ["hold_tee", "out1", "az_p", "az_n"]),
+    ("XShold2", "switch", ["hold_tee", "mirror", "az_p", "az_n"]),
 ]
 
 GATE_PINS = {
@@ -95,58 +82,43 @@ CAPACITORS = [
     ("XCh1", 18.2, 18.2, "hold", "vss"),
     ("XCh2", 18.2, 18.2, "hold", "vss"),
     ("XCoffset", 1.14, 1.15, "hold", "az_n_late"),
-    ("XCbl", 18.2, 18.2, "out2", "vss"),
+    ("XCbl", 17.0, 17.0, "out2", "vss"),
 ]
 
 # devices drawn in parts of equal fingers, placed as NAME.1, NAME.2 and so on
-PARTS = {"XMtail": 2, "XMboost": 2, "XMtarget_source": 4, "XMtarget": 4}
-
-# taps: the well or substrate they tie, and to which net
-TAPS = {"ntap": ("ntap", "vdd"), "ptap": ("ptap", "vss"), "pair_tap": ("ntap", PAIR_BODY)}
+PARTS = {"XMboost": 2}
 
 # rows from the top; "up" turns a row so that its gates or plates face up.
-# taps and dummy are fillers, and pair expands to the pair's units between
-# two dummies
+# ntap, ptap and dummy are fillers, and pair_upper and pair_lower expand to
+# the pair's units between two dummies
 ROWS = [
     ("input_caps", "down", ["XCh1", "XCs1", "XCr1", "XCr2", "XCs2", "XCh2"]),
-    ("pair", "up", ["ntap", "XMtail.1", "ntap", "pair_tap", "pair", "XMdummy", "pair_tap",
-                    "ntap", "XMtail.2", "ntap"]),
-    ("stage_1", "down", ["ptap", "XSsum.XMn", "XShold1.XMn", "XShold3", "ptap", "ntap", "XSsum.XMp",
-                         "XShold1.XMp", "XShold2.XMp", "ntap", "ptap", "XShold2.XMn", "XMreset", "XM3",
-                         "ptap", "XM3b", "XM3b_sw", "ptap", "XM4", "ptap", "XM4b", "XM4b_sw", "ptap"]),
-    ("inverter", "up", ["ntap", "XMboost.1", "ntap", "XMboost_sw", "ntap", "ptap", "XMinvert", "ptap",
-                        "XCoffset", "ntap", "XMboost.2", "ntap"]),
-    ("pmos_bias", "down", ["ntap", "XMtarget_source.1", "ntap", "XMtarget_source.2", "ntap",
-                           "XMtarget_source.3", "ntap", "XMtarget_source.4", "ntap"]),
-    ("pmos_misc", "up", ["ntap", "XMlevel_source", "XMtarget_sw", "XMbuffer_load",
-                         "XMinvert_diode", "XM8", "ntap", "XIaz1.XMp", "XIaz2.XMp", "XIaz3.XMp",
-                         "XNreset.XMpa", "XNreset.XMpb", "XIreset.XMp", "XIbuffer.XMp", "ntap"]),
-    ("nmos_misc", "down", ["ptap", "XMtarget_nsw", "XMtarget_hold", "XMclear", "XMclear_az", "XMbuffer_n",
-                           "XIbuffer.XMn", "ptap", "XIaz1.XMn", "XIaz2.XMn", "XIaz3.XMn",
-                           "XNreset.XMna", "XNreset.XMnb", "XIreset.XMn", "ptap"]),
-    ("level", "up", ["ptap", "XMlevel", "XMinvert_limit", "XM9", "ptap"]),
-    ("target_1", "down", ["ptap", "XMtarget.1", "ptap"]),
-    ("target_2", "up", ["ptap", "XMtarget.2", "ptap"]),
-    ("target_3", "down", ["ptap", "XMtarget.3", "ptap"]),
-    ("target_4", "up", ["ptap", "XMtarget.4", "ptap"]),
-    ("load_caps", "up", ["XCbl"]),
+    ("pair_upper", "up", ["ntap", "XMtail", "ntap", "pair_upper", "ntap"]),
+    ("pair_lower", "down", ["ntap", "XMboost.1", "ntap", "pair_lower", "ntap", "XMboost.2",
+                            "ntap"]),
+    ("switches", "down", ["ntap", "XSsum1.XMp", "XSsum2.XMp", "XShold1.XMp", "XShold2.XMp",
+                          "ntap", "ptap", "XSsum1.XMn", "XSsum2.XMn", "XSsum3", "XShold1.XMn",
+                          "XShold2.XMn", "XShold3", "ptap"]),
+    ("pmos_misc", "down", ["ntap", "XMboost_sw", "XMreset", "XM9", "ntap", "XMbuffer_limit",
+                           "XMbuffer_p", "XIbuffer.XMp", "ntap", "XIaz1.XMp", "XIaz2.XMp",
+                           "XIaz3.XMp", "XNreset.XMpa", "XNreset.XMpb", "XIreset.XMp", "ntap"]),
+    ("nmos_misc", "up", ["ptap", "XM8", "XMclear", "XMbuffer_n", "XIbuffer.XMn", "ptap",
+                         "XIaz1.XMn", "XIaz2.XMn", "XIaz3.XMn", "XNreset.XMna", "XNreset.XMnb",
+                         "XIreset.XMn", "ptap"]),
+    ("mirror", "down", ["ptap", "XM3b", "ptap", "XM3", "XM4", "ptap", "XM4b", "ptap",
+                        "XM3b_sw", "XM4b_sw", "ptap"]),
+    ("load_caps", "up", ["XCoffset", "XCbl"]),
 ]
 
-# nets that get their spines first, so nearest their devices
-SPINE_FIRST = ["sum", "hold", "out1", "mirror", "tail", "target", "hold_tee", "level", "out2"]
+# rows that hold the pair are shifted so that its units line up
+ALIGNED = ["pair_lower", "pair_upper"]
 
-# nets whose tracks lie next to the row that holds most of their terminals,
-# the first nearest, so their stubs are short, with more space to the tracks
-# beside them. The az loop's phase margin is lost to the capacitance of out1,
-# and hold must see az_n_late through the offset capacitor alone.
-SHORT_STUBS = ["out1", "mirror", "hold_tee", "hold"]
+# nets that get their spines first, so nearest their devices
+SPINE_FIRST = ["sum", "hold", "out1", "mirror", "tail", "sum_tee", "hold_tee", "out2"]
 
 # geometry in um
 GAP = 1.0
 CAP_GAP = 3.0
-WELL_GAP = 1.8
-NECK_LENGTH = 2.0
-QUIET_GAP = 0.3
 CHANNEL_MARGIN = 1.0
 TRACK_PITCH = 0.6
 TRACK_GAP = 0.5
@@ -178,16 +150,14 @@ def fmt(value):
 
 class Element:
     """One piece of a row, drawn in its own cell with its gates or plates
-    facing down. Terminals are (net, x, y, metal) in the cell; well is the
-    net of the n-well that the piece needs, if any."""
+    facing down. Terminals are (net, x, y, metal) in the cell."""
 
-    def __init__(self, cell, kind, upper, lower, spacing=GAP, well=None):
+    def __init__(self, cell, kind, upper, lower, spacing=GAP):
         self.cell = cell
         self.kind = kind
         self.upper = upper
         self.lower = lower
         self.spacing = spacing
-        self.well = well
 
 
 class Drawing:
@@ -223,7 +193,7 @@ class Drawing:
             sys.exit(f"no PCell {name} in SG13_dev (is KLAYOUT_PATH set?)")
         return variant
 
-    def transistor(self, name, model, finger_w, length, fingers, drain, gate, source, body):
+    def transistor(self, name, model, finger_w, length, fingers, drain, gate, source):
         cell = self.layout.create_cell(name.replace(".", "_"))
         params = {"model": f"sg13_lv_{model}", "w": fmt(round(finger_w * fingers, 3)),
                   "ws": fmt(finger_w), "l": fmt(length), "ng": str(fingers)}
@@ -252,15 +222,9 @@ class Drawing:
         centres = [(left + right) / 2 for left, right in fingers_x]
         strap_left = min(fingers_x[0][0], centres[0] - 0.15)
         strap_right = max(fingers_x[-1][1], centres[-1] + 0.15)
-        if length < NECK_LENGTH:
-            for left, right in fingers_x:
-                self.rect(cell, "gatpoly", left, -0.30, right, poly_bottom + 0.01)
-            self.rect(cell, "gatpoly", strap_left, -0.66, strap_right, -0.30)
-        else:
-            # long fingers meet the metal1 bar through a narrow poly neck each,
-            # because a strap along the whole gate adds field capacitance to it
-            for x in centres:
-                self.rect(cell, "gatpoly", x - 0.15, -0.66, x + 0.15, poly_bottom + 0.01)
+        for left, right in fingers_x:
+            self.rect(cell, "gatpoly", left, -0.30, right, poly_bottom + 0.01)
+        self.rect(cell, "gatpoly", strap_left, -0.66, strap_right, -0.30)
         for x in centres:
             self.square(cell, "cont", x, -0.48, 0.08)
         middle = round((centres[0] + centres[-1]) / 2, 3)
@@ -269,16 +233,15 @@ class Drawing:
         self.via(cell, "metal1", middle, -0.48)
         if model == "pmos":
             self.rect(cell, "psd", strap_left - 0.1, -0.76, strap_right + 0.1, 0)
-        well = body if model == "pmos" else None
-        return Element(cell, model, upper, [(gate, middle, -0.48, "metal2")], well=well)
+        return Element(cell, model, upper, [(gate, middle, -0.48, "metal2")])
 
-    def tap(self, name, kind, net):
+    def tap(self, name, kind):
         cell = self.layout.create_cell(name)
         device = self.pcell(kind + "1", {"w": "1u", "l": "0.78u"})
         cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
         self.via(cell, "metal1", 0.5, 0.39)
-        well = net if kind == "ntap" else None
-        return Element(cell, kind, [(net, 0.5, 0.39, "metal2")], [], well=well)
+        net = "vdd" if kind == "ntap" else "vss"
+        return Element(cell, kind, [(net, 0.5, 0.39, "metal2")], [])
 
     def capacitor(self, name, width, length, top_net, bottom_net):
         cell = self.layout.create_cell(name)
@@ -310,42 +273,40 @@ class Drawing:
         return Element(cell, "cap", [], lower, CAP_GAP)
 
 
-def default_body(model):
-    return "vdd" if model == "pmos" else "vss"
-
-
 def device_table():
     devices = {}
-    for name, model, *columns in TRANSISTORS:
-        devices[name] = (model, *columns, BODIES.get(name, default_body(model)))
+    for name, *columns in TRANSISTORS:
+        devices[name] = tuple(columns)
     for name, kind, nets in GATES:
         pins = dict(zip(GATE_PINS[kind], nets), vdd="vdd", vss="vss")
         for sub, model, finger_w, length, fingers, *terminals in GATE_KINDS[kind]:
             drain, gate, source = (pins.get(pin, f"{name}_{pin}") for pin in terminals)
-            devices[f"{name}.{sub}"] = (model, finger_w, length, fingers, drain, gate, source,
-                                        default_body(model))
+            devices[f"{name}.{sub}"] = (model, finger_w, length, fingers, drain, gate, source)
     return devices
 
 
-def pair_units(devices):
+def pair_rows(devices):
     counts = {"A": 0, "B": 0}
-    names = []
-    for letter in PAIR_PATTERN:
-        counts[letter] += 1
-        name = ("XM1" if letter == "A" else "XM2") + "abcdefghijklmnop"[counts[letter] - 1]
-        drain, gate = ("mirror", "sum") if letter == "A" else ("out1", "hold")
-        devices[name] = ("pmos", PAIR_UNIT_W, PAIR_UNIT_L, 1, drain, gate, "tail", PAIR_BODY)
-        names.append(name)
+    rows = []
+    for pattern in (PAIR_UPPER, PAIR_LOWER):
+        names = []
+        for letter in pattern:
+            counts[letter] += 1
+            name = ("XM1" if letter == "A" else "XM2") + "abcdefghijklmnop"[counts[letter] - 1]
+            drain, gate = ("out1", "sum") if letter == "A" else ("mirror", "hold")
+            devices[name] = ("pmos", PAIR_UNIT_W, PAIR_UNIT_L, 1, drain, gate, "tail")
+            names.append(name)
+        rows.append(["dummy"] + names + ["dummy"])
     if counts["A"] != counts["B"]:
-        sys.exit("the pair pattern must hold as many A as B")
-    return {"pair": ["dummy"] + names + ["dummy"]}
+        sys.exit("the pair patterns must hold as many A as B")
+    return {"pair_upper": rows[0], "pair_lower": rows[1]}
 
 
 def draw_elements(drawing):
     devices = device_table()
-    groups = pair_units(devices)
+    groups = pair_rows(devices)
     capacitors = {name: columns for name, *columns in CAPACITORS}
-    fillers = dict.fromkeys([*TAPS, "dummy"], 0)
+    fillers = {"ntap": 0, "ptap": 0, "dummy": 0}
     placed = set()
     rows = []
     for row_name, facing, tokens in ROWS:
@@ -355,11 +316,11 @@ def draw_elements(drawing):
                 fillers[token] += 1
                 label = f"{token}_{fillers[token]}"
                 if token == "dummy":
-                    # the pair's body on every terminal, so no junction of the dummy is biased
-                    elements.append(drawing.transistor(label, "pmos", PAIR_UNIT_W, PAIR_UNIT_L, 1,
-                                                       *[PAIR_BODY] * 4))
+                    elements.append(drawing.transistor(label, "pmos", PAIR_UNIT_W, PAIR_UNIT_L,
+                                                       1, "vdd", "vdd", "vdd"))
+                    elements[-1].kind = "dummy"
                 else:
-                    elements.append(drawing.tap(label, *TAPS[token]))
+                    elements.append(drawing.tap(label, token))
                 continue
             if token in placed:
                 sys.exit(f"{token} is placed twice")
@@ -452,10 +413,7 @@ def main():
         for index, element in enumerate(elements):
             bbox = element.cell.dbbox()
             if index:
-                before = elements[index - 1]
-                x += max(before.spacing, element.spacing)
-                if None not in (before.well, element.well) and before.well != element.well:
-                    x += WELL_GAP - GAP
+                x += max(elements[index - 1].spacing, element.spacing)
             items.append([element, x - bbox.left])
             x += bbox.width()
         arranged.append((row_name, facing == "up", items, x))
@@ -463,6 +421,14 @@ def main():
     for _, _, items, row_width in arranged:
         for item in items:
             item[1] += round((width - row_width) / 2, 2)
+    anchors = {}
+    for row_name, _, items, _ in arranged:
+        if row_name in ALIGNED:
+            anchors[row_name] = next(x for element, x in items if element.kind == "dummy")
+    for row_name, _, items, _ in arranged:
+        if row_name in ALIGNED:
+            for item in items:
+                item[1] += anchors[ALIGNED[0]] - anchors[row_name]
 
     # terminals per row and side, in row coordinates (y from the row's origin)
     sides = []
@@ -496,7 +462,7 @@ def main():
 
     # tracks in each channel
     channel_levels = []
-    for index, (above, below) in enumerate(channels):
+    for above, below in channels:
         spans = {}
         rank = {}
         for net, x, *_ in above + below:
@@ -506,19 +472,8 @@ def main():
         for net in spans:
             up = sum(other == net for other, *_ in above)
             down = sum(other == net for other, *_ in below)
-            if net in spine_x:
-                up += min(presence[net]) < index
-                down += max(presence[net]) > index
             rank[net] = round(up / (up + down), 1)
-            if net in SHORT_STUBS:
-                outside = (len(SHORT_STUBS) - SHORT_STUBS.index(net)) / 10
-                rank[net] = 1 + outside if up > down else -outside
-        # a track with one terminal is stretched to the minimum metal3 area
-        intervals = []
-        for net, xs in spans.items():
-            short = max(0.0, PAD_LONG - PAD - (max(xs) - min(xs))) / 2
-            intervals.append((round(min(xs) - short, 3), round(max(xs) + short, 3), net))
-        levels = pack(intervals, rank)
+        levels = pack([(min(xs), max(xs), net) for net, xs in spans.items()], rank)
         channel_levels.append(levels)
 
     # vertical placement
@@ -534,30 +489,27 @@ def main():
             tracks = {}
             level_y = y - CHANNEL_MARGIN
             for level in levels:
-                spread = QUIET_GAP if any(net in SHORT_STUBS for *_, net in level) else 0.0
-                level_y -= spread
                 for start, end, net in level:
                     tracks[net] = (level_y, start, end)
-                level_y -= TRACK_PITCH + spread
+                level_y -= TRACK_PITCH
             channel_tracks.append(tracks)
             y = level_y + TRACK_PITCH - CHANNEL_MARGIN
 
     # place the rows
     nwell = drawing.layer["nwell"]
     for (_, mirror, items, _), origin in zip(arranged, origins):
-        run, run_well = None, None
+        run = None
         for element, x in items:
             trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x, origin))
             top.insert(db.DCellInstArray(element.cell.cell_index(), trans))
 
-            # one nwell over each run of pmos and ntap on the same body net
-            if run is not None and element.well != run_well:
-                top.shapes(nwell).insert(run)
-                run = None
-            if element.well is not None:
+            # one nwell over each run of pmos and ntap
+            if element.kind in ("pmos", "dummy", "ntap"):
                 box = trans * element.cell.dbbox_per_layer(nwell)
                 run = box if run is None else run + box
-                run_well = element.well
+            elif run is not None:
+                top.shapes(nwell).insert(run)
+                run = None
         if run is not None:
             top.shapes(nwell).insert(run)
 
