@@ -45,7 +45,7 @@ def trim_plot(run):
     axis.axhspan(-1, 1, color="0.85")
     axis.set_xlabel("trim code")
     axis.set_ylabel("slope error (%)")
-    axis.set_title("Ramp slope against trim code (schematic)")
+    axis.set_title("Ramp slope against trim code (extracted comparator)")
     axis.legend()
     figure.tight_layout()
     figure.savefig(OUT / "trim.png", dpi=100)
@@ -53,7 +53,7 @@ def trim_plot(run):
 
 def decision_plot(run):
     folder = bench_folder(run, "noise", "typical")
-    table = read_table(folder / "noise_transient.txt")
+    table = read_table(folder / "noise_transient_probes.txt")
     t = table["time"] * 1e6
     difference = (table["v(xchannel.xcmp.sum)"] - table["v(xchannel.xcmp.hold)"]) * 1e3
     figure, left = plt.subplots(figsize=(5, 3.2))
@@ -65,7 +65,7 @@ def decision_plot(run):
     right = left.twinx()
     right.plot(t[window], table["v(xchannel.xcmp.out2)"][window], color="tab:red", label="stage 2")
     right.set_ylabel("stage-2 output (V)")
-    left.set_title("Dark conversion at typical (schematic)")
+    left.set_title("Dark conversion at typical (extracted comparator)")
     figure.tight_layout()
     figure.savefig(OUT / "decision.png", dpi=100)
 
@@ -81,7 +81,7 @@ def noise_plot(run):
     axis.set_xlim(1e3, 1e8)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise (nV/rtHz)")
-    axis.set_title("Pixel-referred comparator noise (schematic)")
+    axis.set_title("Pixel-referred comparator noise (extracted comparator)")
     axis.legend()
     figure.tight_layout()
     figure.savefig(OUT / "noise.png", dpi=100)
