@@ -62,10 +62,11 @@ def fixture(point, vdd):
         "option numdgt=9",
         f"dc vsum {point.hold - SWEEP:.6f} {point.hold + SWEEP:.6f} {SWEEP_STEP:.3e}",
         f"meas dc balance when v(cmp)={vdd / 2} cross=1",
+        "* stage 2 is read on the sweep where cmp crosses, because an op at the",
+        "* balance of a high-gain comparator can settle anywhere between the rails",
+        f"meas dc stage2_balance find v(xcmp.{STAGE2}) when v(cmp)={vdd / 2} cross=1",
         "alter vsum = $&balance",
         "op",
-        f"let stage2 = v(xcmp.{STAGE2})",
-        "echo \"stage2_balance = $&stage2\"",
     ]
 
 
