@@ -229,7 +229,9 @@ def run(simulation, name, conversions, trim_code, reset_idle=2e-6, extra_save=()
     return log
 
 
-SYNCHRONISER_CODES = 2
+# cmp is sampled on both clock edges, so the first flop takes it within half a
+# cycle and the second one a cycle later
+SYNCHRONISER_CODES = 1.5
 RESET_CROSSING_FIRST = 2
 WINDOW_MARGIN = 4
 

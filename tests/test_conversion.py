@@ -80,7 +80,7 @@ def test_real_decisions_pass_and_give_crossing_code_and_latency():
     conversion, t, difference, cmp, _ = dark_with_crossings(15, 1e-6, 15, 1e-6)
     assert decision_order(t, difference, cmp, 0.6, conversion) is None
     assert conversion.results["reset_crossing_code"] == pytest.approx(15, abs=0.1)
-    assert conversion.results["latency_codes"] == pytest.approx(25 + 2, abs=0.1)
+    assert conversion.results["latency_codes"] == pytest.approx(25 + 1.5, abs=0.1)
 
 
 def test_comparator_that_ignores_its_input_is_caught():
