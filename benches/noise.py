@@ -11,7 +11,7 @@ def main(run):
     code, _ = bench.trim_search(run)
     view = noise_at_decision(run, code, "noise")
     note(f"estimate from .noise and the transient: hold {view.point.hold:.4f} V, balance offset "
-         f"{(view.balance - view.point.hold) * 1e3:.3f} mV, stage 2 at {view.stage2:.3f} V")
+         f"{view.offset * 1e3:.3f} mV, stage 2 at {view.stage2:.3f} V")
     worst, interval = view.worst(SPAN_CODES)
     figures(cds_uvrms=np.sqrt(worst) * 1e6,
             dark_uvrms=np.sqrt(view.variance()) * 1e6,

@@ -65,16 +65,22 @@ def fixture(point, vdd):
         "* stage 2 is read on the sweep where cmp crosses, because an op at the",
         "* balance of a high-gain comparator can settle anywhere between the rails",
         f"meas dc stage2_balance find v(xcmp.{STAGE2}) when v(cmp)={vdd / 2} cross=1",
+        "* the gates are read as well, because their leakage through the 1 Gohm",
+        "* paths moves them by up to a few mV from the sources",
+        f"meas dc sum_balance find v(xcmp.{SUM}) when v(cmp)={vdd / 2} cross=1",
+        f"meas dc hold_balance find v(xcmp.{HOLD}) when v(cmp)={vdd / 2} cross=1",
+        "let offset = sum_balance - hold_balance",
+        "echo \"balance_offset = $&offset\"",
         "alter vsum = $&balance",
         "op",
     ]
 
 
 def balance(run, point, name):
-    """Summing-node level at which cmp switches, with hold at its decision level."""
+    """Summing node less hold where cmp switches, with hold near its decision level."""
     body = "\n".join(fixture(point, run.vdd) + [".endc"])
     log = run.simulate(name, body, channel=False)
-    return measures(log, ["balance"])["balance"]
+    return measures(log, ["balance_offset"])["balance_offset"]
 
 
 def small_signal(run, point, name="noise_small_signal"):
@@ -89,7 +95,7 @@ def small_signal(run, point, name="noise_small_signal"):
         ".endc",
     ])
     log = run.simulate(name, body, channel=False)
-    values = measures(log, ["balance", "stage2_balance"])
+    values = measures(log, ["balance_offset", "stage2_balance"])
     f, output = noise.read_spectrum(run.path(f"{name}_noise.txt"))
     response = read_table(run.path(f"{name}_ac.txt"), ["frequency", "gain"])
     if response["frequency"].shape != f.shape or not np.allclose(response["frequency"], f, rtol=1e-6):
@@ -99,14 +105,14 @@ def small_signal(run, point, name="noise_small_signal"):
         psd = noise.input_psd(f, output, response["gain"], tau_o)
     except ValueError as error:
         raise SimulationError(f"stage-2 response: {error}") from None
-    return values["balance"], values["stage2_balance"], f, psd, tau_o
+    return values["balance_offset"], values["stage2_balance"], f, psd, tau_o
 
 
-def decision_delay(table, point, balance, stage2_level, after):
+def decision_delay(table, offset, stage2_level, after):
     """t_i: the summing node rising through its balance against hold, to stage 2
     rising through its own balance level."""
     t = table["time"]
-    difference = table[f"v(xchannel.xcmp.{SUM})"] - table[f"v(xchannel.xcmp.{HOLD})"] - (balance - point.hold)
+    difference = table[f"v(xchannel.xcmp.{SUM})"] - table[f"v(xchannel.xcmp.{HOLD})"] - offset
     try:
         delay, start, _ = timing.decision_delay(t, difference, table[f"v(xchannel.xcmp.{STAGE2})"],
                                                 stage2_level, after)
@@ -123,7 +129,7 @@ class NoiseView:
     tau_o: float
     t_cds: float
     point: Decision
-    balance: float
+    offset: float
     stage2: float
 
     def variance(self, t_cds=None):
@@ -156,8 +162,8 @@ def checked_conversions(run, name, conversions, trim_code, **options):
     """Conversions whose every decision follows a real summing-node crossing."""
     table = probed(run, name, conversions, trim_code, **options)
     point = decision(table, conversions[0].results["t_reset"])
-    level = balance(run, point, f"{name}_balance")
-    check_decisions(table, conversions, level - point.hold, run.vdd, name)
+    offset = balance(run, point, f"{name}_balance")
+    check_decisions(table, conversions, offset, run.vdd, name)
     return table
 
 
@@ -166,9 +172,9 @@ def noise_at_decision(run, trim_code, name):
     dark = Conversion(signal=0.0, ramp_len=64)
     table = probed(run, f"{name}_transient", [dark], trim_code)
     point = decision(table, dark.results["t_reset"])
-    level, stage2, f, psd, tau_o = small_signal(run, point, f"{name}_small_signal")
+    offset, stage2, f, psd, tau_o = small_signal(run, point, f"{name}_small_signal")
     f, psd = noise.resample(f, psd)
-    check_decisions(table, [dark], level - point.hold, run.vdd, f"{name}_transient")
-    t_i, _ = decision_delay(table, point, level, stage2, dark.results["reset_ramp"])
+    check_decisions(table, [dark], offset, run.vdd, f"{name}_transient")
+    t_i, _ = decision_delay(table, offset, stage2, dark.results["reset_ramp"])
     return NoiseView(f=f, psd=psd, t_i=t_i, tau_o=tau_o, t_cds=dark.results["t_cds"],
-                     point=point, balance=level, stage2=stage2)
+                     point=point, offset=offset, stage2=stage2)
