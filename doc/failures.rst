@@ -96,6 +96,27 @@ Gate leakage of the input pair at fast
    above the 15 pA budget for the difference of the two gate nodes (see the
    design review, R3).
 
+Summing node on the mirror's diode side
+   Cause: in the first cut, a pixel 500 mV down puts the summing node 0.15 to
+   0.22 V below hold, and M1 goes into triode with its whole gate voltage
+   across the oxide, so 74 pA more leak into sum than into hold at fast
+   (``leakage``, extracted). A comparator was built in which the summing
+   node's transistor drives the diode side of the NMOS mirror, hold closes
+   the auto-zero loop around out1, sum is sampled on a boosted target node,
+   and stage 2 works in current mode. It met the leakage row (11 pA at fast,
+   2.3 typical, 0.8 slow, extracted) and held noise at 148, 175 and 148
+   uVrms with t_i of 1.10 to 1.13 us. It lost the reset decision after a
+   bright row at every corner: at slow the back-to-back conversion after
+   500 mV had none, and at typical and fast the restart after a bright idle
+   crossed at codes 34 and 40, past the window. The ramp reset kicks sum
+   0.12 V down through the closing sum switch, the target sources kick
+   vbp_cmp up by 15 mV, and the sum switch has about 400 kohm near 0.5 V at
+   slow, so sum has not settled when az opens. Widening the sum switch to
+   2 um raised the leakage to 41 pA and cut the phase margin at slow to
+   58.4 deg, and opening the target's hold switch before the sum switch
+   closes made slow and fast worse. Fix: none yet, so the first-cut
+   comparator stays in the design and the leakage row stays open.
+
 Integration and measurement
 ---------------------------
 
@@ -130,6 +151,16 @@ Full-scale noise estimate 4 % off
    Fix: the spectrum is interpolated in log-log onto 2000 points a decade
    before it is integrated, which read 183.6 uVrms for the same comparator
    (``noise`` at typical, scratch run).
+
+Balance offset moved by gate leakage
+   Cause: the small-signal fixture holds both floating gates through
+   1 Gohm, so each pA of leakage moves a gate by 1 mV from its source. The
+   balance offset taken from the sources was up to a few mV off, and at fast
+   some mismatch samples read cmp rising before the summing node crossed.
+   Fix: the offset is the difference of the gate voltages themselves where
+   cmp crosses, and stage 2's balance level is read on the same sweep,
+   because an op at the balance of a high-gain comparator can settle
+   anywhere between the rails.
 
 Dark run stopped with a timestep too small
    Cause: the seeded noise source stepped every 20 ns on the clock's own
