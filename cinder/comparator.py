@@ -108,17 +108,24 @@ def small_signal(run, point, name="noise_small_signal"):
     return values["balance_offset"], values["stage2_balance"], f, psd, tau_o
 
 
-def decision_delay(table, offset, stage2_level, after):
+def decision_delay(table, offset, after, vdd):
     """t_i: the summing node rising through its balance against hold, to stage 2
-    rising through its own balance level."""
+    rising through the level at which the buffer switches cmp.
+
+    The buffer's level is read where cmp rises in the same transient, because a
+    dc sweep of a high-gain comparator jumps across it between two points.
+    """
     t = table["time"]
     difference = table[f"v(xchannel.xcmp.{SUM})"] - table[f"v(xchannel.xcmp.{HOLD})"] - offset
+    output = table[f"v(xchannel.xcmp.{STAGE2})"]
     try:
-        delay, start, _ = timing.decision_delay(t, difference, table[f"v(xchannel.xcmp.{STAGE2})"],
-                                                stage2_level, after)
+        start = timing.first_crossing(t, difference, 0.0, after)
+        decided = timing.first_crossing(t, table["v(cmp)"], vdd / 2, start)
+        level = float(np.interp(decided, t, output))
+        delay, _, _ = timing.decision_delay(t, difference, output, level, after)
     except ValueError as error:
         raise SimulationError(f"decision delay: {error}") from None
-    return delay, start
+    return delay, level
 
 
 @dataclass
@@ -172,9 +179,9 @@ def noise_at_decision(run, trim_code, name):
     dark = Conversion(signal=0.0, ramp_len=64)
     table = probed(run, f"{name}_transient", [dark], trim_code)
     point = decision(table, dark.results["t_reset"])
-    offset, stage2, f, psd, tau_o = small_signal(run, point, f"{name}_small_signal")
+    offset, _, f, psd, tau_o = small_signal(run, point, f"{name}_small_signal")
     f, psd = noise.resample(f, psd)
     check_decisions(table, [dark], offset, run.vdd, f"{name}_transient")
-    t_i, _ = decision_delay(table, offset, stage2, dark.results["reset_ramp"])
+    t_i, stage2 = decision_delay(table, offset, dark.results["reset_ramp"], run.vdd)
     return NoiseView(f=f, psd=psd, t_i=t_i, tau_o=tau_o, t_cds=dark.results["t_cds"],
                      point=point, offset=offset, stage2=stage2)
