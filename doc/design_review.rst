@@ -151,26 +151,30 @@ the logic was run in Icarus. These cases followed.
        whole gate voltage across the oxide, so 72 to 117 pA flow into sum
        against 8 pA into hold at fast, and 500 mV reads 5 codes low.
      - high
-     - A clamp holds out1 below the tail, so M1 stays saturated, and the
-       stage-1 reset pulls out1 to the clamp level. The pair was then widened
-       for 1/f noise.
+     - Not mended yet. A comparator with the summing node on the mirror's
+       diode side met the leakage row, but lost reset decisions after a
+       bright row (see the design failures), so the first cut stays.
      - ``az_leakage`` at every corner (net leakage of sum and hold over the
-       span, at most 15 pA), ``convert`` at fast.
+       span, at most 15 pA), pending; ``convert`` at fast.
    * - C2
      - Noise was judged at the dark CDS interval only. The full-scale
        interval read 212.7 uVrms at fast, above 200.
      - high
      - ``noise.cds_uvrms`` is the worst over the CDS intervals from dark to
-       full scale, with both ends printed. t_i was brought into 0.8 to
-       1.2 us and the pair given more gate area.
-     - ``noise`` at every corner.
+       full scale, with both ends printed, and the spectrum is resampled so
+       that the full-scale interval is integrated correctly. t_i is not yet
+       inside 0.8 to 1.2 us at every corner.
+     - ``noise`` at every corner; ``budget_t_i`` and ``budget_noise`` in
+       the pending list.
    * - C3
      - The ramp's copy of iref was one 1 x 4 um NMOS with 3 to 6 % of current
        mismatch, and the trim had only 4 to 5 % left at slow and fast.
      - high
-     - The slope's current path is matched in strong inversion, and the trim
-       range covers the corners plus three sigma.
-     - ``trim_margin`` with mismatch samples at slow and fast.
+     - The reference diode is five 2 x 50 um units near gm/Id of 11 and every
+       copy is one more unit. The ramp atoms are 1 x 8 um. The trim range
+       covers the corners plus three sigma.
+     - ``ramp_mismatch_sigma`` and ``ramp_trim_margin``, 10 mismatch samples
+       at slow and fast.
    * - C4
      - A comparator that trips a fixed time after each ramp release read
        cds 0 in the dark, and t_i taken from the next crossing in either
@@ -195,7 +199,7 @@ the logic was run in Icarus. These cases followed.
      - medium
      - The wait from the supply's rise to the first good conversion is
        measured at every corner and held by a bench.
-     - ``power_up_step`` at every corner.
+     - ``power_up_step`` at every corner, pending at slow and fast.
    * - L1 to L4
      - cmp high through the signal window read cds 1013 with over; a 10 ns
        glitch became the decision; the windows sit one cycle early against
