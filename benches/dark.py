@@ -1,8 +1,8 @@
 import numpy as np
 
 from cinder import bench, noise
-from cinder.comparator import checked_conversions, noise_at_decision
-from cinder.conversion import Conversion, lost_decision
+from cinder.comparator import noise_at_decision
+from cinder.conversion import Conversion, lost_decision, run as convert
 from cinder.spice import SimulationError, bench_main, figures, note
 from cinder.trim import TYPICAL_CODE
 
@@ -22,7 +22,10 @@ def main(run):
     view = noise_at_decision(run, TRIM_CODE, "dark_bias")
     sigma = injected_sigma(view)
     conversions = [Conversion(signal=0.0, ramp_len=64), Conversion(signal=0.0, ramp_len=64)]
-    checked_conversions(run, "dark", conversions, TRIM_CODE, noise_sigma=sigma)
+    # the order of crossing and decision is checked on the noiseless transient
+    # of noise_at_decision, because injected noise may trip cmp before the
+    # summing node's mean has crossed
+    convert(run, "dark", conversions, TRIM_CODE, noise_sigma=sigma)
     for index, conversion in enumerate(conversions, 1):
         result = conversion.results
         note(f"dark conversion {index}: cds {result['cds']}, D_rst {result['d_rst']:.2f} half codes, "
