@@ -180,10 +180,13 @@ the logic was run in Icarus. These cases followed.
        cds 0 in the dark, and t_i taken from the next crossing in either
        direction lowered the noise estimate.
      - medium
-     - t_i is taken from the rising crossing of stage 2. Every channel bench
-       fails a run in which cmp is high as a ramp starts, cmp rises before
-       the summing node crosses its balance, or the reset crossing falls
-       outside codes 2 to 64 - L - 4.
+     - t_i runs from the summing node's rising crossing of its balance to
+       stage 2's rising crossing of the level at which the buffer switches
+       cmp. Every channel bench fails a run in which cmp rises before the
+       summing node crosses its balance, cmp is still high when it crosses,
+       or the reset crossing falls outside codes 2 to 64 - L - 4. The dark
+       bench checks this on its noiseless transient, because injected noise
+       may trip cmp early.
      - ``dark``, ``noise``, ``step``, ``convert``, ``power_up``;
        ``tests/test_conversion.py``.
    * - C5

@@ -158,9 +158,15 @@ Balance offset moved by gate leakage
    balance offset taken from the sources was up to a few mV off, and at fast
    some mismatch samples read cmp rising before the summing node crossed.
    Fix: the offset is the difference of the gate voltages themselves where
-   cmp crosses, and stage 2's balance level is read on the same sweep,
-   because an op at the balance of a high-gain comparator can settle
-   anywhere between the rails.
+   cmp crosses.
+
+Stage 2's decision level off by 0.4 V
+   Cause: stage 2's balance level was read at the dc balance, where a
+   high-gain comparator jumps between two sweep points. At fast it read
+   1.14 V, and then 0.68 V, while cmp switched with stage 2 near 0.26 V in
+   the transient, so t_i could not be found for one mismatch sample of the
+   dark bench. Fix: the level is stage 2's voltage where cmp rises in the
+   same transient.
 
 Dark run stopped with a timestep too small
    Cause: the seeded noise source stepped every 20 ns on the clock's own
