@@ -1,23 +1,16 @@
 from cinder import bench, ramp, trim
-from cinder.spice import SimulationError, bench_main, figures, note
+from cinder.spice import bench_main, figures, note
 
 MID_CODE = 16
 # a short ramp keeps a mismatch sample to a few seconds; 300 codes reach 0.11 V
 # at code 0 at the slow corner
 RAMP_CODES = 300
-FIT_LOW = 0.010
 FIT_HIGH = 0.100
 
 
 def main(run):
     low, high = trim.CODES[0], trim.CODES[-1]
-    traces = bench.ramp_deck(run, [low, MID_CODE, high], "ramp_match", codes_long=RAMP_CODES)
-    slopes = {}
-    for code, (t, v) in traces.items():
-        try:
-            slopes[code] = ramp.slope(t, v, FIT_LOW, FIT_HIGH)
-        except ValueError as error:
-            raise SimulationError(f"trim code {code}: {error}") from None
+    slopes = bench.slopes(run, [low, MID_CODE, high], "ramp_match", codes_long=RAMP_CODES, high=FIT_HIGH)
 
     needed = trim.needed_code(slopes[low], slopes[high])
     for code in sorted(slopes):

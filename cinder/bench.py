@@ -128,12 +128,12 @@ FIT_LOW = 0.010
 FIT_HIGH = 0.530
 
 
-def slopes(run, codes, name="trim_search"):
-    traces = ramp_deck(run, list(codes), name)
+def slopes(run, codes, name="trim_search", codes_long=RAMP_CODES, high=FIT_HIGH):
+    traces = ramp_deck(run, list(codes), name, codes_long)
     result = {}
     for code, (t, v) in traces.items():
         try:
-            result[code] = ramp.slope(t, v, FIT_LOW, FIT_HIGH)
+            result[code] = ramp.slope(t, v, FIT_LOW, high)
         except ValueError as error:
             raise SimulationError(f"trim code {code}: {error}") from None
     return result

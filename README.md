@@ -15,6 +15,9 @@ Every decision therefore happens with the summing node back at its auto-zero
 level, so the pair needs no common-mode range over the span and the decision
 delay cancels in the CDS subtraction. The comparator is sized for noise by a
 transient-based AC estimate, because ngspice devices are silent in a transient.
+It is the drawn core of the channel: it is laid out from the kit's PCells and
+simulated from its extraction, while the ramp generator and the bias block are
+simulated from their schematics.
 
 ```
                iref 1 uA
@@ -49,7 +52,14 @@ metal in the top cell.
 
 ![Comparator layout](doc/layout.png)
 
-LAYOUT_PLACEHOLDER
+The drawn comparator is 110.1 x 91.4 um (`comparator.area_um2` = 10058 in
+the sign-off run named under Results). It has no error in the kit's KLayout
+DRC deck and matches its schematic in LVS, and its extraction is what every
+channel bench simulates. Its wiring costs about 9 degrees of the auto-zero
+loop's phase margin at slow. `signoff/comparator.toml` signs the drawing off
+(DRC, LVS, extraction and a planted layout fault), and its one row, the
+auto-zero loop's stability, is held open by the tool as `signoff/pending`
+explains.
 
 ## Plots
 
