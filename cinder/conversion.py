@@ -233,8 +233,9 @@ def run(simulation, name, conversions, trim_code, reset_idle=2e-6, extra_save=()
 # cycle and the second one a cycle later
 SYNCHRONISER_CODES = 1.5
 # the balance comes from a dc sweep, which the trip of a mismatch sample in a
-# transient led by 19 to 81 ns, so cmp may lead the crossing by 2 codes
-DECISION_LEAD_CODES = 2
+# transient led by 19 to 81 ns at slow, typical and fast, so cmp may lead the
+# crossing by 3 codes (0.7 mV at the summing node)
+DECISION_LEAD_CODES = 3
 RESET_CROSSING_FIRST = 2
 WINDOW_MARGIN = 4
 
@@ -250,7 +251,7 @@ def decision_order(t, difference, cmp, level, conversion):
 
     difference is the summing node less hold less the balance offset. In each
     window cmp must be low when the summing node rises through its balance and
-    must rise only after it, less a lead of 2 codes. The reset crossing must
+    must rise only after it, less a lead of 3 codes. The reset crossing must
     fall between code 2 and 64 - L - 4, where L is the latency from the
     crossing to the counter. Fills in the crossing code and L.
     """

@@ -114,7 +114,7 @@ def test_buffer_recovering_after_the_ramp_start_passes():
     assert decision_order(t, difference, cmp, 0.6, conversion) is None
 
 
-@pytest.mark.parametrize("lead, caught", [(1.0, False), (3.0, True)])
-def test_decision_may_lead_the_static_balance_by_two_codes(lead, caught):
+@pytest.mark.parametrize("lead, caught", [(2.0, False), (4.0, True)])
+def test_decision_may_lead_the_static_balance_by_three_codes(lead, caught):
     conversion, t, difference, cmp, _ = dark_with_crossings(15, -lead * 40e-9, 15, 1e-6)
     assert bool(decision_order(t, difference, cmp, 0.6, conversion)) is caught
