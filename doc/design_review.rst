@@ -162,10 +162,9 @@ the logic was run in Icarus. These cases followed.
      - high
      - ``noise.cds_uvrms`` is the worst over the CDS intervals from dark to
        full scale, with both ends printed, and the spectrum is resampled so
-       that the full-scale interval is integrated correctly. t_i is not yet
-       inside 0.8 to 1.2 us at every corner.
-     - ``noise`` at every corner; ``budget_t_i`` and ``budget_noise`` in
-       the pending list.
+       that the full-scale interval is integrated correctly. On the
+       extracted comparator t_i is 0.87 to 0.96 us.
+     - ``noise`` at every corner; ``budget_noise`` in the pending list.
    * - C3
      - The ramp's copy of iref was one 1 x 4 um NMOS with 3 to 6 % of current
        mismatch, and the trim had only 4 to 5 % left at slow and fast.

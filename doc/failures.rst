@@ -160,6 +160,15 @@ Balance offset moved by gate leakage
    Fix: the offset is the difference of the gate voltages themselves where
    cmp crosses.
 
+Decisions ahead of the static balance
+   Cause: in the dark bench's mismatch samples the comparator tripped 19 to
+   81 ns before the summing node reached the balance that the dc sweep gives
+   (samples 4, 6 and 8 at slow and typical, in runs of ``.ci/run`` on
+   30bb72c and b001e84 that were stopped once they had failed), so a check
+   that allowed no lead failed comparators that follow their input. Fix: cmp may lead the static crossing by 3 codes (120 ns,
+   0.7 mV at the summing node). A comparator that ignores its input and trips
+   a fixed time after the ramp starts is still caught.
+
 Stage 2's decision level off by 0.4 V
    Cause: stage 2's balance level was read at the dc balance, where a
    high-gain comparator jumps between two sweep points. At fast it read

@@ -36,7 +36,60 @@ simulated from their schematics.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Every figure below comes from `.ci/run` in a clean clone of commit 3ddee0e on
+2026-12-21 (`signoff run` on both configurations, 18 minutes on 8 cores, 130
+core-minutes). The comparator is simulated from its extracted layout in every
+row, and the ramp generator and the bias block from their schematics. Nothing
+comes from a model. The noise figures are transient-based AC estimates,
+because ngspice devices are silent in a transient.
+
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| function: worst code error of four conversions (LSB) | at most 12 | 4 | 1 | 6 | met |
+| function_typical (LSB) | at most 7 | 4 | | | met |
+| conversion_time, back to back (us) | at most 44 | 43.96 | | | met |
+| noise_cds, worst CDS interval from dark to full scale (uVrms) | at most 200 | 126.5 | 142.6 | 171.4 | met |
+| noise_cds_stretch (uVrms) | at most 120 | 126.5 | 142.6 | 171.4 | missed (stretch, gates nothing) |
+| dark_code_mean, 20 mismatch samples (LSB) | -1 to 1 | 0.15 | 0.15 | 0.20 | met |
+| dark_code_sigma, 20 mismatch samples (LSB) | at most 0.7 | 0.37 | 0.37 | 0.41 | met |
+| az_loop_stability, phase margin (deg) | at least 60 | 98.9 | 75.9 | 96.8 | met |
+| slope_trimmed (%) | -1 to 1 | +0.04 | -0.17 | -0.16 | met |
+| ramp_inl (LSB) | at most 0.5 | 0.066 | 0.072 | 0.026 | met |
+| step_20mv (LSB) | 37 to 43 | 40 | 40 | 40 | met |
+| current_comparator (uA) | at most 2 | 1.48 | | | met |
+| current_ramp_bias, reference included (uA) | at most 8 | 2.03 | | | met |
+| restart_after_bright, the project's own row (LSB) | 37 to 43 | 40 | 40 | 40 | met |
+| ramp_oxide, the project's own row (V) | at most 1.65 | 1.46 | 1.32 | 1.60 | met |
+| ramp_mismatch_sigma, 10 samples, the project's own row (%) | at most 1 | | 0.65 | 0.58 | met |
+| ramp_trim_margin, 10 samples, mean less 3 sigma, the project's own row (codes) | at least 0 | | 2.28 at the worse corner | | met |
+| az_leakage, the project's own row (pA) | at most 15 | 26.0 | 9.5 | 73.8 | missed, pending |
+| power_up_step, the project's own row (LSB) | 37 to 43 | no decision | no crossing | late crossing | missed, pending |
+| model_agreement | at most 1 LSB | | | | pending, no model yet |
+| logic_bench, logic_bench_checks, logic_reset | | | | | pending, not built yet |
+| flow_violations, flow_setup_slack, flow_hold_slack | | | | | pending, not built yet |
+
+The same run printed these figures beside the rows.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| trim code chosen by the search | 16 | 26 | 5 |
+| slope error at mid code 16, untrimmed (%) | +0.04 | -9.20 | +12.19 |
+| codes for 500 mV (1088), 256 mV (1024), 475 mV (1024) and the 20 mV restart | 996, 511, 946, 40 | 999, 512, 949, 40 | 994, 511, 945, 40 |
+| input range at ramp_len 1024 (codes) | 970 | 972 | 966 |
+| ramp_len that covers 512 mV | 1078 | 1077 | 1083 |
+| t_i, decision delay (us) | 0.89 | 0.96 | 0.87 |
+| tau_o, stage-2 time constant (us) | 40.6 | 6.1 | 1.8 |
+| noise after CDS at the dark interval (uVrms) | 103.6 | 117.9 | 142.7 |
+| step bench: 1-code and 2-code inputs (cds), reset crossing code, latency L (codes) | 1, 2, 26.7, 23.9 | 1, 2, 23.0, 25.6 | 1, 2, 30.9, 23.2 |
+| power-up: codes of the conversions started 2.6, 10.7, 18.9 and 27.0 us after the supply begins to rise | 64, 31, 40, 40 | 75, 56, 40, 40 | 64, 38, 40, 40 |
+| comparator.area_um2 (um2) | 10058 | | |
+
+The input range at ramp_len 1024 is 966 codes at worst, so a full 512 mV span
+needs ramp_len 1083 (46.4 us). After a 2 us supply rise the first conversion
+that reads the 20 mV step starts 18.9 us after the rise begins at every
+corner, later than the 10 us that the power-up row asks. The input pair's gate
+leakage is above its budget at typical and fast. These rows, and the t_i and
+noise budgets, are listed in `signoff/pending`.
 
 ## Comparator layout
 
@@ -55,8 +108,7 @@ metal in the top cell.
 The drawn comparator is 110.1 x 91.4 um (`comparator.area_um2` = 10058 in
 the sign-off run named under Results). It has no error in the kit's KLayout
 DRC deck and matches its schematic in LVS, and its extraction is what every
-channel bench simulates. Its wiring costs about 9 degrees of the auto-zero
-loop's phase margin at slow. `signoff/comparator.toml` signs the drawing off
+channel bench simulates. `signoff/comparator.toml` signs the drawing off
 (DRC, LVS, extraction and a planted layout fault), and its one row, the
 auto-zero loop's stability, is held open by the tool as `signoff/pending`
 explains.
