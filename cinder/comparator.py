@@ -62,17 +62,12 @@ def fixture(point, vdd):
         "option numdgt=9",
         f"dc vsum {point.hold - SWEEP:.6f} {point.hold + SWEEP:.6f} {SWEEP_STEP:.3e}",
         f"meas dc balance when v(cmp)={vdd / 2} cross=1",
-        "* stage 2 is read on the sweep where cmp crosses, because an op at the",
-        "* balance of a high-gain comparator can settle anywhere between the rails",
-        f"meas dc stage2_balance find v(xcmp.{STAGE2}) when v(cmp)={vdd / 2} cross=1",
         "* the gates are read as well, because their leakage through the 1 Gohm",
         "* paths moves them by up to a few mV from the sources",
         f"meas dc sum_balance find v(xcmp.{SUM}) when v(cmp)={vdd / 2} cross=1",
         f"meas dc hold_balance find v(xcmp.{HOLD}) when v(cmp)={vdd / 2} cross=1",
         "let offset = sum_balance - hold_balance",
         "echo \"balance_offset = $&offset\"",
-        "alter vsum = $&balance",
-        "op",
     ]
 
 
@@ -84,8 +79,10 @@ def balance(run, point, name):
 
 
 def small_signal(run, point, name="noise_small_signal"):
-    """Balance point, input-referred spectrum and stage-2 response at a decision."""
+    """Balance offset, input-referred spectrum and stage-2 response at a decision."""
     body = "\n".join(fixture(point, run.vdd) + [
+        "alter vsum = $&balance",
+        "op",
         f"noise v(xcmp.{STAGE2}) vpixel dec 40 100 1e9",
         "setplot noise1",
         f"wrdata {name}_noise.txt onoise_spectrum",
@@ -95,7 +92,7 @@ def small_signal(run, point, name="noise_small_signal"):
         ".endc",
     ])
     log = run.simulate(name, body, channel=False)
-    values = measures(log, ["balance_offset", "stage2_balance"])
+    offset = measures(log, ["balance_offset"])["balance_offset"]
     f, output = noise.read_spectrum(run.path(f"{name}_noise.txt"))
     response = read_table(run.path(f"{name}_ac.txt"), ["frequency", "gain"])
     if response["frequency"].shape != f.shape or not np.allclose(response["frequency"], f, rtol=1e-6):
@@ -105,7 +102,12 @@ def small_signal(run, point, name="noise_small_signal"):
         psd = noise.input_psd(f, output, response["gain"], tau_o)
     except ValueError as error:
         raise SimulationError(f"stage-2 response: {error}") from None
-    return values["balance_offset"], values["stage2_balance"], f, psd, tau_o
+    return offset, f, psd, tau_o
+
+
+def input_difference(table, offset):
+    """The summing node less hold less the balance offset, over a probed transient."""
+    return table[f"v(xchannel.xcmp.{SUM})"] - table[f"v(xchannel.xcmp.{HOLD})"] - offset
 
 
 def decision_delay(table, offset, after, vdd):
@@ -116,7 +118,7 @@ def decision_delay(table, offset, after, vdd):
     dc sweep of a high-gain comparator jumps across it between two points.
     """
     t = table["time"]
-    difference = table[f"v(xchannel.xcmp.{SUM})"] - table[f"v(xchannel.xcmp.{HOLD})"] - offset
+    difference = input_difference(table, offset)
     output = table[f"v(xchannel.xcmp.{STAGE2})"]
     try:
         start = timing.first_crossing(t, difference, 0.0, after)
@@ -150,7 +152,7 @@ class NoiseView:
 
 def check_decisions(table, conversions, offset, vdd, name):
     """Fail the run where a decision comes before its summing-node crossing."""
-    difference = table[f"v(xchannel.xcmp.{SUM})"] - table[f"v(xchannel.xcmp.{HOLD})"] - offset
+    difference = input_difference(table, offset)
     for index, conversion in enumerate(conversions, 1):
         problem = decision_order(table["time"], difference, table["v(cmp)"], vdd / 2, conversion)
         if problem:
@@ -179,7 +181,7 @@ def noise_at_decision(run, trim_code, name):
     dark = Conversion(signal=0.0, ramp_len=64)
     table = probed(run, f"{name}_transient", [dark], trim_code)
     point = decision(table, dark.results["t_reset"])
-    offset, _, f, psd, tau_o = small_signal(run, point, f"{name}_small_signal")
+    offset, f, psd, tau_o = small_signal(run, point, f"{name}_small_signal")
     f, psd = noise.resample(f, psd)
     check_decisions(table, [dark], offset, run.vdd, f"{name}_transient")
     t_i, stage2 = decision_delay(table, offset, dark.results["reset_ramp"], run.vdd)

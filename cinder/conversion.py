@@ -255,13 +255,13 @@ def decision_order(t, difference, cmp, level, conversion):
     fall between code 2 and 64 - L - 4, where L is the latency from the
     crossing to the counter. Fills in the crossing code and L.
     """
+    crossings = timing.crossings(t, difference, 0.0, rising=True)
+    rises = timing.crossings(t, cmp, level, rising=True)
     for window, (start, stop) in windows(conversion).items():
-        crossing = timing.crossings(t, difference, 0.0, rising=True)
-        crossing = crossing[(crossing >= start) & (crossing < stop)]
+        crossing = crossings[(crossings >= start) & (crossings < stop)]
         if crossing.size == 0:
             return f"the summing node does not cross its balance in the {window} window"
-        rise = timing.crossings(t, cmp, level, rising=True)
-        rise = rise[rise >= start]
+        rise = rises[rises >= start]
         if rise.size == 0 or rise[0] >= stop:
             return f"cmp does not rise in the {window} window"
         if rise[0] < crossing[0] - DECISION_LEAD_CODES * CYCLE:
