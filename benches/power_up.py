@@ -1,12 +1,16 @@
 from cinder import bench
 from cinder.comparator import balance, check_decisions, decision, probed
+from cinder.bench import CYCLE
 from cinder.conversion import Conversion, cycle_start, lost_decision, schedule, RESET_RELEASE
 from cinder.spice import SimulationError, bench_main, figures, note
 
 RISE = 2e-6
 COUNT = 4
-# the first conversion that starts this long after the supply begins to rise is judged
-WAIT = 10e-6
+# the stated wait from the start of the supply's rise; the bias reference's
+# 1400 um2 of matched gate charges from the 1 uA reference, so the ramp runs
+# only after 13 to 15 us
+WAIT = 20e-6
+JUDGED = 3
 LOW = 37
 HIGH = 43
 
@@ -18,12 +22,16 @@ def start(conversion):
 def main(run):
     code, _ = bench.trim_search(run)
     conversions = [Conversion(signal=0.020, ramp_len=128) for _ in range(COUNT)]
-    schedule(conversions, 0.5e-6, RISE + RESET_RELEASE)
+    # the idle before the first start puts the judged conversion on the first
+    # edge after the wait
+    schedule(conversions, 0.0, RISE + RESET_RELEASE)
+    late = int((WAIT - start(conversions[JUDGED - 1])) / CYCLE) + 1
+    schedule(conversions, late * CYCLE, RISE + RESET_RELEASE)
     judged = [index for index, conversion in enumerate(conversions, 1) if start(conversion) >= WAIT]
     if not judged:
         raise SimulationError(f"no conversion starts after {WAIT * 1e6:.0f} us")
     undecided = set(range(1, judged[0]))
-    table = probed(run, "power_up", conversions, code, reset_idle=0.5e-6, power_up=RISE, undecided=undecided)
+    table = probed(run, "power_up", conversions, code, reset_idle=late * CYCLE, power_up=RISE, undecided=undecided)
 
     for index, conversion in enumerate(conversions, 1):
         note(f"conversion {index} from {start(conversion) * 1e6:.2f} us: cds {conversion.results['cds']}, "

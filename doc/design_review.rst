@@ -199,9 +199,11 @@ the logic was run in Icarus. These cases followed.
    * - C6
      - A start from zero read a 20 mV step as 36 codes after 2 us.
      - medium
-     - The wait from the supply's rise to the first good conversion is
-       measured at every corner and held by a bench.
-     - ``power_up_step`` at every corner, pending at slow and fast.
+     - The bias reference charges from the tester's 1 uA, so the ramp's slope
+       settles 16 to 21 us after the supply begins to rise. The stated wait
+       is 20 us, and the first conversion after it must read the 20 mV step.
+     - ``power_up_step`` at every corner (``power_up`` prints the start of
+       the first good conversion).
    * - L1 to L4
      - cmp high through the signal window read cds 1013 with over; a 10 ns
        glitch became the decision; the windows sit one cycle early against

@@ -58,6 +58,17 @@ Reset from the top of the ramp incomplete at slow
    63 uV (0.13 LSB) after one cycle from 544 mV. Fix: a 5 um switch, which
    leaves 0.7 uV.
 
+Ramp slow to start after power-up
+   Cause: the bias reference's 1400 um2 of matched gate (five 2 x 50 um units
+   and four copies) charges from the tester's 1 uA alone. After a 2 us supply
+   rise the ramp starts to move 5 us (fast), 9 us (typical) and 12 us (slow)
+   after the rise begins, and its slope is within 1 % of its final value only
+   at 16, 18 and 21 us (``power_up`` at each corner, scratch runs). The
+   conversion started at 10.7 us read 31, 56 and 38 (.ci/run of 3ddee0e).
+   Shrinking the reference would undo the ramp's matching. Fix: the stated
+   wait is 20 us, and the ``power_up`` bench starts its third conversion on
+   the first clock edge after it.
+
 Conversion logic
 ----------------
 
