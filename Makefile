@@ -3,7 +3,7 @@ COSIM  := $(BUILD)/cosim
 SYNTH  := $(BUILD)/synth
 RTL    := rtl/ctrl.sv rtl/ctrl_cosim.sv
 
-.PHONY: all cosim lint synth clean layout layout-image convert check crossings plots
+.PHONY: all cosim lint synth clean layout layout-image convert check crossings noise-reference plots
 
 all: lint synth cosim
 
@@ -62,6 +62,10 @@ check: cosim layout
 # each block's shortest bench at the corner crossings, recorded in doc/crossings.rst
 crossings: cosim layout
 	python3 doc/record_crossings.py 4
+
+# the noise estimate against a seeded transient reference, recorded in doc/noise_reference.rst
+noise-reference: cosim layout
+	python3 doc/record_noise_reference.py
 
 # datasheet plots from the last whole sign-off run (needs matplotlib)
 plots:

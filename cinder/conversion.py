@@ -143,12 +143,14 @@ def word(values, prefix, count, index, vdd):
 
 
 def run(simulation, name, conversions, trim_code, reset_idle=2e-6, extra_save=(), extra_control=(),
-        noise_sigma=None, power_up=None, undecided=()):
+        noise_sigma=None, input_source=None, power_up=None, undecided=()):
     """Conversions of the whole channel; returns the ngspice log and fills in each result.
 
     With power_up set, the supply and the reference current rise from zero over
     that time, the run starts from zero and rst_n is released after the rise.
     Conversions whose index is in undecided need no comparator decision.
+    noise_sigma puts seeded white noise in series with the pixel; input_source
+    is a source of the bench's own from pix to pix_noisy.
     """
     if not COSIM.is_file():
         raise SimulationError(f"{COSIM} is missing; run make cosim")
@@ -179,10 +181,12 @@ def run(simulation, name, conversions, trim_code, reset_idle=2e-6, extra_save=()
         control.append(f"meas tran tsig{index} when v(cmp)={vdd / 2} rise=1 td={signal_ramp:.6e}")
         names += [f"trst{index}", f"tsig{index}"]
     control += list(extra_control)
-    if noise_sigma is None:
-        channel = [bench.channel()]
-    else:
+    if noise_sigma is not None:
         channel = [bench.input_noise(noise_sigma), bench.channel("pix_noisy")]
+    elif input_source is not None:
+        channel = [input_source, bench.channel("pix_noisy")]
+    else:
+        channel = [bench.channel()]
     body = "\n".join([
         bench.supplies(power_up),
         bench.pixel(pixel_levels(conversions)),

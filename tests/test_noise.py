@@ -157,3 +157,36 @@ def test_worst_needs_an_interval():
     f = np.logspace(2, 8, 100)
     with pytest.raises(ValueError):
         noise.worst_variance(f, np.full_like(f, 1e-15), 1e-6, 1e-6, [])
+
+
+def test_shaped_sequence_has_the_white_level():
+    white, step = 2e-14, 20e-9
+    samples = noise.shaped_sequence(white, 0.0, step, 2 ** 16, seed=3)
+    assert samples.var() == pytest.approx(white / (2 * step), rel=0.03)
+
+
+def test_shaped_sequence_has_the_flicker_slope():
+    white, flicker, step, count = 1e-16, 1e-10, 20e-9, 2 ** 16
+    spectra = []
+    for seed in range(20):
+        samples = noise.shaped_sequence(white, flicker, step, count, seed)
+        spectra.append(2 * step / count * np.abs(np.fft.rfft(samples)) ** 2)
+    f = np.fft.rfftfreq(count, step)
+    mean = np.mean(spectra, axis=0)
+    for target in (1e4, 1e5):
+        band = (f > target / 1.2) & (f < target * 1.2)
+        assert mean[band].mean() == pytest.approx(white + flicker / target, rel=0.1)
+
+
+def test_white_flicker_fit_returns_its_inputs():
+    f = np.logspace(3, 6, 121)
+    white, flicker, worst = noise.fit_white_flicker(f, 2e-14 + 1.5e-9 / f, 3e3, 1e6)
+    assert white == pytest.approx(2e-14, rel=1e-6)
+    assert flicker == pytest.approx(1.5e-9, rel=1e-6)
+    assert worst < 1e-6
+
+
+def test_white_flicker_fit_refuses_a_rising_spectrum():
+    f = np.logspace(3, 6, 121)
+    with pytest.raises(ValueError):
+        noise.fit_white_flicker(f, 1e-20 * f, 3e3, 1e6)
