@@ -3,7 +3,7 @@ COSIM  := $(BUILD)/cosim
 SYNTH  := $(BUILD)/synth
 RTL    := rtl/ctrl.sv rtl/ctrl_cosim.sv
 
-.PHONY: all cosim lint synth clean layout layout-image convert check crossings plots
+.PHONY: all cosim lint synth clean layout layout-image convert check crossings plots flow
 
 all: lint synth cosim
 
@@ -33,6 +33,10 @@ synth: $(RTL)
 	mkdir -p $(SYNTH)
 	yosys -q -l $(SYNTH)/yosys.log -p '$(SYNTH_SCRIPT)'
 	@grep -E '^ +[0-9]+ +cells$$' $(SYNTH)/stat.txt | sed 's/^ */cells: /;s/ cells$$//'
+
+# the logic through the stock OpenROAD flow on two threads, in build/flow
+flow:
+	python3 flow/run.py --threads 2
 
 # the drawn comparator; rebuilt on every call, as it takes seconds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
