@@ -1,7 +1,7 @@
 """Small-signal view of the comparator at its decision: .noise and .ac at the
 operating point that a conversion transient found."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -140,6 +140,7 @@ class NoiseView:
     point: Decision
     offset: float
     stage2: float
+    dark: dict = field(default_factory=dict)
 
     def variance(self, t_cds=None):
         return noise.variance(self.f, self.psd, self.t_i, self.tau_o, t_cds or self.t_cds)
@@ -186,4 +187,4 @@ def noise_at_decision(run, trim_code, name):
     check_decisions(table, [dark], offset, run.vdd, f"{name}_transient")
     t_i, stage2 = decision_delay(table, offset, dark.results["reset_ramp"], run.vdd)
     return NoiseView(f=f, psd=psd, t_i=t_i, tau_o=tau_o, t_cds=dark.results["t_cds"],
-                     point=point, offset=offset, stage2=stage2)
+                     point=point, offset=offset, stage2=stage2, dark=dark.results)

@@ -34,8 +34,9 @@ module model_tb;
     end
   end
 
-  // signal levels, one a line in volts
+  // one conversion a line: signal in volts, then its ramp length in codes
   real    signals [SIGNALS_MAX];
+  integer lengths [SIGNALS_MAX];
   integer count = 0;
   integer converted = 0;
   integer applied = 0;
@@ -44,7 +45,7 @@ module model_tb;
   string  path;
 
   task automatic read_signals();
-    integer file, status;
+    integer file, status, length;
     real level;
     if (!$value$plusargs("signals=%s", path))
       $fatal(1, "no +signals=FILE");
@@ -52,25 +53,25 @@ module model_tb;
     if (file == 0)
       $fatal(1, "cannot open %0s", path);
     while (!$feof(file)) begin
-      status = $fscanf(file, "%f\n", level);
-      if (status == 1) begin
+      status = $fscanf(file, "%f %d\n", level, length);
+      if (status == 2) begin
         if (count == SIGNALS_MAX)
-          $fatal(1, "more than %0d signals", SIGNALS_MAX);
+          $fatal(1, "more than %0d conversions", SIGNALS_MAX);
         signals[count] = level;
+        lengths[count] = length;
         count = count + 1;
-      end else if (!$feof(file))
+      end else if (!$feof(file) || status != -1)
         $fatal(1, "%0s: line %0d is not a number", path, count + 1);
     end
     $fclose(file);
     if (count == 0)
-      $fatal(1, "%0s holds no signal", path);
+      $fatal(1, "%0s holds no conversion", path);
   endtask
 
   initial begin
     integer value, first_edge;
     read_signals();
-    if ($value$plusargs("ramp_len=%d", value))
-      ramp_len = value;
+    ramp_len = lengths[0];
     if ($value$plusargs("trim=%d", value))
       trim = value;
     void'($value$plusargs("idle=%f", idle));
@@ -81,9 +82,14 @@ module model_tb;
     // start from idle half a cycle before the edge that begins the pre-run
     first_edge = $rtoi((RESET_RELEASE * 1e-9 + idle) / (CYCLE * 1e-9)) + 1;
     #(FIRST_EDGE + first_edge * CYCLE - CYCLE / 2 - $realtime) start = 1'b1;
+
+    // a missing valid ends the run
+    #(CYCLE * 1200.0 * (count + 1));
+    $fatal(1, "timed out after %0d of %0d conversions", converted, count);
   end
 
-  // the next conversion's signal, once this one's tx has passed
+  // the next conversion's signal and length, once this one's tx has passed;
+  // the logic takes ramp_len as the next conversion starts
   logic transferred = 1'b0;
 
   always @(posedge tx)
@@ -93,8 +99,10 @@ module model_tb;
     if (transferred) begin
       transferred = 1'b0;
       applied = applied + 1;
-      if (applied < count)
+      if (applied < count) begin
         channel.signal_v = signals[applied];
+        ramp_len = lengths[applied];
+      end
     end
 
   always @(posedge cmp)
@@ -117,11 +125,5 @@ module model_tb;
         $finish;
       end
     end
-
-  // a missing valid ends the run
-  initial begin
-    #(RESET_RELEASE + 1e9 * idle + CYCLE * 1200.0 * (count + 2));
-    $fatal(1, "timed out after %0d of %0d conversions", converted, count);
-  end
 
 endmodule
