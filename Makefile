@@ -3,7 +3,7 @@ COSIM  := $(BUILD)/cosim
 SYNTH  := $(BUILD)/synth
 RTL    := rtl/ctrl.sv rtl/ctrl_cosim.sv
 
-.PHONY: all cosim lint synth clean layout layout-image convert check crossings plots
+.PHONY: all cosim lint synth clean layout layout-image convert check crossings plots model-sweep
 
 all: lint synth cosim
 
@@ -66,3 +66,14 @@ crossings: cosim layout
 # datasheet plots from the last whole sign-off run (needs matplotlib)
 plots:
 	python3 doc/plots/make_plots.py build/signoff/cinder_slope
+
+# the model bench at each corner, then long model sweeps with its parameters,
+# recorded in doc/model_sweep.rst and doc/model_sweep.png (needs matplotlib)
+MODEL_CORNERS := typical slow fast
+
+model-sweep: cosim layout
+	for corner in $(MODEL_CORNERS); do \
+		signoff sim signoff/cinder_slope.toml model --corner $$corner \
+			--out $(BUILD)/signoff/model_$$corner || exit 1; \
+	done
+	python3 doc/record_model_sweep.py $(BUILD)/signoff

@@ -226,3 +226,24 @@ def sweep_plan(points, low=-0.5 * LSB, high=1024.5 * LSB, margin_codes=96, longe
     levels = np.linspace(low, high, points)
     lengths = np.minimum(longest, np.ceil(np.maximum(levels, 0) / LSB) + margin_codes).astype(int)
     return list(zip(levels, lengths))
+
+
+def density_linearity(codes, first, last):
+    """INL and DNL in LSB from the code density of an even sweep, over codes
+    first to last, which the sweep must cross wholly; noise may scatter the codes."""
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size == 0:
+        raise ValueError("no codes")
+    if last - first < 3:
+        raise ValueError("fewer than 4 codes to judge")
+    if codes.min() >= first or codes.max() <= last:
+        raise ValueError(f"the sweep does not cross codes {first} to {last} wholly")
+    counts = np.bincount(codes - codes.min())[first - codes.min():last - codes.min() + 1].astype(float)
+    if counts.mean() < 4:
+        raise ValueError("fewer than 4 points a code")
+    dnl = counts / counts.mean() - 1.0
+    # code edges in LSB from the first judged code, less their best-fit line
+    edges = np.concatenate([[0.0], np.cumsum(counts / counts.mean())])
+    index = np.arange(edges.size)
+    inl = edges - np.polyval(np.polyfit(index, edges, 1), index)
+    return float(np.max(np.abs(inl))), float(np.max(np.abs(dnl)))

@@ -133,3 +133,24 @@ def test_ramp_shape_without_a_held_reset_fails():
 def test_missing_signal_file_entry_fails(image):
     with pytest.raises(ValueError):
         model.convert(image, ideal(), TRIM, [])
+
+
+@pytest.mark.parametrize("wide", [10, 50])
+def test_code_density_agrees_with_the_transitions(wide):
+    widths = np.ones(64)
+    widths[wide] = 1.5
+    widths[wide + 1] = 0.5
+    levels, codes = staircase(widths)
+    inl, dnl = model.density_linearity(codes, 1, 62)
+    assert dnl == pytest.approx(0.5, abs=0.08)
+    assert inl == pytest.approx(0.5, abs=0.1)
+
+
+def test_code_density_of_an_ideal_staircase_and_a_short_sweep():
+    _, codes = staircase(np.ones(64))
+    inl, dnl = model.density_linearity(codes, 1, 62)
+    assert inl < 0.01 and dnl < 0.01
+    with pytest.raises(ValueError):
+        model.density_linearity(codes, 0, 64)
+    with pytest.raises(ValueError):
+        model.density_linearity(codes[::8], 1, 62)
