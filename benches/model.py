@@ -45,8 +45,8 @@ def main(run):
                               f"misses the transistors' {dark_crossing:.3f}")
     note(f"reset crossing code: transistors {channel.results['reset_crossing_code']:.2f} in the step, "
          f"{dark_crossing:.2f} in the dark run, model {quiet['reset_crossing_code']:.2f}")
-    note(f"D_rst (half codes): transistors {channel.results['d_rst']:.1f} before sampling, "
-         f"model {quiet['reset_count']}")
+    note(f"D_rst (half codes): transistors {channel.results['d_rst']:.1f} where cmp rises, "
+         f"model {quiet['reset_count']} as the logic latched it after its synchroniser")
 
     # full span on the model, noise off
     plan = model.sweep_plan(SWEEP_POINTS)

@@ -228,22 +228,26 @@ def sweep_plan(points, low=-0.5 * LSB, high=1024.5 * LSB, margin_codes=96, longe
     return list(zip(levels, lengths))
 
 
-def density_linearity(codes, first, last):
-    """INL and DNL in LSB from the code density of an even sweep, over codes
-    first to last, which the sweep must cross wholly; noise may scatter the codes."""
-    codes = np.asarray(codes)
-    if codes.ndim != 1 or codes.size == 0:
-        raise ValueError("no codes")
-    if last - first < 3:
-        raise ValueError("fewer than 4 codes to judge")
-    if codes.min() >= first or codes.max() <= last:
-        raise ValueError(f"the sweep does not cross codes {first} to {last} wholly")
-    counts = np.bincount(codes - codes.min())[first - codes.min():last - codes.min() + 1].astype(float)
-    if counts.mean() < 4:
-        raise ValueError("fewer than 4 points a code")
-    dnl = counts / counts.mean() - 1.0
-    # code edges in LSB from the first judged code, less their best-fit line
-    edges = np.concatenate([[0.0], np.cumsum(counts / counts.mean())])
-    index = np.arange(edges.size)
-    inl = edges - np.polyval(np.polyfit(index, edges, 1), index)
-    return float(np.max(np.abs(inl))), float(np.max(np.abs(dnl)))
+
+def transfer_error(levels, codes, bin_codes=16):
+    """Distance of the codes from their best-fit line in LSB: its rms over the
+    sweep, and the largest of its means over bins of bin_codes codes, which
+    averages the noise and the quantisation out of an INL taken with noise on."""
+    levels = np.asarray(levels, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if levels.ndim != 1 or levels.shape != codes.shape:
+        raise ValueError("levels and codes must be matching columns")
+    if not np.all(np.isfinite(levels)) or np.any(np.diff(levels) <= 0):
+        raise ValueError("the sweep levels must rise")
+    gain, offset = np.polyfit(levels, codes, 1)
+    if not gain > 0:
+        raise ValueError("the transfer does not rise")
+    fitted = gain * levels + offset
+    error = codes - fitted
+    bins = np.floor((fitted - fitted[0]) / bin_codes).astype(int)
+    counts = np.bincount(bins)
+    whole = counts[:-1] if counts.size > 1 else counts
+    if whole.size < 4 or whole.min() < 8:
+        raise ValueError("fewer than 4 bins, or fewer than 8 points in a bin")
+    means = np.bincount(bins, weights=error)[:whole.size] / whole
+    return float(np.sqrt(np.mean(error ** 2))), float(np.max(np.abs(means)))

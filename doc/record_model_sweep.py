@@ -18,8 +18,7 @@ CORNERS = {"typical": "tt, 1.20 V, 27 C", "slow": "ss, 1.08 V, -20 C, wcs passiv
            "fast": "ff, 1.32 V, 85 C, bcs passives"}
 QUIET_POINTS = 16384
 NOISY_POINTS = 8192
-FIRST_CODE = 1
-LAST_CODE = 1022
+BIN_CODES = 16
 
 
 def parameters(runs, corner):
@@ -62,16 +61,13 @@ def main():
         levels, quiet = sweep(directory, corner, values, trim, QUIET_POINTS, noise=False)
         inl, dnl, width = model.linearity(levels, quiet)
         noisy_levels, noisy = sweep(directory, corner, values, trim, NOISY_POINTS, noise=True)
-        noisy_inl, noisy_dnl = model.density_linearity(noisy, FIRST_CODE, LAST_CODE)
-        ideal = noisy_levels / width
-        error = noisy - ideal - np.mean(noisy - ideal)
-        rows.append((corner, trim, inl, dnl, width / LSB, noisy_inl, noisy_dnl,
-                     float(np.std(error)), values.noise_cds * 1e6))
+        rms, binned = model.transfer_error(noisy_levels, noisy, BIN_CODES)
+        rows.append((corner, trim, inl, dnl, width / LSB, binned, rms, values.noise_cds * 1e6))
         transitions, edges = model.transitions(levels, quiet)
         fit = np.polyval(np.polyfit(transitions, edges, 1), transitions)
         curves[corner] = (levels, quiet, transitions, (edges - fit) / width)
         print(f"{corner}: INL {inl:.3f} LSB, DNL {dnl:.3f} LSB noise off; "
-              f"INL {noisy_inl:.3f}, DNL {noisy_dnl:.3f}, error {np.std(error):.3f} LSB rms noise on", flush=True)
+              f"INL {binned:.3f} LSB over bins of {BIN_CODES} codes, error {rms:.3f} LSB rms noise on", flush=True)
     plot(curves)
     write(rows, made)
 
@@ -112,9 +108,9 @@ def write(rows, made):
         f"`make model-sweep` made this record at commit {made}.",
         "",
         f"With the noise off, INL and DNL come from the transition levels, each placed to within "
-        f"{step / 2:.3f} LSB. With the noise on, they come from the code density over codes "
-        f"{FIRST_CODE} to {LAST_CODE}, and the error is the rms distance of the codes from the "
-        "best-fit line, quantisation included.",
+        f"{step / 2:.3f} LSB. With the noise on, the codes are compared with their best-fit line. "
+        f"The INL is then the largest mean distance over a bin of {BIN_CODES} codes, and the error "
+        "is the rms distance over the whole sweep, quantisation included.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -125,14 +121,13 @@ def write(rows, made):
         "     - DNL, noise off (LSB)",
         "     - Code width (LSB)",
         "     - INL, noise on (LSB)",
-        "     - DNL, noise on (LSB)",
         "     - Error, noise on (LSB rms)",
         "     - Noise after CDS (uVrms)",
     ]
-    for corner, trim, inl, dnl, width, noisy_inl, noisy_dnl, error, noise in rows:
+    for corner, trim, inl, dnl, width, binned, rms, noise in rows:
         lines += [f"   * - {corner} ({CORNERS[corner]})", f"     - {trim}", f"     - {inl:.3f}",
-                  f"     - {dnl:.3f}", f"     - {width:.4f}", f"     - {noisy_inl:.3f}",
-                  f"     - {noisy_dnl:.3f}", f"     - {error:.3f}", f"     - {noise:.1f}"]
+                  f"     - {dnl:.3f}", f"     - {width:.4f}", f"     - {binned:.3f}",
+                  f"     - {rms:.3f}", f"     - {noise:.1f}"]
     lines += ["", ".. image:: model_sweep.png", ""]
     (ROOT / "doc" / "model_sweep.rst").write_text("\n".join(lines))
 

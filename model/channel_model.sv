@@ -8,17 +8,19 @@ module channel_model (
   output logic       cmp
 );
 
+  // typical defaults, as the model bench measured them at tt, 1.20 V and 27 C
+
   // ramp, slopes at the reset level
-  real slope_trim0    = 10.57e3;  // V/s at trim code 0
-  real slope_per_code = 0.125e3;  // V/s a trim code
-  real ramp_droop     = 0.0;      // relative fall of the slope a volt of ramp, 1/V
-  real ramp_reset     = 0.0;      // V
-  real ramp_delay     = 5e-9;     // s from ramp_rst falling to the start of the rise
+  real slope_trim0    = 10.515e3; // V/s at trim code 0
+  real slope_per_code = 124.3;    // V/s a trim code
+  real ramp_droop     = -1.9e-4;  // relative fall of the slope a volt of ramp, 1/V
+  real ramp_reset     = 18e-6;    // V
+  real ramp_delay     = 25.9e-9;  // s from ramp_rst falling to the start of the rise
 
   // comparator, referred to the pixel and the ramp through Cs = Cr
-  real az_offset = 4.6e-3;        // rise of the ramp over its auto-zero level at the balance, V
-  real t_i       = 0.9e-6;        // s from the summing node crossing to cmp rising
-  real noise_cds = 130e-6;        // V rms after CDS; each decision draws noise_cds / sqrt(2)
+  real az_offset = 9.61e-3;       // rise of the ramp over its auto-zero level at the balance, V
+  real t_i       = 0.894e-6;      // s from the summing node crossing to cmp rising
+  real noise_cds = 126.5e-6;      // V rms after CDS; each decision draws noise_cds / sqrt(2)
   real pixel_gain = 1.0;          // Cs / Cr
   integer seed   = 1;
 

@@ -135,22 +135,30 @@ def test_missing_signal_file_entry_fails(image):
         model.convert(image, ideal(), TRIM, [])
 
 
-@pytest.mark.parametrize("wide", [10, 50])
-def test_code_density_agrees_with_the_transitions(wide):
-    widths = np.ones(64)
-    widths[wide] = 1.5
-    widths[wide + 1] = 0.5
-    levels, codes = staircase(widths)
-    inl, dnl = model.density_linearity(codes, 1, 62)
-    assert dnl == pytest.approx(0.5, abs=0.08)
-    assert inl == pytest.approx(0.5, abs=0.1)
+
+def test_transfer_error_of_a_noisy_quantiser():
+    generator = np.random.default_rng(5)
+    levels = np.linspace(0, 256, 20000)
+    noise = 0.3
+    codes = np.round(levels + noise * generator.standard_normal(levels.size))
+    rms, binned = model.transfer_error(levels, codes)
+    assert rms == pytest.approx(np.sqrt(1 / 12 + noise ** 2), rel=0.03)
+    assert binned < 0.05
 
 
-def test_code_density_of_an_ideal_staircase_and_a_short_sweep():
-    _, codes = staircase(np.ones(64))
-    inl, dnl = model.density_linearity(codes, 1, 62)
-    assert inl < 0.01 and dnl < 0.01
+@pytest.mark.parametrize("sign", [1, -1])
+def test_transfer_error_finds_a_bow(sign):
+    levels = np.linspace(0, 256, 20000)
+    bow = sign * 0.8 * np.sin(np.pi * levels / 256)
+    _, binned = model.transfer_error(levels, np.round(levels + bow))
+    # the best-fit line is flat at 2/pi of the 0.8 LSB peak, so the ends lie 0.51 LSB
+    # off, and the end bins of 16 codes average that to 0.43
+    assert binned == pytest.approx(0.43, abs=0.04)
+
+
+def test_transfer_error_of_a_short_or_garbled_sweep_fails():
+    levels = np.linspace(0, 40, 400)
     with pytest.raises(ValueError):
-        model.density_linearity(codes, 0, 64)
+        model.transfer_error(levels, np.round(levels))
     with pytest.raises(ValueError):
-        model.density_linearity(codes[::8], 1, 62)
+        model.transfer_error(levels[::-1], np.round(levels))
