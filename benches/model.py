@@ -11,9 +11,9 @@ SWEEP_POINTS = 4096
 
 
 def main(run):
-    note("sources: the comparator is its extraction, ramp_gen and bias are schematics; "
-         "channel_* and the block figures come from those transistors, model_* and the "
-         "sweep's inl_lsb and dnl_lsb from the model with their parameters")
+    note("sources: channel_* and trim_code come from the transistors (the comparator's extraction, "
+         "ramp_gen and bias as schematics); model_*, inl_lsb and dnl_lsb come from the model with "
+         "those parameters; step_error_lsb compares the two")
 
     # block runs
     code, slopes = bench.trim_search(run)
