@@ -108,7 +108,8 @@ def write(rows, made):
         f"`make model-sweep` made this record at commit {made}.",
         "",
         f"With the noise off, INL and DNL come from the transition levels, each placed to within "
-        f"{step / 2:.3f} LSB. With the noise on, the codes are compared with their best-fit line. "
+        f"{step / 2:.3f} LSB, so an INL near that figure is the sweep's own resolution. With the "
+        "noise on, the codes are compared with their best-fit line. "
         f"The INL is then the largest mean distance over a bin of {BIN_CODES} codes, and the error "
         "is the rms distance over the whole sweep, quantisation included.",
         "",
