@@ -25,14 +25,28 @@ module ctrl (
   localparam logic [10:0] RESET_LAST   = 11'd74;
   localparam logic [10:0] SIGNAL_RESET = 11'd75;
   localparam logic [10:0] LENGTH_MAX   = 11'd1088;
-  localparam logic [11:0] RESET_WINDOW = 12'd128;
+
+  // reset release
+  // rst_n asserts every flop at once but is released through two flops, so
+  // that the whole design leaves reset on the same rising edge.
+  logic rst_meta_n, rst_sync_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rst_meta_n <= 1'b0;
+      rst_sync_n <= 1'b0;
+    end else begin
+      rst_meta_n <= 1'b1;
+      rst_sync_n <= rst_meta_n;
+    end
+  end
 
   // comparator synchronisers, one per clock edge
   logic cmp_rise_meta, cmp_rise;
   logic cmp_fall_meta, cmp_fall;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       cmp_rise_meta <= 1'b0;
       cmp_rise      <= 1'b0;
     end else begin
@@ -41,8 +55,8 @@ module ctrl (
     end
   end
 
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(negedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       cmp_fall_meta <= 1'b0;
       cmp_fall      <= 1'b0;
     end else begin
@@ -77,8 +91,8 @@ module ctrl (
     end
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       busy   <= 1'b0;
       cycle  <= 11'd0;
       length <= 11'd0;
@@ -99,8 +113,8 @@ module ctrl (
   // glitch.
   logic az_opened, az_opening, ramp_run;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       az_opened <= 1'b0;
       ramp_run  <= 1'b0;
       tx        <= 1'b0;
@@ -112,8 +126,8 @@ module ctrl (
     end
   end
 
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n)
+  always_ff @(negedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n)
       az_opening <= 1'b0;
     else
       az_opening <= busy && (cycle == AZ_OPEN);
@@ -122,97 +136,129 @@ module ctrl (
   assign az       = !(az_opened || az_opening);
   assign ramp_rst = !ramp_run;
 
-  // decision search
-  // Each rising edge takes two samples in time order, the rising-edge one
-  // taken half a cycle before the falling-edge one. A window's first sample
-  // never counts as a decision, so a comparator that is already high is
-  // flagged instead of read as a code.
-  logic        reset_window, signal_window, window;
-  logic        window_open;
-  logic [11:0] half;
-  logic        previous_low;
-  logic        decided;
-  logic        hit_first, hit_second, hit;
-  logic [11:0] hit_half;
+  // windows as the synchronisers see them
+  // The window flags of a cycle go through the same two edges as the samples
+  // of cmp taken in it, so each rising edge judges the two samples of one
+  // ramp cycle, the rising-edge one first. A window's samples run from the
+  // edge that releases its ramp to the edge that resets it, 2 x length + 1 in
+  // all, and its last one is judged two cycles after the ramp has ended.
+  logic reset_ramp, reset_seen, reset_seen_before;
+  logic signal_ramp, signal_seen, signal_seen_before;
 
-  assign reset_window  = busy && (cycle >= RESET_FIRST) && (cycle <= RESET_LAST);
-  assign signal_window = busy && (cycle > SIGNAL_RESET) && (cycle <= signal_last);
-  assign window        = reset_window || signal_window;
-  assign window_open   = busy && ((cycle == STAGE_RESET) || (cycle == SIGNAL_RESET));
-
-  assign hit_first  = window && !decided && previous_low && cmp_rise;
-  assign hit_second = window && !decided && !cmp_rise && cmp_fall;
-  assign hit        = hit_first || hit_second;
-  assign hit_half   = hit_first ? half : half + 12'd1;
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      half         <= 12'd0;
-      previous_low <= 1'b0;
-      decided      <= 1'b0;
-    end else if (window_open) begin
-      half         <= 12'd0;
-      previous_low <= 1'b0;
-      decided      <= 1'b0;
-    end else if (window) begin
-      half         <= half + 12'd2;
-      previous_low <= !cmp_fall;
-      decided      <= decided || hit;
-    end
-  end
-
-  // counts
-  logic [11:0] reset_count, signal_count, signal_final;
-  logic        reset_missed, signal_missed;
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      reset_count  <= 12'd0;
-      signal_count <= 12'd0;
-      reset_missed <= 1'b0;
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      reset_ramp         <= 1'b0;
+      reset_seen         <= 1'b0;
+      reset_seen_before  <= 1'b0;
+      signal_ramp        <= 1'b0;
+      signal_seen        <= 1'b0;
+      signal_seen_before <= 1'b0;
     end else begin
-      if (busy && cycle == STAGE_RESET)
-        reset_count <= RESET_WINDOW;
-      else if (reset_window && hit)
-        reset_count <= hit_half;
-
-      if (busy && cycle == SIGNAL_RESET)
-        signal_count <= {length, 1'b0};
-      else if (signal_window && hit)
-        signal_count <= hit_half;
-
-      if (busy && cycle == RESET_LAST)
-        reset_missed <= !(decided || hit);
+      reset_ramp         <= busy_next && (cycle_next >= RESET_FIRST) && (cycle_next <= RESET_LAST);
+      reset_seen         <= reset_ramp;
+      reset_seen_before  <= reset_seen;
+      signal_ramp        <= busy_next && (cycle_next > SIGNAL_RESET)
+                            && (cycle_next <= SIGNAL_RESET + length);
+      signal_seen        <= signal_ramp;
+      signal_seen_before <= signal_seen;
     end
   end
 
-  assign signal_final  = (signal_window && hit) ? hit_half : signal_count;
-  assign signal_missed = !(decided || hit);
+  logic window_first, window_inner, reset_end, signal_end;
+
+  assign window_first = (reset_seen && !reset_seen_before) || (signal_seen && !signal_seen_before);
+  assign window_inner = (reset_seen && reset_seen_before) || (signal_seen && signal_seen_before);
+  assign reset_end    = !reset_seen && reset_seen_before;
+  assign signal_end   = !signal_seen && signal_seen_before;
+
+  // decision search
+  // A decision is the start of the last high run of cmp in its window, and
+  // counts only when that run holds to the window's last two samples, since a
+  // real decision keeps cmp high until stage 1 is reset. A glitch or a bounce
+  // is therefore passed over. A run that holds from the first sample, taken as
+  // the ramp is released, means an input below the ramp's start.
+  logic [11:0] half, half_now;
+  logic [11:0] rise_half, rise_now, rise_next;
+  logic        high, high_now;
+  logic        from_start, from_start_now, from_start_next;
+  logic        decided;
+  logic [11:0] count;
+
+  assign half_now       = window_first ? 12'd0 : half;
+  assign high_now       = window_first || high;
+  assign rise_now       = window_first ? 12'd0 : rise_half;
+  assign from_start_now = window_first || from_start;
+
+  always_comb begin
+    rise_next       = rise_now;
+    from_start_next = from_start_now;
+    if (cmp_rise && !high_now) begin
+      rise_next       = half_now;
+      from_start_next = 1'b0;
+    end else if (cmp_fall && !cmp_rise) begin
+      rise_next       = half_now + 12'd1;
+      from_start_next = 1'b0;
+    end
+  end
+
+  assign decided = high && cmp_rise;
+  assign count   = decided ? rise_half : half;
+
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      half       <= 12'd0;
+      rise_half  <= 12'd0;
+      high       <= 1'b0;
+      from_start <= 1'b0;
+    end else if (window_first || window_inner) begin
+      half       <= half_now + 12'd2;
+      rise_half  <= rise_next;
+      high       <= cmp_fall;
+      from_start <= from_start_next;
+    end
+  end
+
+  // reset count
+  logic [11:0] reset_count;
+  logic        reset_missed, reset_low;
+
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      reset_count  <= 12'd0;
+      reset_missed <= 1'b0;
+      reset_low    <= 1'b0;
+    end else if (reset_end) begin
+      reset_count  <= count;
+      reset_missed <= !decided;
+      reset_low    <= decided && from_start;
+    end
+  end
 
   // cds result, half rounds toward +inf
   logic signed [12:0] difference;
   logic        [11:0] rounded;
-  logic               above, below;
+  logic               above, below, signal_low;
 
-  assign difference = $signed({1'b0, signal_final}) - $signed({1'b0, reset_count}) + 13'sd1;
+  assign difference = $signed({1'b0, count}) - $signed({1'b0, reset_count}) + 13'sd1;
   assign rounded    = 12'(difference >>> 1);
   assign below      = rounded[11];
   assign above      = !below && rounded[10];
+  assign signal_low = decided && from_start;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       code  <= 10'd0;
       cds   <= 12'd0;
       valid <= 1'b0;
       over  <= 1'b0;
       under <= 1'b0;
     end else begin
-      valid <= finish;
-      if (finish) begin
+      valid <= signal_end;
+      if (signal_end) begin
         cds   <= rounded;
-        code  <= below ? 10'd0 : above ? 10'd1023 : rounded[9:0];
-        over  <= signal_missed || above;
-        under <= reset_missed || below;
+        code  <= (below || signal_low) ? 10'd0 : above ? 10'd1023 : rounded[9:0];
+        over  <= !decided || above;
+        under <= reset_missed || reset_low || signal_low || below;
       end
     end
   end

@@ -129,7 +129,7 @@ module ctrl_tb;
     begin_conversion(11'd1024, sampled);
     wait_valid();
     first = valid_time[0];
-    check("from idle: 1098 cycles", at(first - sampled, 1098 * PERIOD));
+    check("from idle: 1100 cycles", at(first - sampled, 1100 * PERIOD));
     check("from idle: az opens on the falling edge in cycle 9",
           at(az_fall_time[0] - sampled, 7.5 * PERIOD));
     check("from idle: ramp_rst rises at cycle 10", at(ramp_rise_time[0] - sampled, 8 * PERIOD));
@@ -140,47 +140,47 @@ module ctrl_tb;
     start = 1'b0;
     wait_valid();
     check("back to back: 1099 cycles", at(valid_time[1] - first, 1099 * PERIOD));
-    check("back to back: az closes in cycle 1", at(az_rise_time[0] - first, 0));
+    check("back to back: az closes in cycle 1", at(first - az_rise_time[0], 2 * PERIOD));
     check("back to back: az opens on the falling edge in cycle 9",
-          at(az_fall_time[1] - first, 8.5 * PERIOD));
-    check("back to back: tx in cycle 73", at(tx_rise_time[1] - first, 72 * PERIOD));
+          at(az_fall_time[1] - first, 6.5 * PERIOD));
+    check("back to back: tx in cycle 73", at(tx_rise_time[1] - first, 70 * PERIOD));
     check("back to back: one tx a conversion", tx_rise_time.size() == 2);
     check("back to back: cds", $signed(cds) == 90 && !over && !under);
     repeat (1200) @(negedge clk);
     check("idle after start drops", valid_time.size() == 2 && az && ramp_rst);
 
-    // half-code rounding, D_rst = 23
+    // half-code rounding, D_rst = 21
     rise_reset = 20;
     rise_signal = 17;
-    convert("round -1.5", 11'd64, 1098 - 1024 + 64, -1, 1'b0, 1'b1);
+    convert("round -1.5", 11'd64, 1100 - 1024 + 64, -1, 1'b0, 1'b1);
     rise_signal = 19;
-    convert("round -0.5", 11'd64, 1098 - 1024 + 64, 0, 1'b0, 1'b0);
+    convert("round -0.5", 11'd64, 1100 - 1024 + 64, 0, 1'b0, 1'b0);
     rise_signal = 23;
-    convert("round +1.5", 11'd64, 1098 - 1024 + 64, 2, 1'b0, 1'b0);
+    convert("round +1.5", 11'd64, 1100 - 1024 + 64, 2, 1'b0, 1'b0);
 
     // missing decisions
     rise_signal = -1;
-    convert("no signal decision", 11'd128, 1098 - 1024 + 128, 117, 1'b1, 1'b0);
+    convert("no signal decision", 11'd128, 1100 - 1024 + 128, 118, 1'b1, 1'b0);
     rise_reset = -1;
     rise_signal = 100;
-    convert("no reset decision", 11'd128, 1098 - 1024 + 128, -12, 1'b0, 1'b1);
+    convert("no reset decision", 11'd128, 1100 - 1024 + 128, -13, 1'b0, 1'b1);
 
     // comparator stuck high
     stuck_high = 1;
-    convert("stuck high 1024", 11'd1024, 1098, 960, 1'b1, 1'b1);
-    convert("stuck high 128", 11'd128, 1098 - 1024 + 128, 64, 1'b1, 1'b1);
+    convert("stuck high 1024", 11'd1024, 1100, 0, 1'b0, 1'b1);
+    convert("stuck high 128", 11'd128, 1100 - 1024 + 128, 0, 1'b0, 1'b1);
     stuck_high = 0;
     #1 cmp = 1'b0;
 
     // ramp_len limits
     rise_reset = 10;
     rise_signal = -1;
-    convert("ramp_len 2047", 11'd2047, 1098 - 1024 + 1088, 1082, 1'b1, 1'b0);
-    convert("ramp_len 1089", 11'd1089, 1098 - 1024 + 1088, 1082, 1'b1, 1'b0);
+    convert("ramp_len 2047", 11'd2047, 1100 - 1024 + 1088, 1083, 1'b1, 1'b0);
+    convert("ramp_len 1089", 11'd1089, 1100 - 1024 + 1088, 1083, 1'b1, 1'b0);
     rise_signal = 2100;
-    convert("ramp_len 1088", 11'd1088, 1098 - 1024 + 1088, 1045, 1'b1, 1'b0);
+    convert("ramp_len 1088", 11'd1088, 1100 - 1024 + 1088, 1045, 1'b1, 1'b0);
     rise_signal = -1;
-    convert("ramp_len 0", 11'd0, 1098 - 1024 + 1, -5, 1'b1, 1'b1);
+    convert("ramp_len 0", 11'd0, 1100 - 1024 + 1, -4, 1'b1, 1'b1);
 
     // reset during a conversion
     clear_log();
