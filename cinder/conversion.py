@@ -31,6 +31,9 @@ def cycle_start(conversion, cycle):
 
 RESET_RAMP_CYCLE = 11
 SIGNAL_RAMP_CYCLE = 76
+# the last sample of the signal ramp, taken on the edge that ends it, passes
+# the two-flop synchroniser before the result is registered
+RESULT_DELAY = 2
 
 
 @dataclass
@@ -40,6 +43,7 @@ class Conversion:
     idle_before: float = 0.0  # idle time before a start from idle, s; 0 for back to back
     # filled in by the schedule
     first_edge: int = 0       # edge that begins the pre-run (cycle 2)
+    ramp_end_edge: int = 0    # edge that ends the signal ramp
     end_edge: int = 0         # edge that registers the result
     results: dict = field(default_factory=dict)
 
@@ -59,8 +63,9 @@ def schedule(conversions, reset_idle, reset_release=RESET_RELEASE):
             conversion.first_edge = k
         else:
             # back to back: cycle 1 resets the ramp, the pre-run follows
-            conversion.first_edge = previous.end_edge + 1
-        conversion.end_edge = conversion.first_edge + 74 + min(max(conversion.ramp_len, 1), 1088)
+            conversion.first_edge = previous.ramp_end_edge + 1
+        conversion.ramp_end_edge = conversion.first_edge + 74 + min(max(conversion.ramp_len, 1), 1088)
+        conversion.end_edge = conversion.ramp_end_edge + RESULT_DELAY
         previous = conversion
     return conversions
 
@@ -75,8 +80,8 @@ def stimulus(conversions, vdd):
             starts.append((edge(conversion.first_edge) - CYCLE / 2, vdd))
             level = 1
         if not back_to_back and level == 1:
-            # start low again before the last edge of this conversion
-            starts.append((edge(conversion.end_edge - 10), 0.0))
+            # start low again before the edge that ends this conversion's ramp
+            starts.append((edge(conversion.ramp_end_edge - 8), 0.0))
             level = 0
     # ramp_len is taken as a conversion starts, so it changes halfway through the one before
     changes = [(cycle_start(previous, TX_CYCLE + 2), conversion.ramp_len)
@@ -224,14 +229,14 @@ def run(simulation, name, conversions, trim_code, reset_idle=2e-6, extra_save=()
             "t_cds": values[f"tsig{index}"] - values[f"trst{index}"],
             "t_reset": values[f"trst{index}"],
             "reset_in_window": values[f"trst{index}"] < reset_ramp + RESET_CYCLES * CYCLE,
-            "signal_in_window": values[f"tsig{index}"] < edge(conversion.end_edge),
+            "signal_in_window": values[f"tsig{index}"] < edge(conversion.ramp_end_edge),
         })
     return log
 
 
-# cmp is sampled on both clock edges, so the first flop takes it within half a
-# cycle and the second one a cycle later
-SYNCHRONISER_CODES = 1.5
+# cmp is sampled on both clock edges and the windows are delayed with the
+# synchronisers, so a rise is counted at most half a code late
+SYNCHRONISER_CODES = 0.5
 # the balance comes from a dc sweep, which the trip of a mismatch sample in a
 # transient led by 19 to 81 ns at slow, typical and fast, so cmp may lead the
 # crossing by 3 codes (0.7 mV at the summing node)
@@ -243,7 +248,7 @@ WINDOW_MARGIN = 4
 def windows(conversion):
     """Start and end of the reset and the signal ramp of a conversion."""
     return {"reset": (cycle_start(conversion, RESET_RAMP_CYCLE), cycle_start(conversion, RESET_RAMP_CYCLE + RESET_CYCLES)),
-            "signal": (cycle_start(conversion, SIGNAL_RAMP_CYCLE), edge(conversion.end_edge))}
+            "signal": (cycle_start(conversion, SIGNAL_RAMP_CYCLE), edge(conversion.ramp_end_edge))}
 
 
 def decision_order(t, difference, cmp, level, conversion):

@@ -41,8 +41,9 @@ def test_back_to_back_and_idle_schedule():
     conversions = schedule([Conversion(0.5, 1088), Conversion(0.256, 1024),
                             Conversion(0.02, 128, idle_before=2e-6)], reset_idle=2e-6)
     first, second, third = conversions
-    # from idle the pre-run starts on the edge that takes start, 1098 cycles at 1024 codes
-    assert first.end_edge - first.first_edge == 74 + 1088
+    # from idle the pre-run starts on the edge that takes start, 1100 cycles at 1024 codes
+    assert first.ramp_end_edge - first.first_edge == 74 + 1088
+    assert first.end_edge - first.first_edge == 76 + 1088
     # back to back, one ramp-reset cycle comes first: 1099 cycles from result to result
     assert second.end_edge - first.end_edge == 1099
     assert third.first_edge - second.end_edge == 51
@@ -50,8 +51,8 @@ def test_back_to_back_and_idle_schedule():
 
 def test_ramp_length_is_clamped():
     long, short = schedule([Conversion(0.1, 2000), Conversion(0.1, 0)], reset_idle=1e-6)
-    assert long.end_edge - long.first_edge == 74 + 1088
-    assert short.end_edge - short.first_edge == 75
+    assert long.end_edge - long.first_edge == 76 + 1088
+    assert short.end_edge - short.first_edge == 77
 
 
 def dark_with_crossings(reset_code, reset_delay, signal_code, signal_delay, early_glitch=None):
@@ -80,7 +81,7 @@ def test_real_decisions_pass_and_give_crossing_code_and_latency():
     conversion, t, difference, cmp, _ = dark_with_crossings(15, 1e-6, 15, 1e-6)
     assert decision_order(t, difference, cmp, 0.6, conversion) is None
     assert conversion.results["reset_crossing_code"] == pytest.approx(15, abs=0.1)
-    assert conversion.results["latency_codes"] == pytest.approx(25 + 1.5, abs=0.1)
+    assert conversion.results["latency_codes"] == pytest.approx(25 + 0.5, abs=0.1)
 
 
 def test_comparator_that_ignores_its_input_is_caught():
