@@ -3,7 +3,7 @@ COSIM  := $(BUILD)/cosim
 SYNTH  := $(BUILD)/synth
 RTL    := rtl/ctrl.sv rtl/ctrl_cosim.sv
 
-.PHONY: all cosim lint synth clean layout layout-image convert check crossings plots
+.PHONY: all cosim lint synth clean layout layout-image convert check crossings plots reset-test
 
 all: lint synth cosim
 
@@ -46,7 +46,15 @@ layout-image: layout
 	$(KLAYOUT) -r layout/snapshot.py -rd gds=$(LAYOUT)/comparator.gds -rd image=doc/layout.png
 
 clean:
-	rm -rf $(COSIM) $(SYNTH) $(LAYOUT)
+	rm -rf $(COSIM) $(SYNTH) $(LAYOUT) $(TB)
+
+# the logic's reset test in Icarus; prints unknown_outputs
+TB := $(BUILD)/tb
+
+reset-test:
+	mkdir -p $(TB)
+	iverilog -g2012 -o $(TB)/reset_tb.vvp rtl/ctrl.sv tests/reset_tb.sv
+	vvp -n $(TB)/reset_tb.vvp
 
 # whole-channel conversion at the typical corner
 convert: cosim
