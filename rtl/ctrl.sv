@@ -142,24 +142,24 @@ module ctrl (
   // ramp cycle, the rising-edge one first. A window's samples run from the
   // edge that releases its ramp to the edge that resets it, 2 x length + 1 in
   // all, and its last one is judged two cycles after the ramp has ended.
-  logic reset_ramp, reset_seen, reset_seen_before;
-  logic signal_ramp, signal_seen, signal_seen_before;
+  logic reset_window, reset_seen, reset_seen_before;
+  logic signal_window, signal_seen, signal_seen_before;
 
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
-      reset_ramp         <= 1'b0;
+      reset_window         <= 1'b0;
       reset_seen         <= 1'b0;
       reset_seen_before  <= 1'b0;
-      signal_ramp        <= 1'b0;
+      signal_window        <= 1'b0;
       signal_seen        <= 1'b0;
       signal_seen_before <= 1'b0;
     end else begin
-      reset_ramp         <= busy_next && (cycle_next >= RESET_FIRST) && (cycle_next <= RESET_LAST);
-      reset_seen         <= reset_ramp;
+      reset_window         <= busy_next && (cycle_next >= RESET_FIRST) && (cycle_next <= RESET_LAST);
+      reset_seen         <= reset_window;
       reset_seen_before  <= reset_seen;
-      signal_ramp        <= busy_next && (cycle_next > SIGNAL_RESET)
+      signal_window        <= busy_next && (cycle_next > SIGNAL_RESET)
                             && (cycle_next <= SIGNAL_RESET + length);
-      signal_seen        <= signal_ramp;
+      signal_seen        <= signal_window;
       signal_seen_before <= signal_seen;
     end
   end
