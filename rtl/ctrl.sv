@@ -147,17 +147,17 @@ module ctrl (
 
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
-      reset_window         <= 1'b0;
+      reset_window       <= 1'b0;
       reset_seen         <= 1'b0;
       reset_seen_before  <= 1'b0;
-      signal_window        <= 1'b0;
+      signal_window      <= 1'b0;
       signal_seen        <= 1'b0;
       signal_seen_before <= 1'b0;
     end else begin
-      reset_window         <= busy_next && (cycle_next >= RESET_FIRST) && (cycle_next <= RESET_LAST);
+      reset_window       <= busy_next && (cycle_next >= RESET_FIRST) && (cycle_next <= RESET_LAST);
       reset_seen         <= reset_window;
       reset_seen_before  <= reset_seen;
-      signal_window        <= busy_next && (cycle_next > SIGNAL_RESET)
+      signal_window      <= busy_next && (cycle_next > SIGNAL_RESET)
                             && (cycle_next <= SIGNAL_RESET + length);
       signal_seen        <= signal_window;
       signal_seen_before <= signal_seen;
