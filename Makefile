@@ -3,7 +3,7 @@ COSIM  := $(BUILD)/cosim
 SYNTH  := $(BUILD)/synth
 RTL    := rtl/ctrl.sv rtl/ctrl_cosim.sv
 
-.PHONY: all cosim lint synth clean layout layout-image convert check crossings plots reset-test
+.PHONY: all cosim lint synth clean layout layout-image convert check crossings plots reset-test logic
 
 all: lint synth cosim
 
@@ -55,6 +55,13 @@ reset-test:
 	mkdir -p $(TB)
 	iverilog -g2012 -o $(TB)/reset_tb.vvp rtl/ctrl.sv tests/reset_tb.sv
 	vvp -n $(TB)/reset_tb.vvp
+
+# the logic's self-checking bench around the channel model, noiseless so that
+# each code can be held to the model's slope; prints failures and checks
+logic:
+	mkdir -p $(TB)
+	iverilog -g2012 -o $(TB)/logic_tb.vvp rtl/ctrl.sv model/channel_model.sv tests/logic_tb.sv
+	vvp -n $(TB)/logic_tb.vvp +noise_cds=0
 
 # whole-channel conversion at the typical corner
 convert: cosim
