@@ -520,6 +520,9 @@ module logic_tb;
     plan("10 ns glitch over a sample before the signal decision", 0.010, MODEL, 0.0, MODEL, 0.0,
          SIGNAL, 5 * PERIOD - 5.0, 10.0);
     single(11'd64);
+    plan("10 ns glitch before a 5-code signal", 5 * lsb, MODEL, 0.0, MODEL, 0.0,
+         SIGNAL, 3 * PERIOD - 5.0, 10.0);
+    single(11'd64);
     plan("10 ns glitch over a sample before the reset decision", 0.010, MODEL, 0.0, MODEL, 0.0,
          RESET, 3 * PERIOD + HALF - 5.0, 10.0);
     single(11'd64);
