@@ -3,7 +3,7 @@ COSIM  := $(BUILD)/cosim
 SYNTH  := $(BUILD)/synth
 RTL    := rtl/ctrl.sv rtl/ctrl_cosim.sv
 
-.PHONY: all cosim lint synth clean layout layout-image convert check crossings plots reset-test logic
+.PHONY: all cosim lint synth clean layout layout-image convert check crossings plots reset-test logic model-sweep
 
 all: lint synth cosim
 
@@ -56,12 +56,12 @@ reset-test:
 	iverilog -g2012 -o $(TB)/reset_tb.vvp rtl/ctrl.sv tests/reset_tb.sv
 	vvp -n $(TB)/reset_tb.vvp
 
-# the logic's self-checking bench around the channel model, noiseless so that
-# each code can be held to the model's slope; prints failures and checks
+# the logic's self-checking bench around the channel model; noise and droop
+# are off so that each code can be held to the model's slope within one code
 logic:
 	mkdir -p $(TB)
 	iverilog -g2012 -o $(TB)/logic_tb.vvp rtl/ctrl.sv model/channel_model.sv tests/logic_tb.sv
-	vvp -n $(TB)/logic_tb.vvp +noise_cds=0
+	vvp -n $(TB)/logic_tb.vvp +noise_cds=0 +ramp_droop=0
 
 # whole-channel conversion at the typical corner
 convert: cosim
@@ -81,3 +81,14 @@ crossings: cosim layout
 # datasheet plots from the last whole sign-off run (needs matplotlib)
 plots:
 	python3 doc/plots/make_plots.py build/signoff/cinder_slope
+
+# the model bench at each corner, then long model sweeps with its parameters,
+# recorded in doc/model_sweep.rst and doc/model_sweep.png (needs matplotlib)
+MODEL_CORNERS := typical slow fast
+
+model-sweep: cosim layout
+	for corner in $(MODEL_CORNERS); do \
+		signoff sim signoff/cinder_slope.toml model --corner $$corner \
+			--out $(BUILD)/signoff/model_$$corner || exit 1; \
+	done
+	python3 doc/record_model_sweep.py $(BUILD)/signoff

@@ -448,13 +448,16 @@ module logic_tb;
   endtask
 
   integer seed = 20261221;
-  real    window_offsets[7] = '{5.0, 25.0, 64 * PERIOD - 75.0, 64 * PERIOD - 55.0,
+  real    reset_offsets[7]  = '{5.0, 25.0, 64 * PERIOD - 75.0, 64 * PERIOD - 55.0,
                                64 * PERIOD - 35.0, 64 * PERIOD - 15.0, -1.0};
+  real    signal_offsets[7] = '{5.0, 25.0, 128 * PERIOD - 75.0, 128 * PERIOD - 55.0,
+                               128 * PERIOD - 35.0, 128 * PERIOD - 15.0, -1.0};
   real    short_offsets[5]  = '{5.0, 15.0, 25.0, 35.0, -1.0};
 
   initial begin
     real signal_v, top, lsb;
     int  phases[$];
+    int  margin;
 
     // release from reset off the clock edges
     #(2.5 * PERIOD + 0.3) rst_n = 1'b1;
@@ -490,14 +493,15 @@ module logic_tb;
     start = 1'b0;
     wait_idle();
 
-    // every ramp_len class from idle; the reset decision takes about 40
-    // codes of the ramp, so the top signal stays 45 codes short of the length
+    // every ramp_len class from idle; the top signal stays 5 codes inside
+    // what the reset count leaves of the ramp
+    margin = reset_count[0] / 2 + 5;
     for (int index = 0; index < 8; index++) begin
       int length;
       length = (index == 0) ? 0 : (index == 1) ? 1 : (index == 2) ? 2 : (index == 3) ? 64
              : (index == 4) ? 1024 : (index == 5) ? 1088 : (index == 6) ? 1089 : 2047;
       lsb = (channel.slope_trim0 + trim * channel.slope_per_code) * PERIOD * 1e-9 / channel.pixel_gain;
-      top = (clamped(length) > 45) ? lsb * (clamped(length) - 45) : 0.0;
+      top = (clamped(length) > margin) ? lsb * (clamped(length) - margin) : 0.0;
       plan($sformatf("ramp_len %0d dark", length), 0.0);
       single(length);
       plan($sformatf("ramp_len %0d 20 mV", length), 0.020);
@@ -510,48 +514,48 @@ module logic_tb;
 
     // cmp stuck high in a window: an input below the ramp's start
     plan("stuck high in the signal window", 0.1, MODEL, 0.0, STUCK);
-    single(11'd64);
+    single(11'd128);
     plan("stuck high in the reset window", 0.01, STUCK);
-    single(11'd64);
+    single(11'd128);
     plan("stuck high in both windows", 0.01, STUCK, 0.0, STUCK);
-    single(11'd64);
+    single(11'd128);
 
     // glitches and bounces before, after and at the edges of the decision
     plan("10 ns glitch over a sample before the signal decision", 0.010, MODEL, 0.0, MODEL, 0.0,
          SIGNAL, 5 * PERIOD - 5.0, 10.0);
-    single(11'd64);
+    single(11'd128);
     plan("10 ns glitch before a 5-code signal", 5 * lsb, MODEL, 0.0, MODEL, 0.0,
          SIGNAL, 3 * PERIOD - 5.0, 10.0);
-    single(11'd64);
+    single(11'd128);
     plan("10 ns glitch over a sample before the reset decision", 0.010, MODEL, 0.0, MODEL, 0.0,
          RESET, 3 * PERIOD + HALF - 5.0, 10.0);
-    single(11'd64);
+    single(11'd128);
     plan("bounce after the signal decision", 0.0, MODEL, 0.0, DRIVEN, 50 * PERIOD + 7.0,
          SIGNAL, 51 * PERIOD - 3.0, -30.0);
-    single(11'd64);
+    single(11'd128);
     plan("glitch at the last signal sample alone", 0.0, MODEL, 0.0, DRIVEN, -1.0,
-         SIGNAL, 64 * PERIOD - 3.0, 3.5);
-    single(11'd64);
+         SIGNAL, 128 * PERIOD - 3.0, 3.5);
+    single(11'd128);
     plan("glitch over the first signal sample", 0.010, MODEL, 0.0, MODEL, 0.0,
          SIGNAL, -3.0, 8.0);
-    single(11'd64);
+    single(11'd128);
 
     // rises in the ramp-reset cycles before each window
     plan("rise in the stage-reset cycle", 0.010, MODEL, 0.0, MODEL, 0.0, RESET, -HALF - 5.0, 10.0);
-    single(11'd64);
+    single(11'd128);
     plan("rise in the ramp-reset cycle", 0.010, MODEL, 0.0, MODEL, 0.0, SIGNAL, -HALF - 5.0, 10.0);
-    single(11'd64);
+    single(11'd128);
     plan("high through the ramp-reset cycle", 0.010, MODEL, 0.0, MODEL, 0.0, SIGNAL, -PERIOD + 2.0, PERIOD - 4.0);
-    single(11'd64);
+    single(11'd128);
 
     // driven decisions at the first and last half codes of each window
-    foreach (window_offsets[index]) begin
-      plan($sformatf("reset decision %.0f ns into its ramp", window_offsets[index]), 0.0,
-           DRIVEN, window_offsets[index]);
-      single(11'd64);
-      plan($sformatf("signal decision %.0f ns into its ramp", window_offsets[index]), 0.0,
-           MODEL, 0.0, DRIVEN, window_offsets[index]);
-      single(11'd64);
+    foreach (reset_offsets[index]) begin
+      plan($sformatf("reset decision %.0f ns into its ramp", reset_offsets[index]), 0.0,
+           DRIVEN, reset_offsets[index]);
+      single(11'd128);
+      plan($sformatf("signal decision %.0f ns into its ramp", signal_offsets[index]), 0.0,
+           MODEL, 0.0, DRIVEN, signal_offsets[index]);
+      single(11'd128);
     end
     foreach (short_offsets[index]) begin
       plan($sformatf("signal decision %.0f ns into a one-code ramp", short_offsets[index]), 0.0,
@@ -612,7 +616,7 @@ module logic_tb;
         if (!held) start = 1'b0;
         rst_n = 1'b0;
         clear_plans();
-        plan($sformatf("after a reset in cycle %0d", phases[index]), 0.030);
+        plan($sformatf("after a reset in cycle %0d", phases[index]), 0.006);
         repeat (2) @(posedge clk);
         // released 0.1 ns before or after a rising edge
         #(PERIOD - (held ? 0.1 : -0.1));
@@ -633,7 +637,7 @@ module logic_tb;
     wait_prerun();
     #(50 * PERIOD + 3.0) rst_n = 1'b0;
     clear_plans();
-    plan("after a short reset", 0.040);
+    plan("after a short reset", 0.006);
     #(11.0) rst_n = 1'b1;
     wait_prerun();
     @(negedge clk);
