@@ -3,7 +3,7 @@ COSIM  := $(BUILD)/cosim
 SYNTH  := $(BUILD)/synth
 RTL    := rtl/ctrl.sv rtl/ctrl_cosim.sv
 
-.PHONY: all cosim lint synth clean layout layout-image convert check crossings noise-reference plots flow model-sweep
+.PHONY: all cosim lint synth clean layout layout-image convert check crossings noise-reference plots flow model-sweep reset-test logic
 
 all: lint synth cosim
 
@@ -50,7 +50,22 @@ layout-image: layout
 	$(KLAYOUT) -r layout/snapshot.py -rd gds=$(LAYOUT)/comparator.gds -rd image=doc/layout.png
 
 clean:
-	rm -rf $(COSIM) $(SYNTH) $(LAYOUT)
+	rm -rf $(COSIM) $(SYNTH) $(LAYOUT) $(TB)
+
+# the logic's reset test in Icarus; prints unknown_outputs
+TB := $(BUILD)/tb
+
+reset-test:
+	mkdir -p $(TB)
+	iverilog -g2012 -o $(TB)/reset_tb.vvp rtl/ctrl.sv tests/reset_tb.sv
+	vvp -n $(TB)/reset_tb.vvp
+
+# the logic's self-checking bench around the channel model; noise and droop
+# are off so that each code can be held to the model's slope within one code
+logic:
+	mkdir -p $(TB)
+	iverilog -g2012 -o $(TB)/logic_tb.vvp rtl/ctrl.sv model/channel_model.sv tests/logic_tb.sv
+	vvp -n $(TB)/logic_tb.vvp +noise_cds=0 +ramp_droop=0
 
 # whole-channel conversion at the typical corner
 convert: cosim
