@@ -204,18 +204,55 @@ the logic was run in Icarus. These cases followed.
        is 20 us, and the first conversion after it must read the 20 mV step.
      - ``power_up_step`` at every corner (``power_up`` prints the start of
        the first good conversion).
-   * - L1 to L4
-     - cmp high through the signal window read cds 1013 with over; a 10 ns
-       glitch became the decision; the windows sit one cycle early against
-       the ramps; rst_n has no synchroniser.
+   * - L1
+     - cmp high through the whole signal window, after a reset decision,
+       read cds 1013 with over set.
      - medium
-     - pending, with the logic's own bench.
-     - pending (``logic_bench``, ``logic_reset``).
+     - A high run that holds from the first sample of a window, taken as the
+       ramp is released, is an input below the ramp's start: under, with a
+       count of 0. The reset window follows the same rule.
+     - ``logic`` (stuck high in the reset window, the signal window, both,
+       and a one-code ramp).
+   * - L2
+     - A 10 ns glitch before the real crossing became the decision and read
+       cds -5 for 5, with no flag.
+     - medium
+     - The decision is the start of the last high run of cmp in its window,
+       and counts only when that run holds to the window's last two samples,
+       because a real decision keeps cmp high until stage 1 is reset.
+     - ``logic`` (glitches before each decision, a bounce after it, a glitch
+       on the first or the last sample alone); the planted logic fault.
+   * - L3
+     - Through the two-flop synchronisers a rise in the ramp-reset cycle (10
+       or 75) was counted, and the last 1.5 cycles of each ramp were never
+       looked at, so ramp_len 0 or 1 never sampled its ramp.
+     - medium
+     - The window flags pass through two flops as the samples of cmp do, so
+       each window judges 2 x ramp_len + 1 samples from the ramp's release to
+       its reset. The result is registered two cycles after the signal ramp
+       ends, and back-to-back conversions stay 1099 cycles apart.
+     - ``logic`` (rises in cycles 10 and 75, decisions 5 ns after a release
+       and 15 to 75 ns before a reset, ramp_len 0, 1 and 2);
+       ``conversion_time``.
+   * - L4
+     - rst_n released near a clock edge with start high let busy leave reset
+       one edge before cycle and length, and raised valid after 77 cycles.
+     - medium
+     - rst_n asserts every flop at once and is released through a two-flop
+       synchroniser, so every flop leaves reset on one rising edge.
+     - ``logic`` (rst_n asserted mid-conversion and released 0.1 ns either
+       side of an edge, with start high and low); ``reset_test``.
    * - N1
      - The estimate refers the output spectrum through the passband gain and
        one fitted pole, so the later poles stay in it. For a white input and
        a second pole between 0.5 and 5 MHz it reads 3 to 26 % below the
        referral through the whole response.
      - medium
-     - pending, with a seeded transient-noise reference.
-     - pending (``noise_reference``).
+     - The estimator and the datasheet state it. A seeded transient
+       reference (white and 1/f noise fitted through the full response at
+       the comparator's input, 100 dark conversions a corner) read 145.6
+       uVrms at typical and 170.5 at fast against estimates of 103.6 and
+       143.4, so the estimate reads 29 and 16 % low at the dark interval.
+       The noise row stays judged on the estimate, as the specification
+       sets it, and the datasheet gives both.
+     - ``make noise-reference`` (doc/noise_reference.rst, commit 42b2716).

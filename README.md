@@ -150,6 +150,10 @@ scipy (`requirements.txt`).
 | `make layout-image` | renews `doc/layout.png` from that GDS |
 | `make convert` | converts four rows with the whole channel at the typical corner, printing each code |
 | `make crossings` | runs each block's shortest bench at the corner crossings and writes `doc/crossings.rst` |
+| `make noise-reference` | measures the noise estimate against a seeded transient reference at typical and fast and writes `doc/noise_reference.rst` |
+| `make model-sweep` | records the model's long linearity sweep at every corner in `doc/model_sweep.rst` and `doc/model_sweep.png` |
+| `make logic`, `make reset-test` | the logic's self-checking bench around the model, and its reset test, in Icarus |
+| `make flow` | the logic through the kit's stock OpenROAD flow (`flow/run.py`), with its violations and slack at the slow and fast corners |
 | `make plots` | renews the plots from the last whole sign-off run (needs matplotlib) |
 
 Other targets are `make lint`, `make synth` (Yosys, cell count) and `make cosim`
@@ -164,11 +168,13 @@ runs at once need distinct `--out` folders.
 | `cells/` | one SPICE subcircuit a block: `comparator`, `ramp_gen`, `bias`, and `channel`, which wires them |
 | `layout/` | `comparator.py`, the comparator's drawing, and `snapshot.py`, which renders it |
 | `rtl/` | `ctrl.sv`, the conversion logic, and `ctrl_cosim.sv`, its d_cosim wrapper |
+| `model/` | `channel_model.sv`, the timed real-number model of the analog channel, and `model_tb.sv`, which runs it with `rtl/ctrl.sv` |
+| `flow/` | the stock OpenROAD flow script of the logic, its configuration and constraints |
 | `benches/` | the benches that signoff runs, as plain decks or Python command benches, and `crossings.toml`, the configuration of `make crossings` |
 | `cinder/` | measurement code: noise estimator, trim search, ramp slope and INL, oxide voltage, crossing times, decision checks, deck assembly |
-| `tests/` | pytest tests of the measurement code, the logic's testbench, and `faults/`, the planted faults |
+| `tests/` | pytest tests of the measurement code and the model, the logic's testbenches and reset test, and `faults/`, the planted faults |
 | `signoff/` | both configurations, the locked limits and the pending list |
-| `doc/` | design review table, design failures, corner crossings, layout picture and plots |
+| `doc/` | datasheet, design review table, design failures, corner crossings, noise reference, model sweep, layout picture and plots |
 
 ## Ports
 
@@ -180,21 +186,25 @@ runs at once need distinct `--out` folders.
 | ramp | analog output | ramp shared with the neighbouring channels (4 pF of them) |
 | trim[4:0] | input | ramp slope trim, binary, 1 % a step, code 0 at -15.5 % |
 | clk | input | 25 MHz conversion clock |
-| rst_n | input | asynchronous reset, active low, returns to idle |
+| rst_n | input | reset, active low, asserted asynchronously and released on the second rising edge; returns to idle |
 | start | input | starts a conversion at the next clock; held high, conversions follow back to back |
 | ramp_len[10:0] | input | signal-ramp length in codes, taken when a conversion starts; above 1088 taken as 1088, 0 as 1 |
 | code[9:0] | output | CDS code, D_sig - D_rst rounded to whole codes and clipped to 0..1023 |
 | cds[11:0] | output | the same result, signed and unclipped |
 | valid | output | one-cycle strobe with a new result |
 | tx | output | one-cycle strobe for the pixel's charge transfer |
-| over, under | output | no signal decision, or code above 1023; no reset decision, or code below 0 |
+| over, under | output | over: no signal decision, or code above 1023; under: no reset decision, an input below a ramp's start, or code below 0 |
 
 ## Conversion sequence
 
 While idle or in reset, az is closed and the ramp is held at ground, so the
 comparator stays auto-zeroed. cmp is sampled on both clock edges, so both
-counts are in half codes, and a decision is a low-to-high transition of cmp
-inside its window.
+counts are in half codes. The window flags pass through the same two flops as
+the samples, so each window judges 2 x ramp_len + 1 samples from its ramp's
+release to its reset. A decision is the start of the last high run of cmp in
+its window, and it counts only if that run holds to the window's end, because
+a real decision keeps cmp high until stage 1 is reset. A high run that holds
+from the first sample is an input below the ramp's start.
 
 | Cycles | Phase | az | ramp_rst |
 |---|---|---|---|
@@ -203,7 +213,12 @@ inside its window.
 | 10 | stage-1 output pulled to its not-crossed side | 0 | 1 |
 | 11 to 74 | reset ramp, D_rst counted; tx strobes in cycle 73 | 0 | 0 |
 | 75 | ramp reset, stage-1 output pulled | 0 | 1 |
-| 76 to 75 + ramp_len | signal ramp, D_sig counted; results registered on the edge that ends it | 0 | 0 |
+| 76 to 75 + ramp_len | signal ramp, D_sig counted | 0 | 0 |
+
+The result and valid are registered two cycles after the signal ramp ends,
+while the next conversion's ramp reset and pre-run go on, so back-to-back
+conversions are 1099 cycles apart at ramp_len 1024. rst_n asserts every flop
+at once and is released through a two-flop synchroniser.
 
 tx comes two cycles before the end of the reset ramp so that the pixel has
 120 ns to settle before the ramp is released again. A pixel still moving after
