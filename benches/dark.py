@@ -1,7 +1,7 @@
 import numpy as np
 
 from cinder import bench, noise
-from cinder.comparator import noise_at_decision
+from cinder.comparator import DARK_IDLE, noise_at_decision
 from cinder.conversion import Conversion, lost_decision, run as convert
 from cinder.spice import SimulationError, bench_main, figures, note
 from cinder.trim import TYPICAL_CODE
@@ -25,7 +25,7 @@ def main(run):
     # the order of crossing and decision is checked on the noiseless transient
     # of noise_at_decision, because injected noise may trip cmp before the
     # summing node's mean has crossed
-    convert(run, "dark", conversions, TRIM_CODE, noise_sigma=sigma)
+    convert(run, "dark", conversions, TRIM_CODE, reset_idle=DARK_IDLE, noise_sigma=sigma)
     for index, conversion in enumerate(conversions, 1):
         result = conversion.results
         note(f"dark conversion {index}: cds {result['cds']}, D_rst {result['d_rst']:.2f} half codes, "

@@ -1,6 +1,6 @@
 import numpy as np
 
-from cinder import bench
+from cinder import bench, ramp_noise
 from cinder.comparator import noise_at_decision
 from cinder.spice import bench_main, figures, note
 
@@ -8,18 +8,27 @@ SPAN_CODES = 1024
 
 
 def main(run):
-    code, _ = bench.trim_search(run)
+    code, slopes = bench.trim_search(run)
     view = noise_at_decision(run, code, "noise")
     note(f"estimate from .noise and the transient: hold {view.point.hold:.4f} V, balance offset "
          f"{view.offset * 1e3:.3f} mV, stage 2 at {view.stage2:.3f} V")
     worst, interval = view.worst(SPAN_CODES)
+    row = ramp_noise.row_noise(run, code, slopes[code], SPAN_CODES)
+    note(f"row noise from the ramp: {row['current'] * 1e6:.4f} uA at mid-span on "
+         f"{row['capacitance'] * 1e12:.2f} pF, reset crossing taken {ramp_noise.CROSSING_CODES} codes "
+         f"into the reset ramp, 1/f noise from {ramp_noise.LOWEST:g} Hz")
+    variances = row["variances"]
     figures(cds_uvrms=np.sqrt(worst) * 1e6,
             dark_uvrms=np.sqrt(view.variance()) * 1e6,
             full_scale_uvrms=np.sqrt(view.variance(view.t_cds + SPAN_CODES * bench.CYCLE)) * 1e6,
             worst_t_cds_us=interval * 1e6,
             t_i_us=view.t_i * 1e6,
             tau_o_us=view.tau_o * 1e6,
-            t_cds_us=view.t_cds * 1e6)
+            t_cds_us=view.t_cds * 1e6,
+            row_cds_uvrms=np.sqrt(max(variances.values())) * 1e6,
+            row_dark_uvrms=np.sqrt(variances[0]) * 1e6,
+            row_full_scale_uvrms=np.sqrt(variances[SPAN_CODES]) * 1e6,
+            row_reset_sampling_uvrms=np.sqrt(row["sampled"]) * 1e6)
 
 
 if __name__ == "__main__":

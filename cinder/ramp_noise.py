@@ -1,9 +1,14 @@
+"""The ramp generator's own noise after CDS, referred to the input.
+
+The ramp is common to every column that it drives, so this is row noise and
+no part of the comparator's figure.
+"""
+
 import numpy as np
 
-from cinder import bench, noise
-from cinder.conversion import RESET_CYCLES, RESET_RAMP_CYCLE, SIGNAL_RAMP_CYCLE
-from cinder.spice import bench_main, figures, measures, note
-from cinder.trim import TYPICAL_CODE
+from . import bench, noise
+from .conversion import RESET_RAMP_CYCLE, SIGNAL_RAMP_CYCLE
+from .spice import SimulationError, measures
 
 BOLTZMANN = 1.380649e-23
 SPAN_CODES = 1024
@@ -31,13 +36,13 @@ def integrated_difference(f, current_psd, capacitance, reset_time, signal_time, 
     return noise.integrate(f, current_psd * (reset + signal - cross)) / capacitance ** 2
 
 
-def main(run):
+def row_noise(run, code, slope, span_codes=SPAN_CODES):
+    """Variance after CDS over the intervals from dark to span_codes, from the ramp
+    current's noise at mid-span integrated on the ramp, and the reset sampling."""
     vdd = run.vdd
-    slope = bench.slopes(run, [TYPICAL_CODE], name="row_noise_slope")[TYPICAL_CODE]
-
     body = "\n".join([
         bench.supplies(),
-        bench.trim_sources(TYPICAL_CODE, vdd),
+        bench.trim_sources(code, vdd),
         "xbias vdd vss iref vbp_cmp vbp_cmp2 vbp_ramp vcp_ramp bias",
         "xramp vdd vss ramp ramp_rst trim0 trim1 trim2 trim3 trim4 vbp_ramp vcp_ramp ramp_gen",
         "vramp_rst ramp_rst vss 0",
@@ -64,31 +69,17 @@ def main(run):
     ])
     log = run.simulate("row_noise", body, channel=False)
     current = measures(log, ["ramp_current"])["ramp_current"]
+    if not current > 0:
+        raise SimulationError(f"the ramp source carries {current:.3e} A at the held level")
     f, current_psd = noise.read_spectrum(run.path("row_noise_current.txt"))
     f, current_psd = noise.resample(f, current_psd)
-    if not current > 0:
-        raise ValueError(f"the ramp source carries {current:.3e} A at the held level")
     capacitance = current / slope
 
     cycle = bench.CYCLE
     reset_time = CROSSING_CODES * cycle
     separation = (SIGNAL_RAMP_CYCLE - RESET_RAMP_CYCLE) * cycle
     sampled = 2 * BOLTZMANN * (run.temp + 273.15) / capacitance
-    intervals = {codes: integrated_difference(f, current_psd, capacitance, reset_time,
+    variances = {codes: integrated_difference(f, current_psd, capacitance, reset_time,
                                               reset_time + codes * cycle, separation) + sampled
-                 for codes in range(0, SPAN_CODES + 1, 8)}
-    worst = max(intervals, key=intervals.get)
-    note(f"ramp current {current * 1e6:.4f} uA at {LEVEL} V, slope {slope * 1e-3:.3f} mV/us, "
-         f"so {capacitance * 1e12:.2f} pF on the ramp; reset crossing taken {CROSSING_CODES} codes "
-         f"into a {RESET_CYCLES}-code reset ramp; 1/f noise integrated from {LOWEST:g} Hz")
-    figures(cds_uvrms=np.sqrt(intervals[worst]) * 1e6,
-            dark_uvrms=np.sqrt(intervals[0]) * 1e6,
-            full_scale_uvrms=np.sqrt(intervals[SPAN_CODES]) * 1e6,
-            reset_sampling_uvrms=np.sqrt(sampled) * 1e6,
-            worst_codes=worst,
-            ramp_current_ua=current * 1e6,
-            ramp_capacitance_pf=capacitance * 1e12)
-
-
-if __name__ == "__main__":
-    bench_main(main)
+                 for codes in range(0, span_codes + 1, 8)}
+    return {"variances": variances, "sampled": sampled, "current": current, "capacitance": capacitance}
