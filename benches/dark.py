@@ -1,13 +1,14 @@
 import numpy as np
 
 from cinder import bench, noise
-from cinder.comparator import DARK_IDLE, noise_at_decision
+from cinder.comparator import noise_at_decision
 from cinder.conversion import Conversion, lost_decision, run as convert
 from cinder.spice import SimulationError, bench_main, figures, note
 from cinder.trim import TYPICAL_CODE
 
 # the dark code does not depend on the slope, so the typical trim code serves
 TRIM_CODE = TYPICAL_CODE
+IDLE = 0.3e-6
 
 
 def injected_sigma(view):
@@ -24,8 +25,9 @@ def main(run):
     conversions = [Conversion(signal=0.0, ramp_len=64), Conversion(signal=0.0, ramp_len=64)]
     # the order of crossing and decision is checked on the noiseless transient
     # of noise_at_decision, because injected noise may trip cmp before the
-    # summing node's mean has crossed
-    convert(run, "dark", conversions, TRIM_CODE, reset_idle=DARK_IDLE, noise_sigma=sigma)
+    # summing node's mean has crossed. The judged second conversion follows
+    # the first back to back, so the idle before the first is short.
+    convert(run, "dark", conversions, TRIM_CODE, reset_idle=IDLE, noise_sigma=sigma)
     for index, conversion in enumerate(conversions, 1):
         result = conversion.results
         note(f"dark conversion {index}: cds {result['cds']}, D_rst {result['d_rst']:.2f} half codes, "

@@ -16,9 +16,6 @@ STAGE2 = "out2"
 PROBES = [f"v(xchannel.xcmp.{node})" for node in (SUM, HOLD, STAGE2)]
 SWEEP = 0.03
 SWEEP_STEP = 20e-6
-# the operating point is taken in reset, which is the idle state, so a short
-# idle before a dark conversion is enough
-DARK_IDLE = 0.3e-6
 
 
 @dataclass
@@ -183,7 +180,7 @@ def checked_conversions(run, name, conversions, trim_code, **options):
 def noise_at_decision(run, trim_code, name):
     """A dark conversion for t_i, T_CDS and the decision bias, then .noise there."""
     dark = Conversion(signal=0.0, ramp_len=64)
-    table = probed(run, f"{name}_transient", [dark], trim_code, reset_idle=DARK_IDLE)
+    table = probed(run, f"{name}_transient", [dark], trim_code)
     point = decision(table, dark.results["t_reset"])
     offset, f, psd, tau_o = small_signal(run, point, f"{name}_small_signal")
     f, psd = noise.resample(f, psd)

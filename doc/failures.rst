@@ -85,6 +85,23 @@ Outputs unknown or wrong until the first clock edge
    Fix: every flop resets to 0, and az and ramp_rst are driven inverted from
    flops, so the zero state is the reset state.
 
+Unknown test on a known word in Icarus
+   Cause: ``$isunknown`` on the concatenation of code, cds, over and under
+   returned 1 with every bit known in this Icarus. Fix: the model's testbench
+   compares the word's XOR reduction with ``1'bx``.
+
+Model linearity with noise from code density
+   Cause: at 8 points a code, the code density of a noisy sweep measured its
+   own counting statistics, and read DNL of 0.63 to 0.76 LSB. Fix: the noisy
+   sweep is judged by its distance from the best-fit line, binned over 16
+   codes, and the noiseless sweep by its transition levels.
+
+Flow figures lost or ambiguous
+   Cause: the stock flow pipes OpenROAD through tee, so a failed step exited
+   0, and the router leaves an empty DRC report when it ends clean, which a
+   cut-off file also gives. Fix: the flow's report script ends with a line of
+   its own, and the violation count must agree with the router's metrics.
+
 Comparator
 ----------
 
@@ -130,6 +147,21 @@ Summing node on the mirror's diode side
 
 Integration and measurement
 ---------------------------
+
+Dark conversion early after a short idle
+   Cause: to save CPU time the dark conversions were started 0.3 us after
+   reset in place of 2 us. The simulation starts from an operating point taken
+   with az forced high, and one mismatch sample at fast (sample 6) then saw cmp
+   rise 560 ns before the summing node crossed in the noiseless reset window
+   (.ci/run of 69c15af). Fix: the noiseless transient keeps its 2 us idle, and
+   only the seeded run, whose judged conversion is the second, starts after
+   0.3 us.
+
+Ramp noise analysis stopped
+   Cause: the .noise run of the ramp named the supply, which has no AC value,
+   as its input, and the pump node floats while the ramp runs, so the
+   operating point did not converge. Fix: a separate AC input that drives
+   nothing, and a nodeset for the pump.
 
 Noise estimate five times too high
    Cause: the input-referred PSD from .noise rises above the second pole of
