@@ -22,20 +22,19 @@ def injected_sigma(view):
 def main(run):
     view = noise_at_decision(run, TRIM_CODE, "dark_bias")
     sigma = injected_sigma(view)
-    conversions = [Conversion(signal=0.0, ramp_len=64), Conversion(signal=0.0, ramp_len=64)]
+    # the judged conversion follows a short one back to back, whose one-code
+    # signal ramp ends before any decision, so the idle before it is short
+    conversions = [Conversion(signal=0.0, ramp_len=1), Conversion(signal=0.0, ramp_len=64)]
     # the order of crossing and decision is checked on the noiseless transient
     # of noise_at_decision, because injected noise may trip cmp before the
-    # summing node's mean has crossed. The judged second conversion follows
-    # the first back to back, so the idle before the first is short.
-    convert(run, "dark", conversions, TRIM_CODE, reset_idle=IDLE, noise_sigma=sigma)
-    for index, conversion in enumerate(conversions, 1):
-        result = conversion.results
-        note(f"dark conversion {index}: cds {result['cds']}, D_rst {result['d_rst']:.2f} half codes, "
-             f"over {result['over']}, under {result['under']}")
-        problem = lost_decision(conversion)
-        if problem:
-            raise SimulationError(f"dark conversion {index}: {problem}")
+    # summing node's mean has crossed
+    convert(run, "dark", conversions, TRIM_CODE, reset_idle=IDLE, noise_sigma=sigma, undecided={1})
     judged = conversions[1].results
+    note(f"dark conversion: cds {judged['cds']}, D_rst {judged['d_rst']:.2f} half codes, "
+         f"over {judged['over']}, under {judged['under']}")
+    problem = lost_decision(conversions[1])
+    if problem:
+        raise SimulationError(f"dark conversion: {problem}")
     figures(code_cds=judged["cds"],
             d_rst_half_codes=judged["d_rst"],
             noise_sigma_uv=sigma * 1e6)

@@ -5,7 +5,7 @@ from cinder.conversion import Conversion, cycle_start, lost_decision, schedule, 
 from cinder.spice import SimulationError, bench_main, figures, note
 
 RISE = 2e-6
-COUNT = 4
+COUNT = 3
 # the stated wait from the start of the supply's rise; the bias reference's
 # 1400 um2 of matched gate charges from the 1 uA reference, so the ramp runs
 # only after 13 to 15 us

@@ -53,8 +53,8 @@ ENTRIES = [
      ("power_up", "first_good_us"), "us", 1, EXTRACTED),
     ("20 mV step after the 20 us wait", "", ("power_up", "code_cds"), "LSB", 0, EXTRACTED),
     ("Model against transistors", "20 mV step", ("model", "step_error_lsb"), "LSB", 0, MODEL),
-    ("INL of the channel", "full span, model", ("model", "inl_lsb"), "LSB", 2, MODEL),
-    ("DNL of the channel", "full span, model", ("model", "dnl_lsb"), "LSB", 2, MODEL),
+    ("INL of the channel", "full span, model, swept in quarter codes", ("model", "inl_lsb"), "LSB", 2, MODEL),
+    ("DNL of the channel", "full span, model, swept in quarter codes", ("model", "dnl_lsb"), "LSB", 2, MODEL),
     ("Logic setup slack", "slow and fast Liberty, 5 % derate", ("flow", "setup_slack_ns"), "ns", 3, LOGIC),
     ("Logic hold slack", "slow and fast Liberty, 5 % derate", ("flow", "hold_slack_ns"), "ns", 3, LOGIC),
 ]
@@ -125,13 +125,16 @@ def main():
 
         def text(value):
             return f"{value:.{decimals}f}"
+        typical = text(found["typical"]) if "typical" in found else ""
         if len(found) > 1:
             least, greatest = text(min(found.values())), text(max(found.values()))
+        elif source == LOGIC:
+            # the flow prints the worst of its slow and fast corners
+            least, typical, greatest = typical, "", ""
         else:
             least = greatest = ""
         lines += [f"   * - {name}", f"     - {conditions}", f"     - {least}",
-                  f"     - {text(found['typical']) if 'typical' in found else ''}",
-                  f"     - {greatest}", f"     - {unit}", f"     - {source}"]
+                  f"     - {typical}", f"     - {greatest}", f"     - {unit}", f"     - {source}"]
     (ROOT / "doc" / "characteristics.rst").write_text("\n".join(lines) + "\n")
     if missing:
         raise SystemExit("not in the run: " + ", ".join(missing))
