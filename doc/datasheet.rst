@@ -190,8 +190,23 @@ inside the ramp's current limit) would take it down by about 30 %.
 The net leakage of the summing node against hold misses its own 15 pA limit
 at typical and fast. With the pixel 500 mV down, the input pair's summing-node
 device sits in triode with its whole gate voltage across the oxide, so a
-500 mV input reads about 5 codes low at fast. The function row (12 LSB) holds
+500 mV input reads 994 in place of 1000 at fast. The function row (12 LSB) holds
 this, and the design failures record the attempts to mend it.
+
+Ramp generator
+--------------
+
+The slope source is a cascoded PMOS array of 1 x 8 um atoms mirrored from
+the bias block. The base array gives 84.5 % of the nominal current, and the
+trim bits add 1, 2, 4, 8 and 16 %, so the 5-bit code spans -15.5 % to
++15.5 % in steps of 1 %. The source integrates onto 12 pF of MIM
+capacitance, the 4 pF of the neighbouring channels and each comparator's Cr,
+about 16.3 pF in all, with about 0.2 uA. An NMOS reset switch of 5 um
+returns the ramp to ground within one cycle. While the ramp runs, its gate is
+held about 0.25 V below vss by a capacitive kick, which keeps the ramp node's
+leakage far below the 0.1 nA that the INL allows at fast and 85 C. The
+reset driver's largest oxide voltage is printed at every corner and held to
+the 1.65 V that the process allows.
 
 Input range
 -----------

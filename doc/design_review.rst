@@ -24,8 +24,8 @@ fix, and the test or run that covers it. A run named as pending is listed in
      - The trim search loads the ramp with the channel itself (4 pF bench load
        and the comparator with az open). Every trim-dependent bench runs the
        same search.
-     - ``trim``, ``step``, ``convert`` and ``ramp_inl`` through one search
-       routine; ``model`` pending.
+     - ``trim``, ``step``, ``convert``, ``ramp_inl`` and ``model`` through
+       one search routine.
    * - R2
      - A reset switch of 300 ohm at slow leaks 2 to 15 nA at fast and 85 C with
        the ramp at 0.544 V. The leakage grows with the ramp, so trim cannot
@@ -128,7 +128,8 @@ fix, and the test or run that covers it. A run named as pending is listed in
      - high
      - The comparator gets its layout and a configuration of kind analog
        that holds the noise and dark rows on the extracted netlist.
-     - pending (layout, extraction and the analog configuration).
+     - ``noise`` and ``dark`` on the extraction at every corner;
+       ``signoff/comparator.toml`` (DRC, LVS, extraction).
 
 Review of the first cut
 -----------------------

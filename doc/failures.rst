@@ -139,11 +139,19 @@ Summing node on the mirror's diode side
    crossed at codes 34 and 40, past the window. The ramp reset kicks sum
    0.12 V down through the closing sum switch, the target sources kick
    vbp_cmp up by 15 mV, and the sum switch has about 400 kohm near 0.5 V at
-   slow, so sum has not settled when az opens. Widening the sum switch to
-   2 um raised the leakage to 41 pA and cut the phase margin at slow to
-   58.4 deg, and opening the target's hold switch before the sum switch
-   closes made slow and fast worse. Fix: none yet, so the first-cut
-   comparator stays in the design and the leakage row stays open.
+   slow, so sum has not settled when az opens. Three attempts are recorded
+   against the leakage row:
+
+   1. The diode-side comparator itself: 11 pA at fast, but no reset decision
+      after a bright row.
+   2. Its sum switch widened to 2 um: 41 pA at fast and 58.4 deg of phase
+      margin at slow.
+   3. Its target's hold switch opened before the sum switch closes: slow and
+      fast lost more decisions.
+
+   Fix: none, so the first-cut comparator stays in the design and the
+   leakage row stays open with its best figure, 73.8 pA at fast (.ci/run of
+   423ffa0).
 
 Integration and measurement
 ---------------------------
@@ -153,9 +161,10 @@ Dark conversion early after a short idle
    reset in place of 2 us. The simulation starts from an operating point taken
    with az forced high, and one mismatch sample at fast (sample 6) then saw cmp
    rise 560 ns before the summing node crossed in the noiseless reset window
-   (.ci/run of 69c15af). Fix: the noiseless transient keeps its 2 us idle, and
-   only the seeded run, whose judged conversion is the second, starts after
-   0.3 us.
+   (.ci/run of 69c15af). Fix: the noiseless transient keeps its 2 us idle. The
+   seeded run starts 0.3 us after reset with a warm-up conversion of a
+   one-code signal ramp, and the judged dark conversion follows it back to
+   back.
 
 Ramp noise analysis stopped
    Cause: the .noise run of the ramp named the supply, which has no AC value,
