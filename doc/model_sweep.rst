@@ -1,7 +1,7 @@
 Model sweeps
 ============
 
-The channel model converted 16384 evenly spaced pixel steps from -0.25 to 512.25 mV with its noise off, and 8192 with its noise on, at each corner. Each corner's parameters come from the model bench at that corner (trim search, noise run and dark reset crossing on the transistors). The model drives the conversion logic in Icarus. `make model-sweep` made this record at commit 7972eed.
+The channel model converted 16384 evenly spaced pixel steps from -0.25 to 512.25 mV with its noise off, and 8192 with its noise on, at each corner. Each corner's parameters come from the model bench at that corner (trim search, noise run and dark reset crossing on the transistors). The model drives the conversion logic in Icarus. `make model-sweep` made this record at commit 01e0621.
 
 With the noise off, INL and DNL come from the transition levels, each placed to within 0.031 LSB, so an INL near that figure is the sweep's own resolution. With the noise on, the codes are compared with their best-fit line. The INL is then the largest mean distance over a bin of 16 codes, and the error is the rms distance over the whole sweep, quantisation included.
 
