@@ -31,8 +31,6 @@ def noise_source(conversions, seeds, white, flicker):
     stop = edge(conversions[-1].end_edge) + 4 * bench.CYCLE
     times = bench.NOISE_DELAY + STEP * np.arange(int(stop / STEP) + 2)
     values = np.zeros_like(times)
-    if white == 0 and flicker == 0:
-        return pwl_source(times, values)
     starts = [0.0] + [edge(conversion.first_edge - 1) for conversion in conversions[1:]]
     for index, (start, seed) in enumerate(zip(starts, seeds)):
         end = starts[index + 1] if index + 1 < len(starts) else times[-1] + STEP
@@ -40,10 +38,6 @@ def noise_source(conversions, seeds, white, flicker):
         record = noise.shaped_sequence(white, flicker, STEP, RECORD, seed)
         middle = (RECORD - inside.sum()) // 2
         values[inside] = record[middle:middle + inside.sum()]
-    return pwl_source(times, values)
-
-
-def pwl_source(times, values):
     points = " ".join(f"{time:.6e} {value:.4e}" for time, value in zip(times, values))
     return "vnoise pix_noisy pix pwl(0 0 " + points + ")"
 

@@ -7,8 +7,8 @@ from cinder.spice import SimulationError, bench_main, figures, note
 RISE = 2e-6
 COUNT = 3
 # the stated wait from the start of the supply's rise; the bias reference's
-# 1400 um2 of matched gate charges from the 1 uA reference, so the ramp runs
-# only after 13 to 15 us
+# 1400 um2 of matched gate charges from the 1 uA reference, so the ramp's
+# slope settles only 16 to 21 us after it
 WAIT = 20e-6
 JUDGED = 3
 LOW = 37
@@ -27,10 +27,7 @@ def main(run):
     schedule(conversions, 0.0, RISE + RESET_RELEASE)
     late = int((WAIT - start(conversions[JUDGED - 1])) / CYCLE) + 1
     schedule(conversions, late * CYCLE, RISE + RESET_RELEASE)
-    judged = [index for index, conversion in enumerate(conversions, 1) if start(conversion) >= WAIT]
-    if not judged:
-        raise SimulationError(f"no conversion starts after {WAIT * 1e6:.0f} us")
-    undecided = set(range(1, judged[0]))
+    undecided = set(range(1, JUDGED))
     table = probed(run, "power_up", conversions, code, reset_idle=late * CYCLE, power_up=RISE, undecided=undecided)
 
     for index, conversion in enumerate(conversions, 1):
@@ -44,7 +41,7 @@ def main(run):
     while first_good > 1 and good[first_good - 2]:
         first_good -= 1
 
-    later = conversions[judged[0] - 1:]
+    later = conversions[JUDGED - 1:]
     point = decision(table, later[0].results["t_reset"])
     check_decisions(table, later, balance(run, point, "power_up_balance"), run.vdd, "power_up")
     for conversion in later:

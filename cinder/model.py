@@ -228,7 +228,6 @@ def sweep_plan(points, low=-0.5 * LSB, high=1024.5 * LSB, margin_codes=96, longe
     return list(zip(levels, lengths))
 
 
-
 def transfer_error(levels, codes, bin_codes=16):
     """Distance of the codes from their best-fit line in LSB: its rms over the
     sweep, and the largest of its means over bins of bin_codes codes, which

@@ -2,7 +2,6 @@
 model bench measured there; writes doc/model_sweep.rst and doc/model_sweep.png."""
 
 import json
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from cinder import model  # noqa: E402
 from cinder.ramp import LSB  # noqa: E402
+from records import commit_label  # noqa: E402
 
 CORNERS = {"typical": "tt, 1.20 V, 27 C", "slow": "ss, 1.08 V, -20 C, wcs passives",
            "fast": "ff, 1.32 V, 85 C, bcs passives"}
@@ -31,14 +31,6 @@ def parameters(runs, corner):
     return model.Parameters(**values), trim
 
 
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                          capture_output=True, text=True, check=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                             capture_output=True, text=True, check=True).stdout.strip()
-    return head + (" with local changes" if changed else "")
-
-
 def sweep(directory, corner, values, trim, points, noise):
     plan = model.sweep_plan(points)
     name = f"sweep_{'noisy' if noise else 'quiet'}"
@@ -50,7 +42,7 @@ def sweep(directory, corner, values, trim, points, noise):
 
 def main():
     runs = sys.argv[1] if len(sys.argv) > 1 else str(ROOT / "build" / "signoff")
-    made = commit()
+    made = commit_label()
     rows = []
     curves = {}
     for corner in CORNERS:
