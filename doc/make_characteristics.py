@@ -62,7 +62,7 @@ LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def bench_figures(run, bench, corner):
-    for folder in (run / "spec" / bench / corner, run / "spec" / bench / "typical", run / "spec" / bench / "once"):
+    for folder in (run / "spec" / bench / corner, run / "spec" / bench / "typical"):
         log = folder / "command.log"
         if log.is_file():
             values = {}
