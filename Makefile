@@ -68,7 +68,7 @@ logic:
 	vvp -n $(TB)/logic_tb.vvp +noise_cds=0 +ramp_droop=0
 
 # whole-channel conversion at the typical corner
-convert: cosim
+convert: cosim layout
 	signoff sim signoff/cinder_slope.toml convert --corner typical
 
 # the project's tests and the whole sign-off

@@ -1,11 +1,22 @@
 import math
 
-from cinder import bench
+from cinder import bench, ramp
 from cinder.comparator import checked_conversions
-from cinder.conversion import Conversion, lost_decision
+from cinder.conversion import RESET_RAMP_CYCLE, SIGNAL_RAMP_CYCLE, Conversion, lost_decision
 from cinder.spice import SimulationError, bench_main, figures, note
 
 SPAN_CODES = 1024
+FULL_SCALE = (1, 3)
+
+
+def gain_error_pct(conversion):
+    """The channel's gain error from one conversion's CDS interval, in percent.
+
+    Both ramps start from ground, so the interval less the cycles between the
+    ramps' starts is the signal's count, with the decision delay cancelled.
+    """
+    count = conversion.results["t_cds"] / bench.CYCLE - (SIGNAL_RAMP_CYCLE - RESET_RAMP_CYCLE)
+    return 100.0 * (count / conversion.ideal - 1.0)
 
 
 def sequence():
@@ -20,8 +31,9 @@ def sequence():
 
 
 def main(run):
-    code, _ = bench.trim_search(run)
-    note(f"trim code {code}")
+    code, slopes = bench.trim_search(run)
+    slope_error = ramp.slope_error_pct(slopes[code])
+    note(f"trim code {code}, slope error left by the trim {slope_error:+.3f} %")
     conversions = sequence()
     checked_conversions(run, "convert", conversions, code)
     errors = []
@@ -35,6 +47,11 @@ def main(run):
         if problem:
             raise SimulationError(f"conversion {index}: {problem}")
         errors.append(abs(result["code"] - conversion.ideal))
+    # a ramp that runs fast by the slope error reads that much low, so the
+    # remainder is the gain error that the trim cannot see
+    gains = [gain_error_pct(conversions[index - 1]) for index in FULL_SCALE]
+    remainders = [gain + slope_error for gain in gains]
+    worst = max(remainders, key=abs)
     period = conversions[1].results["valid_time"] - conversions[0].results["valid_time"]
     # the signal count carries the reset count's offset and latency, so a ramp
     # of n codes converts n less the reset count
@@ -44,6 +61,9 @@ def main(run):
             trim_code=code,
             range_1024_codes=SPAN_CODES - reset_count,
             ramp_len_full_span=math.ceil(SPAN_CODES + reset_count),
+            **{f"gain_error_pct_{index}": gain for index, gain in zip(FULL_SCALE, gains)},
+            slope_error_pct=slope_error,
+            gain_remainder_pct=worst,
             **{f"code_{index}": c.results["code"] for index, c in enumerate(conversions, 1)},
             **{f"d_rst_{index}": c.results["d_rst"] for index, c in enumerate(conversions, 1)})
 

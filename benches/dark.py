@@ -2,7 +2,7 @@ import numpy as np
 
 from cinder import bench, noise
 from cinder.comparator import noise_at_decision
-from cinder.conversion import Conversion, lost_decision, run as convert
+from cinder.conversion import RESET_CYCLES, SYNCHRONISER_CODES, Conversion, lost_decision, run as convert
 from cinder.spice import SimulationError, bench_main, figures, note
 from cinder.trim import TYPICAL_CODE
 
@@ -35,8 +35,11 @@ def main(run):
     problem = lost_decision(conversions[1])
     if problem:
         raise SimulationError(f"dark conversion: {problem}")
+    # the reset count is latched half a code after cmp rises, at the latest
+    latched = judged["d_rst"] / 2 + SYNCHRONISER_CODES
     figures(code_cds=judged["cds"],
             d_rst_half_codes=judged["d_rst"],
+            reset_margin_codes=RESET_CYCLES - latched,
             noise_sigma_uv=sigma * 1e6)
 
 

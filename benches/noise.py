@@ -1,6 +1,6 @@
 import numpy as np
 
-from cinder import bench, ramp_noise
+from cinder import bench, noise, ramp_noise
 from cinder.comparator import noise_at_decision
 from cinder.spice import bench_main, figures, note
 
@@ -10,8 +10,11 @@ SPAN_CODES = 1024
 def main(run):
     code, slopes = bench.trim_search(run)
     view = noise_at_decision(run, code, "noise")
-    note(f"estimate from .noise and the transient: hold {view.point.hold:.4f} V, balance offset "
-         f"{view.offset * 1e3:.3f} mV, stage 2 at {view.stage2:.3f} V")
+    small = view.small
+    note(f"estimate from .noise at the decision bias: hold {view.point.hold:.4f} V, balance offset "
+         f"{small.offset * 1e3:.3f} mV, stage 2 at {small.stage2:.4f} V against its trip level of "
+         f"{view.point.stage2:.4f} V, cmp at {small.cmp:.3f} V, peak gain {small.gain:.0f}, "
+         f"integrated to {noise.BAND_LIMIT / 1e6:g} MHz")
     worst, interval = view.worst(SPAN_CODES)
     row = ramp_noise.row_noise(run, code, slopes[code], SPAN_CODES)
     note(f"row noise from the ramp: {row['current'] * 1e6:.4f} uA at mid-span on "
@@ -25,6 +28,10 @@ def main(run):
             t_i_us=view.t_i * 1e6,
             tau_o_us=view.tau_o * 1e6,
             t_cds_us=view.t_cds * 1e6,
+            op_stage2_v=small.stage2,
+            op_cmp_v=small.cmp,
+            trip_stage2_v=view.point.stage2,
+            peak_gain=small.gain,
             row_cds_uvrms=np.sqrt(max(variances.values())) * 1e6,
             row_dark_uvrms=np.sqrt(variances[0]) * 1e6,
             row_full_scale_uvrms=np.sqrt(variances[SPAN_CODES]) * 1e6,

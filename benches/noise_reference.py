@@ -1,4 +1,5 @@
 import os
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -10,8 +11,12 @@ from cinder.conversion import Conversion, edge, lost_decision, run as convert, s
 from cinder.spice import SimulationError, bench_main, figures, note, read_table
 from cinder.trim import TYPICAL_CODE
 
-SEEDS = 100
-CHUNK = 20
+# seeds and conversions a run for each interval; a full-scale conversion
+# costs about 130 CPU-seconds
+INTERVALS = {
+    "dark": {"signal": 0.0, "ramp_len": 64, "seeds": 100, "chunk": 20},
+    "full_scale": {"signal": 0.500, "ramp_len": 1088, "seeds": 40, "chunk": 5},
+}
 JOBS = 3
 STEP = bench.NOISE_STEP
 RECORD = 2 ** 16
@@ -20,9 +25,11 @@ FIT_HIGH = 1e6
 RESET_IDLE = 2e-6
 
 
-def chunk_conversions():
+def chunk_conversions(interval):
     # the first conversion of a run starts from idle and is not counted
-    conversions = [Conversion(signal=0.0, ramp_len=64) for _ in range(CHUNK + 1)]
+    conversions = [Conversion(signal=0.0, ramp_len=64)]
+    conversions += [Conversion(signal=interval["signal"], ramp_len=interval["ramp_len"])
+                    for _ in range(interval["chunk"])]
     return schedule(conversions, RESET_IDLE)
 
 
@@ -42,13 +49,14 @@ def noise_source(conversions, seeds, white, flicker):
     return "vnoise pix_noisy pix pwl(0 0 " + points + ")"
 
 
-def measure(run, index, white, flicker):
+def measure(run, interval, index, white, flicker):
     """CDS intervals of one run of seeds; the run past the last seed is silent and
     shows what the simulator's time steps alone give."""
-    conversions = chunk_conversions()
-    first = index * CHUNK + 1
-    seeds = [100_000 + first] + list(range(first, first + CHUNK))
-    silent = first > SEEDS
+    conversions = chunk_conversions(interval)
+    chunk = interval["chunk"]
+    first = index * chunk + 1
+    seeds = [100_000 + first] + list(range(first, first + chunk))
+    silent = first > interval["seeds"]
     source = noise_source(conversions, seeds, 0.0 if silent else white, 0.0 if silent else flicker)
     convert(run, f"reference_{index}", conversions, TYPICAL_CODE, reset_idle=RESET_IDLE,
             input_source=source)
@@ -62,6 +70,10 @@ def measure(run, index, white, flicker):
 
 
 def main(run):
+    name = sys.argv[1] if len(sys.argv) > 1 else "dark"
+    if name not in INTERVALS:
+        raise SimulationError(f"no interval {name}; the intervals are " + ", ".join(INTERVALS))
+    interval = INTERVALS[name]
     view = noise_at_decision(run, TYPICAL_CODE, "reference_bias")
     f, output = noise.read_spectrum(run.path("reference_bias_small_signal_noise.txt"))
     gain = read_table(run.path("reference_bias_small_signal_ac.txt"), ["frequency", "gain"])["gain"]
@@ -74,8 +86,8 @@ def main(run):
 
     jobs = int(os.environ.get("NOISE_REFERENCE_JOBS", JOBS))
     with ThreadPoolExecutor(jobs) as pool:
-        chunks = list(pool.map(lambda index: measure(run, index, white, flicker),
-                               range(SEEDS // CHUNK + 1)))
+        chunks = list(pool.map(lambda index: measure(run, interval, index, white, flicker),
+                               range(interval["seeds"] // interval["chunk"] + 1)))
     intervals = np.concatenate(chunks[:-1])
     # the ramp moves the summing node as the pixel does, so a crossing delay
     # times the slope is noise at the input
@@ -89,7 +101,8 @@ def main(run):
     count = cds.size
     low = measured * np.sqrt((count - 1) / stats.chi2.ppf(0.975, count - 1))
     high = measured * np.sqrt((count - 1) / stats.chi2.ppf(0.025, count - 1))
-    estimate = float(np.sqrt(view.variance()))
+    # the estimate is taken at the reference's own mean CDS interval
+    estimate = float(np.sqrt(view.variance(float(np.mean(intervals)))))
     figures(transient_uvrms=measured * 1e6,
             seeded_spread_uvrms=total * 1e6,
             silent_spread_uvrms=floor * 1e6,
@@ -99,7 +112,7 @@ def main(run):
             estimate_over_transient=estimate / measured,
             seeds=count,
             mean_t_cds_us=float(np.mean(intervals)) * 1e6,
-            estimate_t_cds_us=view.t_cds * 1e6,
+            inside_interval=float(low <= estimate <= high),
             white_nv=np.sqrt(white) * 1e9,
             flicker_corner_khz=flicker / white / 1e3,
             fit_error_pct=misfit * 100,

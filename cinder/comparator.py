@@ -1,5 +1,5 @@
 """Small-signal view of the comparator at its decision: .noise and .ac at the
-operating point that a conversion transient found."""
+node voltages that a conversion transient had when cmp rose."""
 
 from dataclasses import dataclass, field
 
@@ -13,9 +13,19 @@ from .spice import SimulationError, measures, read_table
 SUM = "sum"
 HOLD = "hold"
 STAGE2 = "out2"
-PROBES = [f"v(xchannel.xcmp.{node})" for node in (SUM, HOLD, STAGE2)]
-SWEEP = 0.03
-SWEEP_STEP = 20e-6
+# inner nodes whose transient voltages at the decision start the fixture's operating point
+INNER = ["out1", "tail", "mirror", "clamp_sense"]
+PROBES = [f"v(xchannel.xcmp.{node})" for node in [SUM, HOLD, STAGE2] + INNER]
+# the servo's reach about hold and its gain, one volt on the summing node for a
+# volt of stage-2 error; a higher gain stalls the operating point
+SERVO_RANGE = 0.05
+SERVO_GAIN = 1
+# a holding choke that is open over the whole .noise sweep
+CHOKE = 1e12
+# stage 2 off its trip level or a low peak gain means that the operating
+# point has left the linear region
+TRIP_TOLERANCE = 5e-3
+LOWEST_GAIN = 100
 
 
 @dataclass
@@ -24,20 +34,30 @@ class Decision:
     hold: float
     ramp: float
     pix: float
+    stage2: float
+    inner: dict = field(default_factory=dict)
 
 
 def decision(table, time):
-    """Node voltages of the channel at a decision time."""
+    """Node voltages of the channel at a decision time, where cmp rises."""
     def at(name):
         return float(np.interp(time, table["time"], table[name]))
     return Decision(time=time,
                     hold=at(f"v(xchannel.xcmp.{HOLD})"),
                     ramp=at("v(ramp)"),
-                    pix=at("v(pix)"))
+                    pix=at("v(pix)"),
+                    stage2=at(f"v(xchannel.xcmp.{STAGE2})"),
+                    inner={node: at(f"v(xchannel.xcmp.{node})") for node in [STAGE2] + INNER})
 
 
 def fixture(point, vdd):
-    """The comparator alone at a decision, with its floating gates held far below the band."""
+    """The comparator alone at a decision, open loop over the band.
+
+    Both floating gates are held through chokes, which close every dc path and
+    leave the gates open and silent at every swept frequency. A servo on the
+    summing node's choke holds stage 2 at the level at which it tripped cmp in
+    the transient.
+    """
     return [
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
@@ -51,58 +71,87 @@ def fixture(point, vdd):
         f"vpixel pixel_open vss dc {point.pix:.6f} ac 1",
         "rpixel pixel_open pix 20k noisy=0",
         "cpixel pix vss 1p",
-        "* noiseless dc paths for the floating gates, far below the band",
-        f"rsum_dc xcmp.{SUM} sum_dc 1e9 noisy=0",
-        f"vsum sum_dc vss {point.hold:.6f}",
-        f"rhold_dc xcmp.{HOLD} hold_dc 1e9 noisy=0",
-        f"vhold hold_dc vss {point.hold:.6f}",
+        f"vhold hold_level vss {point.hold:.6f}",
+        "rhold_dc hold_level hold_choke 1 noisy=0",
+        f"lhold_dc hold_choke xcmp.{HOLD} {CHOKE:g}",
+        f"vtrip trip vss {point.stage2:.6f}",
+        f"bservo sum_level vss v=v(hold_level)+{SERVO_RANGE}*tanh({SERVO_GAIN / SERVO_RANGE:g}"
+        f"*(v(trip)-v(xcmp.{STAGE2})))",
+        "rsum_dc sum_level sum_choke 1 noisy=0",
+        f"lsum_dc sum_choke xcmp.{SUM} {CHOKE:g}",
+        f".nodeset v(xcmp.{SUM})={point.hold:.6f} "
+        + " ".join(f"v(xcmp.{node})={level:.6f}" for node, level in point.inner.items()),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
-        f"dc vsum {point.hold - SWEEP:.6f} {point.hold + SWEEP:.6f} {SWEEP_STEP:.3e}",
-        f"meas dc balance when v(cmp)={vdd / 2} cross=1",
-        "* the gates are read as well, because their leakage through the 1 Gohm",
-        "* paths moves them by up to a few mV from the sources",
-        f"meas dc sum_balance find v(xcmp.{SUM}) when v(cmp)={vdd / 2} cross=1",
-        f"meas dc hold_balance find v(xcmp.{HOLD}) when v(cmp)={vdd / 2} cross=1",
-        "let offset = sum_balance - hold_balance",
+        "op",
+        f"let offset = v(xcmp.{SUM}) - v(xcmp.{HOLD})",
         "echo \"balance_offset = $&offset\"",
+        f"let level = v(xcmp.{STAGE2})",
+        "echo \"op_stage2 = $&level\"",
+        "let level = v(cmp)",
+        "echo \"op_cmp = $&level\"",
     ]
 
 
+OPERATING_POINT = ["balance_offset", "op_stage2", "op_cmp"]
+
+
+def check_operating_point(values, trip):
+    """Fail a fixture whose stage 2 did not reach the transient's trip level."""
+    if abs(values["op_stage2"] - trip) > TRIP_TOLERANCE:
+        raise SimulationError(f"stage 2 sits at {values['op_stage2']:.4f} V at the operating point, "
+                              f"off its trip level of {trip:.4f} V; the comparator is not linear there")
+
+
 def balance(run, point, name):
-    """Summing node less hold where cmp switches, with hold near its decision level."""
+    """Summing node less hold where stage 2 sits at its trip level, hold at its decision level."""
     body = "\n".join(fixture(point, run.vdd) + [".endc"])
-    log = run.simulate(name, body, channel=False)
-    return measures(log, ["balance_offset"])["balance_offset"]
+    values = measures(run.simulate(name, body, channel=False), OPERATING_POINT)
+    check_operating_point(values, point.stage2)
+    return values["balance_offset"]
+
+
+@dataclass
+class SmallSignal:
+    offset: float
+    f: np.ndarray
+    psd: np.ndarray
+    tau_o: float
+    gain: float
+    stage2: float
+    cmp: float
 
 
 def small_signal(run, point, name="noise_small_signal"):
     """Balance offset, input-referred spectrum and stage-2 response at a decision."""
     body = "\n".join(fixture(point, run.vdd) + [
-        "alter vsum = $&balance",
-        "op",
         f"noise v(xcmp.{STAGE2}) vpixel dec 40 100 1e9",
         "setplot noise1",
         f"wrdata {name}_noise.txt onoise_spectrum",
-        f"ac dec 40 100 1e9",
+        "ac dec 40 100 1e9",
         f"let gain = mag(v(xcmp.{STAGE2}))",
         f"wrdata {name}_ac.txt gain",
         ".endc",
     ])
-    log = run.simulate(name, body, channel=False)
-    offset = measures(log, ["balance_offset"])["balance_offset"]
+    values = measures(run.simulate(name, body, channel=False), OPERATING_POINT)
+    check_operating_point(values, point.stage2)
     f, output = noise.read_spectrum(run.path(f"{name}_noise.txt"))
     response = read_table(run.path(f"{name}_ac.txt"), ["frequency", "gain"])
     if response["frequency"].shape != f.shape or not np.allclose(response["frequency"], f, rtol=1e-6):
         raise SimulationError("the .ac and .noise sweeps do not share their frequencies")
+    gain = response["gain"]
+    if gain.max() < LOWEST_GAIN:
+        raise SimulationError(f"stage-2 response peaks at {gain.max():.1f}, under {LOWEST_GAIN}; "
+                              "the comparator is not linear at its operating point")
     try:
-        tau_o = noise.time_constant(f, response["gain"])
-        psd = noise.input_psd(f, output, response["gain"], tau_o)
+        tau_o = noise.time_constant(f, gain)
+        psd = noise.full_referral(f, output, gain)
     except ValueError as error:
         raise SimulationError(f"stage-2 response: {error}") from None
-    return offset, f, psd, tau_o
+    return SmallSignal(offset=values["balance_offset"], f=f, psd=psd, tau_o=tau_o, gain=float(gain.max()),
+                       stage2=values["op_stage2"], cmp=values["op_cmp"])
 
 
 def input_difference(table, offset):
@@ -138,9 +187,12 @@ class NoiseView:
     tau_o: float
     t_cds: float
     point: Decision
-    offset: float
-    stage2: float
+    small: SmallSignal
     dark: dict = field(default_factory=dict)
+
+    @property
+    def offset(self):
+        return self.small.offset
 
     def variance(self, t_cds=None):
         return noise.variance(self.f, self.psd, self.t_i, self.tau_o, t_cds or self.t_cds)
@@ -182,9 +234,9 @@ def noise_at_decision(run, trim_code, name):
     dark = Conversion(signal=0.0, ramp_len=64)
     table = probed(run, f"{name}_transient", [dark], trim_code)
     point = decision(table, dark.results["t_reset"])
-    offset, f, psd, tau_o = small_signal(run, point, f"{name}_small_signal")
-    f, psd = noise.resample(f, psd)
-    check_decisions(table, [dark], offset, run.vdd, f"{name}_transient")
-    t_i, stage2 = decision_delay(table, offset, dark.results["reset_ramp"], run.vdd)
-    return NoiseView(f=f, psd=psd, t_i=t_i, tau_o=tau_o, t_cds=dark.results["t_cds"],
-                     point=point, offset=offset, stage2=stage2, dark=dark.results)
+    small = small_signal(run, point, f"{name}_small_signal")
+    f, psd = noise.resample(*noise.band_limited(small.f, small.psd))
+    check_decisions(table, [dark], small.offset, run.vdd, f"{name}_transient")
+    t_i, _ = decision_delay(table, small.offset, dark.results["reset_ramp"], run.vdd)
+    return NoiseView(f=f, psd=psd, t_i=t_i, tau_o=small.tau_o, t_cds=dark.results["t_cds"],
+                     point=point, small=small, dark=dark.results)

@@ -241,9 +241,9 @@ def run(simulation, name, conversions, trim_code, reset_idle=2e-6, extra_save=()
 # cmp is sampled on both clock edges and the windows are delayed with the
 # synchronisers, so a rise is counted at most half a code late
 SYNCHRONISER_CODES = 0.5
-# the balance comes from a dc sweep, which the trip of a mismatch sample in a
-# transient led by 19 to 81 ns at slow, typical and fast, so cmp may lead the
-# crossing by 3 codes (0.7 mV at the summing node)
+# the balance is a static operating point, which the trip of a mismatch sample
+# in a transient led by 19 to 81 ns at slow, typical and fast in the first-cut
+# comparator, so cmp may lead the crossing by 3 codes (0.7 mV at the summing node)
 DECISION_LEAD_CODES = 3
 RESET_CROSSING_FIRST = 2
 WINDOW_MARGIN = 4

@@ -1,13 +1,19 @@
 """Transient-based AC noise estimate of a single-slope comparator.
 
-The transfer functions are those of the noise analysis section of "Design and
-Analysis on Low-Power and Low-Noise Single Slope ADC for Digital Pixel Sensors"
-(Jung et al., Electronic Imaging 2022), equations 1 to 5.
+The transfer functions and the referral are those of the noise analysis
+section of "Design and Analysis on Low-Power and Low-Noise Single Slope ADC for
+Digital Pixel Sensors" (Jung et al., Electronic Imaging 2022), equations 1 to 5.
+The output spectrum is referred to the input through the whole measured
+response, and H_OTA, H_W and H_CDS are applied to that input spectrum.
 """
 
 import numpy as np
 
 from .spice import SimulationError, read_table
+
+# the input-referred spectrum rises above about 3 MHz, where the comparator no
+# longer passes anything, so the integral stops here
+BAND_LIMIT = 2e6
 
 
 def h_ota2(f, tau_o):
@@ -99,12 +105,7 @@ def passband(f, gain):
 
 
 def time_constant(f, gain):
-    """tau_o of the response from its -3 dB frequency above the passband peak.
-
-    The bench holds the floating gates with large resistors, which cut the
-    response below a few hundred hertz, so the passband is its peak, not its
-    first point.
-    """
+    """tau_o of the response from its -3 dB frequency above the passband peak."""
     f, gain, peak = passband(f, gain)
     level = gain[peak] / np.sqrt(2)
     below = np.nonzero(gain[peak:] < level)[0]
@@ -118,23 +119,6 @@ def time_constant(f, gain):
     return 1.0 / (2 * np.pi * f3db)
 
 
-def input_psd(f, output_psd, gain, tau_o):
-    """The OTA's input-referred PSD as equation 1 takes it.
-
-    The output PSD is referred back through the passband gain and the
-    single-pole H_OTA, so the later poles of the real circuit stay in the
-    estimate instead of raising the input-referred noise at high frequency.
-    This reads below a referral through the full response, as in the
-    transient-based AC noise paper (Jung et al., noise analysis section), by 3
-    to 26 % for a second pole between 0.5 and 5 MHz. The seeded transient
-    reference (make noise-reference) measures the difference.
-    """
-    f, gain, peak = passband(f, gain)
-    output_psd = np.asarray(output_psd, dtype=float)
-    check_spectrum(f, output_psd)
-    return output_psd / (gain[peak] ** 2 * h_ota2(f, tau_o))
-
-
 def full_referral(f, output_psd, gain):
     """The input-referred PSD through the full measured response."""
     f, gain, _ = passband(f, gain)
@@ -143,6 +127,17 @@ def full_referral(f, output_psd, gain):
     if np.any(gain <= 0):
         raise ValueError("a response to refer through must be positive")
     return output_psd / gain ** 2
+
+
+def band_limited(f, psd, high=BAND_LIMIT):
+    """The spectrum up to the band limit."""
+    f = np.asarray(f, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    check_spectrum(f, psd)
+    if f[-1] < high:
+        raise ValueError(f"the spectrum stops at {f[-1]:g} Hz, below the band limit of {high:g} Hz")
+    inside = f <= high
+    return f[inside], psd[inside]
 
 
 def fit_white_flicker(f, psd, low, high):

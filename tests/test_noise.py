@@ -108,22 +108,56 @@ def test_time_constant_after_a_high_pass():
     assert noise.time_constant(f, gain) == pytest.approx(tau, rel=0.02)
 
 
-def test_input_psd_of_a_single_pole_is_flat():
+def test_full_referral_of_a_single_pole_is_flat():
     tau = 0.5e-6
     f = np.logspace(2, 9, 701)
     gain = 100 / np.sqrt(1 + (2 * np.pi * f * tau) ** 2)
-    output = 1e-15 * gain ** 2
-    assert np.allclose(noise.input_psd(f, output, gain, tau), 1e-15, rtol=1e-9)
+    assert np.allclose(noise.full_referral(f, 1e-15 * gain ** 2, gain), 1e-15, rtol=1e-9)
 
 
-def test_input_psd_keeps_a_second_pole():
-    # a second pole at 5 MHz lowers the output, and the referred PSD with it
+def test_full_referral_removes_a_second_pole():
+    # a second pole at 300 kHz, inside the window's noise bandwidth, lowers
+    # the output but not the noise referred to the input
     tau = 0.5e-6
     f = np.logspace(2, 9, 701)
-    gain = 100 / np.sqrt(1 + (2 * np.pi * f * tau) ** 2) / np.sqrt(1 + (f / 5e6) ** 2)
-    psd = noise.input_psd(f, 1e-15 * gain ** 2, gain, tau)
-    assert psd[-1] < 1e-17
-    assert psd[0] == pytest.approx(1e-15, rel=1e-3)
+    gain = 100 / np.sqrt(1 + (2 * np.pi * f * tau) ** 2) / np.sqrt(1 + (f / 3e5) ** 2)
+    psd = noise.full_referral(f, 1e-15 * gain ** 2, gain)
+    assert np.allclose(psd, 1e-15, rtol=1e-9)
+
+
+def test_full_referral_by_a_gain_of_two():
+    f = np.logspace(2, 8, 100)
+    assert np.allclose(noise.full_referral(f, np.full_like(f, 4e-15), np.full_like(f, 2.0)), 1e-15)
+
+
+def test_full_referral_refuses_a_dead_response():
+    f = np.logspace(2, 8, 100)
+    gain = np.where(np.arange(f.size) == 50, 0.0, 10.0)
+    with pytest.raises(ValueError):
+        noise.full_referral(f, np.full_like(f, 1e-15), gain)
+
+
+def test_band_limit_cuts_the_spectrum():
+    f = np.logspace(2, 9, 701)
+    cut, psd = noise.band_limited(f, np.full_like(f, 1e-15), 2e6)
+    assert cut[-1] <= 2e6 and cut[-1] > 2e6 / 1.03
+    assert psd.size == cut.size
+
+
+def test_band_limit_above_the_sweep_fails():
+    f = np.logspace(2, 6, 161)
+    with pytest.raises(ValueError):
+        noise.band_limited(f, np.full_like(f, 1e-15), 2e6)
+
+
+def test_band_limited_white_noise_is_the_window():
+    # H_OTA^2 H_W^2 tends to a window of length t_i when tau_o is long, so
+    # white noise cut at 2 MHz gives S / t_i after CDS within a few percent
+    s, t_i = 2.6e-15, 0.9e-6
+    f = np.linspace(1.0, 100e6, 2_000_001)
+    f, psd = noise.band_limited(f, np.full_like(f, s))
+    value = noise.variance(f, psd, t_i, 50e-6, 1e-3)
+    assert 0.9 * s / t_i < value < s / t_i
 
 
 def test_resample_keeps_a_power_law():

@@ -76,9 +76,9 @@ def noise_plot(run):
         folder = bench_folder(run, "noise", corner)
         f, output = noise.read_spectrum(folder / "noise_small_signal_noise.txt")
         gain = read_table(folder / "noise_small_signal_ac.txt", ["frequency", "gain"])["gain"]
-        tau = noise.time_constant(f, gain)
-        axis.loglog(f, np.sqrt(noise.input_psd(f, output, gain, tau)) * 1e9, label=corner)
-    axis.set_xlim(1e3, 1e8)
+        f, psd = noise.band_limited(f, noise.full_referral(f, output, gain))
+        axis.loglog(f, np.sqrt(psd) * 1e9, label=corner)
+    axis.set_xlim(1e3, noise.BAND_LIMIT)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise (nV/rtHz)")
     axis.set_title("Pixel-referred comparator noise (extracted comparator)")
