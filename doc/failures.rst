@@ -149,9 +149,55 @@ Summing node on the mirror's diode side
    3. Its target's hold switch opened before the sum switch closes: slow and
       fast lost more decisions.
 
-   Fix: none, so the first-cut comparator stays in the design and the
-   leakage row stays open with its best figure, 73.8 pA at fast (.ci/run of
-   423ffa0).
+   Fix, at the time: none, so the first-cut comparator stayed in the design
+   and the leakage row stayed open with its best figure, 73.8 pA at fast
+   (.ci/run of 423ffa0).
+
+Summing node kept on the mirror's output side, M1 saturated
+   Cause: with sum below hold the mirror caps M1 at M2's current, so out1
+   rises to the tail, the tail stays at hold plus M2's vgs, and M1's gate
+   swing grows with the summing node's distance below hold. The fourth
+   attempt keeps the topology and gives the tail current a path that
+   engages only then. The attempts were run on the schematic at each corner
+   with the noise bench's estimator and the leakage deck (scratch runs):
+
+   4. A clamp that takes the tail current from the tail node itself once
+      the tail comes within about 0.2 V of out1. It met the leakage row
+      (6.8 pA at fast), but it starves the pair, and a starved pair has an
+      operating point about 4.6 mV below the balance at which stage 2 sits
+      at its trip level. The decision could then come from a starved pair.
+   5. A clamp that takes the tail current from out1, with its sense device
+      at a fixed gate-source level (pair and sense device on the tail well).
+      At slow the clamp held out1 below stage 2's trip at the bottom of the
+      span, and stage 2 flipped there (out2 at 0.86 V).
+   6. A clamp driven by a replica of the stage-2 nmos, so that its level
+      follows stage 2's trip. The narrow replica sat 94 to 160 mV above the
+      trip, which raised M1's gate-drain voltage and the leakage to 15 to
+      19 pA at fast; a shorter replica sat below the trip, and the
+      comparator stopped deciding.
+
+   Fix: the clamp takes the tail current from out1 as in attempt 5, its
+   sense device sits in the vdd well, whose body effect holds its level
+   nearly constant over the corners, and the stage-2 nmos trips lower
+   (0.3/3 um), so out1 stays 30 to 60 mV above stage 2's trip over the span
+   at every corner. The pair sits in a well on the tail, which lowers its
+   vgs and with it the leakage.
+
+Tee middles pulled down by a collapsed mirror
+   Cause: with M1 saturated, M2 turns off and the mirror node falls to
+   0.05 to 0.1 V, and the tee middles on it pulled the open switches' far
+   ends down with it. With an ideal clamp the leakage difference was 36 pA
+   at fast, against 17.7 pA with the tee middles on a fixed level (scratch
+   leakage deck). Fix: a tee level of its own, 20 nA into a long nmos
+   diode about 20 mV under the mirror's balanced level. A 15 um diode with
+   10 nA sat lower and left 15.3 pA at fast.
+
+Auto-zero loop margin lost to out1's load
+   Cause: the clamp's sense device and a 0.6/6 um stage-2 nmos added gate
+   area on out1, and the auto-zero loop kept only 64.6 deg at slow on the
+   schematic. Fix: a 0.3/3 um stage-2 nmos of the same strength and a
+   3/0.15 um sense device, which left 79.3 deg (az_loop at slow, scratch
+   run).
 
 Integration and measurement
 ---------------------------
@@ -172,6 +218,27 @@ Ramp noise analysis stopped
    operating point did not converge. Fix: a separate AC input that drives
    nothing, and a nodeset for the pump.
 
+Noise estimate not taken at the decision
+   Cause: the small-signal fixture swept the open-loop comparator to its
+   balance and held the floating gates through 1 Gohm. At fast the operating
+   point it found had out2 at 1.141 V and cmp at vdd, while the transient
+   tripped at out2 = 0.280 V, and at typical the response had no flat
+   passband. The output spectrum was referred through the passband gain and
+   one pole, while the second pole sits near 0.3 MHz, inside the window's
+   noise bandwidth, so the estimate read 24 to 36 % low. Fix: .noise at the
+   transient's node voltages where cmp rises, with stage 2 held at that
+   level by a servo through 1e12 H chokes that are open over the whole
+   sweep and silent; the spectrum is referred through the full measured
+   response and integrated to 2 MHz.
+
+Fixture's operating point stalled
+   Cause: a servo of 20 V/V on the summing node's choke, with the new clamp
+   in the comparator, made ngspice's operating point fail, and the transient
+   operating point that it falls back to cannot settle through 1e12 H. The
+   fixture reported stage 2 at 1.2 V. Fix: a servo of 1 V/V and nodesets at
+   the transient's own inner node voltages. A fixture whose stage 2 is more
+   than 5 mV off its trip level fails the run.
+
 Noise estimate five times too high
    Cause: the input-referred PSD from .noise rises above the second pole of
    the comparator, and the single-pole H_OTA of the estimator does not fall
@@ -180,7 +247,9 @@ Noise estimate five times too high
    passband gain and the single-pole H_OTA, so the real poles stay in the
    estimate. The passband is the peak of the response, because the large
    resistors that hold the floating gates at DC cut the response below a few
-   hundred hertz.
+   hundred hertz. That referral read low in turn, and the estimate is now
+   referred through the full response and stops at 2 MHz, where the same
+   rise begins.
 
 Decision level not found in the noise bench
    Cause: 1e15 ohm resistors meant to hold the summing node and hold at their
