@@ -10,13 +10,16 @@ XNreset out1_reset_n ramp_rst az_n vdd vss comparator_nand
 XIreset out1_reset out1_reset_n vdd vss comparator_inverter
 
 * input network, top plates on the floating nodes
-* cs and cr in two units each, interleaved in the drawn array
+* cs and cr in two units each, interleaved in the drawn column; ch in four
+* units of the same size, so that every unit fits the column strip
 XCs1 sum pix cap_cmim w=12.87u l=12.87u
 XCs2 sum pix cap_cmim w=12.87u l=12.87u
 XCr1 sum ramp cap_cmim w=12.87u l=12.87u
 XCr2 sum ramp cap_cmim w=12.87u l=12.87u
-XCh1 hold vss cap_cmim w=18.2u l=18.2u
-XCh2 hold vss cap_cmim w=18.2u l=18.2u
+XCh1 hold vss cap_cmim w=12.87u l=12.87u
+XCh2 hold vss cap_cmim w=12.87u l=12.87u
+XCh3 hold vss cap_cmim w=12.87u l=12.87u
+XCh4 hold vss cap_cmim w=12.87u l=12.87u
 
 * auto-zero offset
 * the smallest cmim (1.3 um2 of mim at least) lifts hold by about 2.3 mV as

@@ -79,8 +79,10 @@ CAPACITORS = [
     ("XCs2", 12.87, 12.87, "sum", "pix"),
     ("XCr1", 12.87, 12.87, "sum", "ramp"),
     ("XCr2", 12.87, 12.87, "sum", "ramp"),
-    ("XCh1", 18.2, 18.2, "hold", "vss"),
-    ("XCh2", 18.2, 18.2, "hold", "vss"),
+    ("XCh1", 12.87, 12.87, "hold", "vss"),
+    ("XCh2", 12.87, 12.87, "hold", "vss"),
+    ("XCh3", 12.87, 12.87, "hold", "vss"),
+    ("XCh4", 12.87, 12.87, "hold", "vss"),
     ("XCoffset", 1.14, 1.15, "hold", "az_n_late"),
     ("XCbl", 17.0, 17.0, "out2", "vss"),
 ]
@@ -92,7 +94,8 @@ PARTS = {"XMboost": 2}
 # ntap, ptap and dummy are fillers, and pair_upper and pair_lower expand to
 # the pair's units between two dummies
 ROWS = [
-    ("input_caps", "down", ["XCh1", "XCs1", "XCr1", "XCr2", "XCs2", "XCh2"]),
+    ("input_caps", "down", ["XCh1", "XCh2", "XCs1", "XCr1", "XCr2", "XCs2", "XCh3",
+                                  "XCh4"]),
     ("pair_upper", "up", ["ntap", "XMtail", "ntap", "pair_upper", "ntap"]),
     ("pair_lower", "down", ["ntap", "XMboost.1", "ntap", "pair_lower", "ntap", "XMboost.2",
                             "ntap"]),
