@@ -1,5 +1,4 @@
 import os
-import sys
 
 import klayout.db as db
 
@@ -7,11 +6,17 @@ OUTPUT = os.environ.get("LAYOUT_OUT", "build/layout/comparator.gds")
 
 PORTS = ["vdd", "vss", "pix", "ramp", "az", "ramp_rst", "vbp_cmp", "vbp_cmp2", "cmp"]
 
-# input pair units, A for M1 and B for M2, common-centroid over two rows
+# the strip tiles at its width, so every port but the two edge ports runs on
+# a line across the whole strip, where the neighbours join it
+STRIP_WIDTH = 20.0
+BOTTOM_PORT = "pix"
+TOP_PORT = "cmp"
+
+# input pair units, A for M1 on sum and B for M2 on hold; each pattern fills
+# the row of that name, between two dummies
 PAIR_UNIT_W = 1.0
 PAIR_UNIT_L = 1.0
-PAIR_UPPER = "ABBA"
-PAIR_LOWER = "BAAB"
+PAIR_ROWS = {"pair_lower": "ABBA", "pair_upper": "BAAB"}
 
 # transistors: name, model, finger width, length, fingers, drain, gate, source
 # several fingers are drawn as one device with that many gates, which the
@@ -88,46 +93,94 @@ CAPACITORS = [
 ]
 
 # devices drawn in parts of equal fingers, placed as NAME.1, NAME.2 and so on
-PARTS = {"XMboost": 2}
+PARTS = {"XMtail": 2, "XMboost": 4, "XM3b": 2, "XM4b": 2}
 
-# rows from the top; "up" turns a row so that its gates or plates face up.
-# ntap, ptap and dummy are fillers, and pair_upper and pair_lower expand to
-# the pair's units between two dummies
+# rows from the bottom; "up" turns a row so that its gates face up. ntap,
+# ptap and pair are fillers, and a capacitor in a row joins its top plate to
+# that net's bar
 ROWS = [
-    ("input_caps", "down", ["XCh1", "XCh2", "XCs1", "XCr1", "XCr2", "XCs2", "XCh3",
-                                  "XCh4"]),
-    ("pair_upper", "up", ["ntap", "XMtail", "ntap", "pair_upper", "ntap"]),
-    ("pair_lower", "down", ["ntap", "XMboost.1", "ntap", "pair_lower", "ntap", "XMboost.2",
-                            "ntap"]),
-    ("switches", "down", ["ntap", "XSsum1.XMp", "XSsum2.XMp", "XShold1.XMp", "XShold2.XMp",
-                          "ntap", "ptap", "XSsum1.XMn", "XSsum2.XMn", "XSsum3", "XShold1.XMn",
-                          "XShold2.XMn", "XShold3", "ptap"]),
-    ("pmos_misc", "down", ["ntap", "XMboost_sw", "XMreset", "XM9", "ntap", "XMbuffer_limit",
-                           "XMbuffer_p", "XIbuffer.XMp", "ntap", "XIaz1.XMp", "XIaz2.XMp",
-                           "XIaz3.XMp", "XNreset.XMpa", "XNreset.XMpb", "XIreset.XMp", "ntap"]),
-    ("nmos_misc", "up", ["ptap", "XM8", "XMclear", "XMbuffer_n", "XIbuffer.XMn", "ptap",
-                         "XIaz1.XMn", "XIaz2.XMn", "XIaz3.XMn", "XNreset.XMna", "XNreset.XMnb",
-                         "XIreset.XMn", "ptap"]),
-    ("mirror", "down", ["ptap", "XM3b", "ptap", "XM3", "XM4", "ptap", "XM4b", "ptap",
-                        "XM3b_sw", "XM4b_sw", "ptap"]),
-    ("load_caps", "up", ["XCoffset", "XCbl"]),
+    ("pair_lower", "down", ["ntap", "pair"]),
+    ("pair_upper", "up", ["ntap", "pair"]),
+    ("switches", "up", ["ntap", "XShold1.XMp", "XShold2.XMp", "XSsum2.XMp", "XSsum1.XMp",
+                        "XSsum1.XMn", "XSsum2.XMn", "XSsum3", "XShold3", "XShold2.XMn",
+                        "XShold1.XMn", "ptap"]),
+    ("mirror", "down", ["ptap", "XM4"]),
+    ("mirror_out", "down", ["ptap", "XM3"]),
+    ("boost_mirror_1", "down", ["ptap", "XM4b.1", "XM4b_sw"]),
+    ("boost_mirror_out_1", "down", ["ptap", "XM3b.1", "XM3b_sw"]),
+    ("boost_mirror_2", "down", ["ptap", "XM4b.2"]),
+    ("boost_mirror_out_2", "down", ["ptap", "XM3b.2"]),
+    ("tail_1", "down", ["ntap", "XMtail.1", "XMboost_sw"]),
+    ("tail_2", "down", ["ntap", "XMtail.2", "XMreset"]),
+    ("boost_1", "down", ["ntap", "XMboost.1"]),
+    ("boost_2", "down", ["ntap", "XMboost.2"]),
+    ("boost_3", "down", ["ntap", "XMboost.3"]),
+    ("boost_4", "down", ["ntap", "XMboost.4"]),
+    ("stage2_n", "down", ["ptap", "XM8", "XMclear", "XMbuffer_n"]),
+    ("stage2_p", "down", ["ntap", "XM9"]),
+    ("buffer", "down", ["ntap", "XMbuffer_limit", "XMbuffer_p"]),
+    ("logic_p", "up", ["ntap", "XIbuffer.XMp", "XIaz1.XMp", "XIaz2.XMp", "XIaz3.XMp",
+                       "XNreset.XMpa", "XNreset.XMpb", "XIreset.XMp"]),
+    ("logic_n", "down", ["ptap", "XIbuffer.XMn", "XIaz1.XMn", "XIaz2.XMn", "XIaz3.XMn",
+                         "XNreset.XMna", "XNreset.XMnb", "XIreset.XMn"]),
 ]
 
 # rows that hold the pair are shifted so that its units line up
 ALIGNED = ["pair_lower", "pair_upper"]
 
-# nets that get their spines first, so nearest their devices
-SPINE_FIRST = ["sum", "hold", "out1", "mirror", "tail", "sum_tee", "hold_tee", "out2"]
+# capacitor columns, bottom unit first. The input column stands centred
+# below the rows; the others lie over the rows from the bottom of the named
+# row, at the left, the right or the centre, and their bottom plates shield
+# the rows from the top plates. Small capacitors beside a column share its
+# top plate and stand on the spine of their bottom plate's net.
+INPUT_COLUMN = ["XCs1", "XCr1", "XCr2", "XCs2"]
+COLUMNS = [
+    ("switches", "left", ["XCh1", "XCh2", "XCh3", "XCh4"], ["XCoffset"]),
+    ("logic_p", "centre", ["XCbl"], []),
+]
+
+# nets on TopMetal1 bars, near these x; a bar joins its net's top plates and
+# drops to the net's track in every channel
+BARS = {"sum": 15.0, "hold": 2.5, "out2": 15.0}
+
+# nets that keep off the side of the other nets' exposed bars
+NOISY = ["az", "ramp_rst", "az_n", "az_p", "az_n_late", "out1_reset_n", "out1_reset", "out2",
+         "out2_n", "cmp"]
+
+# supply spines along the sides
+SIDE_SPINES = {"vss": 0.45, "vdd": STRIP_WIDTH - 0.45}
+
+# of spines as hard to place, these go first
+SPINE_FIRST = ["out1", "mirror", "tail", "boost3", "boost4", "boost"]
 
 # geometry in um
-GAP = 1.0
-CAP_GAP = 3.0
+EDGE = 0.9
+GAP = 0.5
+GAP_SAME = 0.4
+CAP_GAP = 0.5
+MIM_GAP = 0.6
+BESIDE_GAP = 1.0
+INPUT_BOTTOM = 2.0
+INPUT_CLEAR = 1.5
+COLUMN_LIFT = 0.2
 CHANNEL_MARGIN = 1.0
+EMPTY_CHANNEL = 1.2
 TRACK_PITCH = 0.6
 TRACK_GAP = 0.5
 SPINE_PITCH = 0.6
-SPINE_CLEAR = 0.55
+SPINE_CLEAR = 0.5
 SPINE_STEP = 0.05
+BAR = 1.64
+BAR_CLEAR = 1.3
+BAR_SPACE = 3.4
+BAR_TAIL = 1.0
+ISLAND = 0.8
+TOPVIA = 0.42
+LANE = 0.5
+LANE_INSET = 1.5
+LANE_PITCH = 1.5
+LINE = 0.5
+PLATE_PINS = 2
 VIA = 0.19
 PAD = 0.29
 WIRE = PAD
@@ -141,6 +194,16 @@ LAYERS = {
 }
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
 VIAS = {"metal1": "via1", "metal2": "via2", "metal3": "via3", "metal4": "via4"}
+WELLS = {"pmos": "n", "dummy": "n", "ntap": "n", "nmos": "p", "ptap": "p"}
+
+
+class LayoutError(Exception):
+    pass
+
+
+def fail(message):
+    # klayout -r takes SystemExit for success, so errors are raised
+    raise LayoutError(message)
 
 
 def um(value):
@@ -151,16 +214,21 @@ def fmt(value):
     return f"{value:g}u"
 
 
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
 class Element:
     """One piece of a row, drawn in its own cell with its gates or plates
-    facing down. Terminals are (net, x, y, metal) in the cell."""
+    facing down. Terminals are (net, x, y, metal) in the cell, and joins are
+    (net, x, y) points of TopMetal1 that reach the net's bar."""
 
-    def __init__(self, cell, kind, upper, lower, spacing=GAP):
+    def __init__(self, cell, kind, upper, lower, joins=()):
         self.cell = cell
         self.kind = kind
         self.upper = upper
         self.lower = lower
-        self.spacing = spacing
+        self.joins = list(joins)
 
 
 class Drawing:
@@ -190,10 +258,17 @@ class Drawing:
         for index in range(low, high):
             self.via(cell, METALS[index], x, y, PAD_LONG)
 
+    def label(self, layer, net, x0, y0, x1, y1):
+        number = LAYERS[layer][0]
+        pin = self.layout.layer(number, 2)
+        self.top.shapes(pin).insert(db.Box(um(x0), um(y0), um(x1), um(y1)))
+        centre = db.Vector(um((x0 + x1) / 2), um((y0 + y1) / 2))
+        self.top.shapes(pin).insert(db.Text(net, db.Trans(centre)))
+
     def pcell(self, name, params):
         variant = self.layout.create_cell(name, "SG13_dev", params)
         if variant is None:
-            sys.exit(f"no PCell {name} in SG13_dev (is KLAYOUT_PATH set?)")
+            fail(f"no PCell {name} in SG13_dev (is KLAYOUT_PATH set?)")
         return variant
 
     def transistor(self, name, model, finger_w, length, fingers, drain, gate, source):
@@ -211,7 +286,7 @@ class Drawing:
         poly_bottom = device.dbbox_per_layer(self.layer["gatpoly"]).bottom
         stripe_top = device.dbbox_per_layer(self.layer["metal1"]).top
         if len(stripes) != fingers + 1 or len(fingers_x) != fingers:
-            sys.exit(f"{name}: unexpected PCell geometry")
+            fail(f"{name}: unexpected PCell geometry")
 
         # sources on the even stripes, drains on the odd
         upper = []
@@ -247,33 +322,39 @@ class Drawing:
         return Element(cell, kind, [(net, 0.5, 0.39, "metal2")], [])
 
     def capacitor(self, name, width, length, top_net, bottom_net):
+        # a small capacitor in a row: the bottom plate drops to metal4 under
+        # its middle, and a TopMetal1 square wide enough for TM1.a joins the
+        # top plate to its bar
         cell = self.layout.create_cell(name)
         device = self.pcell("cmim", {"model": "cap_cmim", "w": fmt(width), "l": fmt(length)})
-        side = min(width, length)
         cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+        x, y = width / 2, length / 2
+        self.square(cell, "via4", x, y, VIA / 2)
+        self.rect(cell, "metal4", x - PAD / 2, y - PAD_LONG / 2, x + PAD / 2, y + PAD_LONG / 2)
 
-        # bottom plate: a metal5 tab below the plate, down to metal4
-        bottom_x = 0.8
-        self.rect(cell, "metal5", bottom_x - 0.6, -2.4, bottom_x + 0.6, -0.6)
-        self.rect(cell, "metal4", bottom_x - 0.6, -2.4, bottom_x + 0.6, -1.5)
-        for x in (bottom_x - 0.25, bottom_x + 0.25):
-            self.square(cell, "via4", x, -1.95, VIA / 2)
+        # TopMetal1 as large as the bottom plate: an edge of TopMetal1 over
+        # the plate would add more coupling than the overlap itself
+        self.rect(cell, "topmetal1", -0.6, -0.6, width + 0.6, length + 0.6)
+        return Element(cell, "cap", [], [(bottom_net, x, y, "metal4")], [(top_net, x, y)])
 
-        # top plate: a topmetal1 strap past the bottom plate to a metal5 island
-        top_x = max(side - 0.82, bottom_x + 3.0)
-        plate = device.dbbox_per_layer(self.layer["topmetal1"])
-        reach = min(plate.top, 2.0)
-        self.rect(cell, "topmetal1", top_x - 0.82, -3.6, top_x + 0.82, reach)
-        if top_x - 0.82 > plate.right:
-            self.rect(cell, "topmetal1", plate.left, reach - 1.64, top_x + 0.82, reach)
-        self.square(cell, "topvia1", top_x, -2.9, 0.21)
-        self.rect(cell, "metal5", top_x - 0.5, -3.4, top_x + 0.5, -2.4)
-        self.rect(cell, "metal4", top_x - 0.5, -3.4, top_x + 0.5, -2.4)
-        for x in (top_x - 0.25, top_x + 0.25):
-            self.square(cell, "via4", x, -2.9, VIA / 2)
+    def column_unit(self, width, length, x, y):
+        """One capacitor of a column with the lower left corner of its
+        metal5 plate at (x, y); gives the plate."""
+        device = self.pcell("cmim", {"model": "cap_cmim", "w": fmt(width), "l": fmt(length)})
+        self.top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(x + 0.6, y + 0.6))))
+        return db.DBox(x, y, x + width + 1.2, y + length + 1.2)
 
-        lower = [(top_net, top_x, -2.9, "metal4"), (bottom_net, bottom_x, -1.95, "metal4")]
-        return Element(cell, "cap", [], lower, CAP_GAP)
+    def plate_drop(self, x, y):
+        # metal5 plate down to a metal3 track
+        self.square(self.top, "via3", x, y, VIA / 2)
+        self.square(self.top, "via4", x, y, VIA / 2)
+        self.rect(self.top, "metal4", x - PAD / 2, y - PAD_LONG / 2, x + PAD / 2, y + PAD_LONG / 2)
+
+    def descent(self, x, y):
+        # TopMetal1 bar down to a metal3 track through a metal5 island
+        self.plate_drop(x, y)
+        self.square(self.top, "metal5", x, y, ISLAND / 2)
+        self.square(self.top, "topvia1", x, y, TOPVIA / 2)
 
 
 def device_table():
@@ -290,8 +371,8 @@ def device_table():
 
 def pair_rows(devices):
     counts = {"A": 0, "B": 0}
-    rows = []
-    for pattern in (PAIR_UPPER, PAIR_LOWER):
+    rows = {}
+    for row_name, pattern in PAIR_ROWS.items():
         names = []
         for letter in pattern:
             counts[letter] += 1
@@ -299,22 +380,24 @@ def pair_rows(devices):
             drain, gate = ("out1", "sum") if letter == "A" else ("mirror", "hold")
             devices[name] = ("pmos", PAIR_UNIT_W, PAIR_UNIT_L, 1, drain, gate, "tail")
             names.append(name)
-        rows.append(["dummy"] + names + ["dummy"])
+        rows[row_name] = ["dummy"] + names + ["dummy"]
     if counts["A"] != counts["B"]:
-        sys.exit("the pair patterns must hold as many A as B")
-    return {"pair_upper": rows[0], "pair_lower": rows[1]}
+        fail("the pair patterns must hold as many A as B")
+    return rows
 
 
-def draw_elements(drawing):
+def draw_elements(drawing, capacitors):
     devices = device_table()
-    groups = pair_rows(devices)
-    capacitors = {name: columns for name, *columns in CAPACITORS}
+    pairs = pair_rows(devices)
     fillers = {"ntap": 0, "ptap": 0, "dummy": 0}
-    placed = set()
+    placed = set(INPUT_COLUMN) | {name for _, _, names, beside in COLUMNS
+                                  for name in names + beside}
     rows = []
     for row_name, facing, tokens in ROWS:
         elements = []
-        for token in [name for token in tokens for name in groups.get(token, [token])]:
+        expanded = [name for token in tokens
+                    for name in (pairs[row_name] if token == "pair" else [token])]
+        for token in expanded:
             if token in fillers:
                 fillers[token] += 1
                 label = f"{token}_{fillers[token]}"
@@ -326,7 +409,7 @@ def draw_elements(drawing):
                     elements.append(drawing.tap(label, token))
                 continue
             if token in placed:
-                sys.exit(f"{token} is placed twice")
+                fail(f"{token} is placed twice")
             placed.add(token)
             if token in capacitors:
                 elements.append(drawing.capacitor(token, *capacitors[token]))
@@ -338,7 +421,7 @@ def draw_elements(drawing):
             elif token in devices:
                 model, finger_w, length, fingers, *nets = devices[token]
             else:
-                sys.exit(f"{token} is not in the device table")
+                fail(f"{token} is not in the device table")
             elements.append(drawing.transistor(token, model, finger_w, length, fingers, *nets))
         rows.append((row_name, facing, elements))
 
@@ -346,8 +429,70 @@ def draw_elements(drawing):
     for name in devices:
         expected |= {f"{name}.{part + 1}" for part in range(PARTS[name])} if name in PARTS else {name}
     if placed != expected:
-        sys.exit(f"not placed: {sorted(expected - placed)}, unknown: {sorted(placed - expected)}")
+        fail(f"not placed: {sorted(expected - placed)}, unknown: {sorted(placed - expected)}")
     return rows
+
+
+def gap(left, right):
+    wells = WELLS.get(left.kind), WELLS.get(right.kind)
+    return GAP_SAME if wells[0] and wells[0] == wells[1] else GAP
+
+
+def arrange_rows(rows):
+    """Elements placed side by side, each row centred in the strip."""
+    arranged = []
+    for row_name, facing, elements in rows:
+        x = 0.0
+        items = []
+        for index, element in enumerate(elements):
+            bbox = element.cell.dbbox()
+            if index:
+                x += gap(elements[index - 1], element)
+            items.append([element, x - bbox.left])
+            x += bbox.width()
+        if x > STRIP_WIDTH - 2 * EDGE:
+            fail(f"row {row_name} is {x:.2f} um wide, over the {STRIP_WIDTH - 2 * EDGE:.2f} "
+                     "um between the edges")
+        for item in items:
+            item[1] = round(item[1] + snap((STRIP_WIDTH - x) / 2), 3)
+        arranged.append((row_name, facing == "up", items))
+    anchors = {}
+    for row_name, _, items in arranged:
+        if row_name in ALIGNED:
+            anchors[row_name] = next(x for element, x in items if element.kind == "dummy")
+    for row_name, _, items in arranged:
+        if row_name in ALIGNED:
+            for item in items:
+                item[1] += anchors[ALIGNED[0]] - anchors[row_name]
+            left = min(x + element.cell.dbbox().left for element, x in items)
+            right = max(x + element.cell.dbbox().right for element, x in items)
+            if left < EDGE or right > STRIP_WIDTH - EDGE:
+                fail(f"row {row_name} leaves the strip when aligned")
+    return arranged
+
+
+def row_sides(arranged):
+    """Terminals of each row by side, in row coordinates (y from the row's
+    origin), with the row's top, bottom and joins."""
+    sides = []
+    for _, mirror, items in arranged:
+        upper, lower, joins = [], [], []
+        tops, bottoms = [], []
+        for element, x in items:
+            trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x, 0))
+            box = trans * element.cell.dbbox()
+            tops.append(box.top)
+            bottoms.append(box.bottom)
+            for terminals, faces_up in ((element.upper, not mirror), (element.lower, mirror)):
+                for net, tx, ty, metal in terminals:
+                    point = trans * db.DPoint(tx, ty)
+                    (upper if faces_up else lower).append((net, point.x, point.y, metal))
+            for net, tx, ty in element.joins:
+                point = trans * db.DPoint(tx, ty)
+                joins.append((net, point.x, point.y))
+        sides.append({"upper": upper, "lower": lower, "top": max(tops), "bottom": min(bottoms),
+                      "joins": joins})
+    return sides
 
 
 def pack(intervals, rank):
@@ -368,189 +513,419 @@ def pack(intervals, rank):
     return levels
 
 
-def place_spines(arranged, sides, presence, spined):
-    """A metal4 spine for each net with tracks in several channels, at the
-    free column nearest the middle of its terminals. Bands alternate rows and
-    channels from the top; metal4 is found at the terminals that face down,
-    which stack up to it, and over the capacitors."""
-    bands = []
-    for index, ((_, _, items, _), (upper, lower, _, _)) in enumerate(zip(arranged, sides)):
-        blocked = [(x - SPINE_CLEAR, x + SPINE_CLEAR) for _, x, _, _ in lower]
-        blocked += [(x - SPINE_CLEAR, x + SPINE_CLEAR) for _, x, _, metal in upper if metal == "metal4"]
-        for element, x in items:
-            if element.kind == "cap":
-                bbox = element.cell.dbbox()
-                blocked.append((x + bbox.left - SPINE_CLEAR, x + bbox.right + SPINE_CLEAR))
-        bands.append(blocked)
-        if index < len(sides) - 1:
-            bands.append([(x - SPINE_CLEAR, x + SPINE_CLEAR) for _, x, _, _ in lower])
-    terminals = {}
-    for upper, lower, _, _ in sides:
-        for net, x, _, _ in upper + lower:
-            terminals.setdefault(net, []).append(x)
-    spine_x = {}
-    for net in spined:
-        first, last = 2 * min(presence[net]) + 1, 2 * max(presence[net]) + 1
-        xs = sorted(terminals[net])
-        centre = round(xs[len(xs) // 2] / SPINE_STEP) * SPINE_STEP
-        for step in range(100000):
-            x = centre + (step + 1) // 2 * SPINE_STEP * (1 if step % 2 else -1)
-            if all(not start < x < end for band in bands[first:last + 1] for start, end in band):
-                break
-        spine_x[net] = round(x, 3)
-        for band in bands[first:last + 1]:
-            band.append((x - SPINE_PITCH + 0.01, x + SPINE_PITCH - 0.01))
-    return spine_x
+def free_x(preferred, bands, low, high):
+    """The x nearest the preferred one that no band blocks."""
+    centre = round(preferred / SPINE_STEP) * SPINE_STEP
+    for step in range(100000):
+        x = round(centre + (step + 1) // 2 * SPINE_STEP * (1 if step % 2 else -1), 3)
+        if low <= x <= high and all(not start < x < end for band in bands for start, end in band):
+            return x
+        if step * SPINE_STEP > 2 * STRIP_WIDTH:
+            return None
+
+
+def column_left(side, width):
+    """The left edge of a column's metal5 plates."""
+    plate = width + 1.2
+    return {"left": EDGE, "right": STRIP_WIDTH - EDGE - plate,
+            "centre": snap((STRIP_WIDTH - plate) / 2)}[side]
+
+
+def column_nets(names, capacitors):
+    tops = {capacitors[name][2] for name in names}
+    if len(tops) != 1 or next(iter(tops)) not in BARS:
+        fail(f"the units {', '.join(names)} must share one top plate net with a bar")
+    return next(iter(tops))
 
 
 def main():
     drawing = Drawing()
     top = drawing.top
-    rows = draw_elements(drawing)
+    capacitors = {name: tuple(columns) for name, *columns in CAPACITORS}
+    rows = draw_elements(drawing, capacitors)
+    arranged = arrange_rows(rows)
+    sides = row_sides(arranged)
+    row_index = {row_name: index for index, (row_name, _, _) in enumerate(arranged)}
+    count = len(arranged)
 
-    # horizontal placement, rows centred on the widest
-    arranged = []
-    for row_name, facing, elements in rows:
-        x = 0.0
-        items = []
-        for index, element in enumerate(elements):
-            bbox = element.cell.dbbox()
-            if index:
-                x += max(elements[index - 1].spacing, element.spacing)
-            items.append([element, x - bbox.left])
-            x += bbox.width()
-        arranged.append((row_name, facing == "up", items, x))
-    width = max(row[3] for row in arranged)
-    for _, _, items, row_width in arranged:
-        for item in items:
-            item[1] += round((width - row_width) / 2, 2)
-    anchors = {}
-    for row_name, _, items, _ in arranged:
-        if row_name in ALIGNED:
-            anchors[row_name] = next(x for element, x in items if element.kind == "dummy")
-    for row_name, _, items, _ in arranged:
-        if row_name in ALIGNED:
-            for item in items:
-                item[1] += anchors[ALIGNED[0]] - anchors[row_name]
-
-    # terminals per row and side, in row coordinates (y from the row's origin)
-    sides = []
-    for _, mirror, items, _ in arranged:
-        upper, lower = [], []
-        tops, bottoms = [], []
-        for element, x in items:
-            trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x, 0))
-            box = trans * element.cell.dbbox()
-            tops.append(box.top)
-            bottoms.append(box.bottom)
-            for terminals, faces_up in ((element.upper, not mirror), (element.lower, mirror)):
-                for net, tx, ty, metal in terminals:
-                    point = trans * db.DPoint(tx, ty)
-                    (upper if faces_up else lower).append((net, point.x, point.y, metal))
-        sides.append((upper, lower, max(tops), min(bottoms)))
-
-    # channels between rows: the lower side of one row meets the upper side of the next
-    channels = []
-    for index in range(len(arranged) - 1):
-        channels.append((sides[index][1], sides[index + 1][0]))
-    if sides[0][0] or sides[-1][1]:
-        sys.exit("the first row must face down and the last up")
+    # channel i lies below row i, and the last one above the last row
+    channels = [([], sides[0]["lower"])]
+    for index in range(1, count):
+        channels.append((sides[index - 1]["upper"], sides[index]["lower"]))
+    channels.append((sides[-1]["upper"], []))
     presence = {}
-    for index, (above, below) in enumerate(channels):
-        for net, *_ in above + below:
+    for index, (below, above) in enumerate(channels):
+        for net, *_ in below + above:
             presence.setdefault(net, set()).add(index)
-    spined = sorted(net for net, where in presence.items() if len(where) > 1)
-    spined.sort(key=lambda net: SPINE_FIRST.index(net) if net in SPINE_FIRST else len(SPINE_FIRST))
-    spine_x = place_spines(arranged, sides, presence, spined)
+
+    # in each channel the side with fewer terminals stacks up to metal4 and
+    # the other stays on metal2, so that the stubs cross and the busier row
+    # leaves room for spines
+    lifted = [len(above) <= len(below) for below, above in channels]
+
+    # bands alternate channels and rows from the bottom: channel i is band
+    # 2i and row i is band 2i + 1
+    bands = [[] for _ in range(2 * count + 1)]
+    noisy_bands = [[] for _ in bands]
+    for index, (below, above) in enumerate(channels):
+        for terminals_side, row_band in ((above, 2 * index + 1), (below, 2 * index - 1)):
+            stubs = [(x - SPINE_CLEAR, x + SPINE_CLEAR) for _, x, _, metal in terminals_side
+                     if metal == "metal4" or lifted[index] == (terminals_side is above)]
+            bands[2 * index] += stubs
+            if 0 <= row_band < len(bands):
+                bands[row_band] += stubs
+
+    # bars: the band span of each, from its channels, columns and joins
+    input_net = column_nets(INPUT_COLUMN, capacitors)
+    bar_bands = {}
+    bare_bands = {}
+    for net in BARS:
+        spots = [2 * index for index in presence.get(net, ())]
+        if net == input_net:
+            spots.append(-1)
+        for anchor, _, names, _ in COLUMNS:
+            if column_nets(names, capacitors) == net:
+                spots.append(2 * row_index[anchor] + 1)
+        joined = [2 * index + 1 for index, side in enumerate(sides)
+                  if any(join_net == net for join_net, *_ in side["joins"])]
+        spots += joined
+        if spots:
+            bar_bands[net] = (max(min(spots), 0), max(spots))
+            exposed = [spot for spot in spots if spot % 2 == 0] + joined
+            bare_bands[net] = (max(min(exposed), 0), max(exposed))
+    # a bar runs over the top plates of its columns
+    reach = {net: [EDGE + BAR / 2, STRIP_WIDTH - EDGE - BAR / 2] for net in BARS}
+    for side, names in [("centre", INPUT_COLUMN)] + [(side, names) for _, side, names, _ in COLUMNS]:
+        net = column_nets(names, capacitors)
+        for name in names:
+            left = column_left(side, capacitors[name][0]) + 0.735 + BAR / 2
+            right = left + capacitors[name][0] - 0.27 - BAR
+            reach[net] = [max(reach[net][0], left), min(reach[net][1], right)]
+    bar_x = {}
+    for net, (first, last) in sorted(bar_bands.items(), key=lambda item: item[1]):
+        blocked = [bands[2 * index] for index in presence.get(net, ())]
+        blocked.append([(x - BAR_SPACE, x + BAR_SPACE) for other, x in bar_x.items()
+                        if bar_bands[other][0] <= last and first <= bar_bands[other][1]])
+        x = free_x(BARS[net], blocked, *reach[net])
+        if x is None:
+            fail(f"no room for the bar of {net}")
+        bar_x[net] = x
+
+        # spines keep clear of a bar where no column plate lies between them,
+        # and noisy ones leave the side between the bar and its edge as well
+        first, last = bare_bands[net]
+        side = (0.0, x + BAR_CLEAR) if x < STRIP_WIDTH / 2 else (x - BAR_CLEAR, STRIP_WIDTH)
+        for band, noisy in zip(bands[first:last + 1], noisy_bands[first:last + 1]):
+            band.append((x - BAR_CLEAR, x + BAR_CLEAR))
+            if net not in NOISY:
+                noisy.append(side)
+
+    # spines on metal4 for nets in several channels, and for the top port.
+    # The side spines go first, then always the spine with the fewest free
+    # columns left, at the free column nearest the middle of its terminals.
+    spined = [net for net, where in presence.items()
+              if net not in BARS and (len(where) > 1 or net == TOP_PORT)]
+    terminals = {}
+    for below, above in channels:
+        for net, x, _, _ in below + above:
+            terminals.setdefault(net, []).append(x)
+    spans = {net: (2 * min(presence[net]),
+                   len(bands) - 1 if net == TOP_PORT else 2 * max(presence[net]))
+             for net in spined}
+    spine_x = {}
+
+    def blocking(net):
+        first, last = spans[net]
+        blocked = bands[first:last + 1]
+        if net in NOISY:
+            blocked = blocked + noisy_bands[first:last + 1]
+        return blocked
+
+    def columns_free(net):
+        steps = round((STRIP_WIDTH - 2 * EDGE) / SPINE_STEP)
+        return sum(all(not start < EDGE + step * SPINE_STEP < end
+                       for band in blocking(net) for start, end in band)
+                   for step in range(steps + 1))
+
+    # a capacitor beside a column stands on its bottom plate's spine, which
+    # is kept to the free side of the column
+    beside_range = {}
+    for _, side, names, beside in COLUMNS:
+        if beside and side == "centre":
+            fail(f"a centred column leaves no side for {', '.join(beside)}")
+        plate = max(capacitors[name][0] for name in names) + 1.2
+        left = column_left(side, plate - 1.2)
+        free = ((left + plate + BESIDE_GAP, STRIP_WIDTH - EDGE) if side == "left"
+                else (EDGE, left - BESIDE_GAP))
+        for name in beside:
+            net = capacitors[name][3]
+            if net not in spined or free[1] - free[0] < capacitors[name][0] + 1.2:
+                fail(f"{name} has no spine of {net} or no room beside its column")
+            beside_range[net] = free
+
+    while len(spine_x) < len(spined):
+        waiting = [net for net in spined if net not in spine_x]
+        sides_left = [net for net in waiting if net in SIDE_SPINES]
+        net = sides_left[0] if sides_left else min(waiting, key=lambda net: (
+            columns_free(net), SPINE_FIRST.index(net) if net in SPINE_FIRST else len(SPINE_FIRST),
+            net))
+        first, last = spans[net]
+        if net in SIDE_SPINES:
+            x = SIDE_SPINES[net]
+        elif net in beside_range:
+            low, high = beside_range[net]
+            x = free_x((low + high) / 2, blocking(net), low + SPINE_PITCH, high - SPINE_PITCH)
+            if x is None:
+                fail(f"no room for the spine of {net} beside its column")
+        else:
+            xs = sorted(terminals[net])
+            x = free_x(xs[len(xs) // 2], blocking(net), EDGE, STRIP_WIDTH - EDGE)
+            if x is None:
+                fail(f"no room for the spine of {net}")
+        spine_x[net] = x
+        for band in bands[first:last + 1]:
+            band.append((x - SPINE_PITCH + 0.01, x + SPINE_PITCH - 0.01))
+
+    # port lines: the supplies in every channel, the other ports in the
+    # channel that holds most of their terminals
+    line_channel = {}
+    for net in PORTS:
+        if net in presence and net not in (BOTTOM_PORT, TOP_PORT) and net not in SIDE_SPINES:
+            where = sorted(presence[net])
+            line_channel[net] = max(where, key=lambda index: sum(
+                other == net for other, *_ in channels[index][0] + channels[index][1]))
 
     # tracks in each channel
     channel_levels = []
-    for above, below in channels:
+    for index, (below, above) in enumerate(channels):
         spans = {}
         rank = {}
-        for net, x, *_ in above + below:
+        for net, x, *_ in below + above:
             spans.setdefault(net, []).append(x)
+        for net in spans:
             if net in spine_x:
                 spans[net].append(spine_x[net])
-        for net in spans:
+            if net in bar_x:
+                spans[net].append(bar_x[net])
+            if net in SIDE_SPINES or line_channel.get(net) == index:
+                spans[net] += [0.0, STRIP_WIDTH]
             up = sum(other == net for other, *_ in above)
             down = sum(other == net for other, *_ in below)
             rank[net] = round(up / (up + down), 1)
+
+            # a bar that ends here puts its track at the side it comes from,
+            # and the supplies sit in the middle, between the bars' tracks
+            if net in bar_x:
+                from_above = bar_bands[net][1] > 2 * index
+                if from_above != (bar_bands[net][0] < 2 * index):
+                    rank[net] = 1.0 if from_above else 0.0
+            elif net in SIDE_SPINES:
+                rank[net] = 0.5
         levels = pack([(min(xs), max(xs), net) for net, xs in spans.items()], rank)
         channel_levels.append(levels)
 
-    # vertical placement
-    y = 0.0
-    origins = []
+    # vertical placement from the input column up
+    column_units = []
+    y = INPUT_BOTTOM
+    for name in INPUT_COLUMN:
+        width, length, _, bottom_net = capacitors[name]
+        plate = drawing.column_unit(width, length, column_left("centre", width), y)
+        column_units.append((name, bottom_net, plate))
+        y = plate.top + CAP_GAP
+    input_top = y - CAP_GAP
+    y = input_top + INPUT_CLEAR
     channel_tracks = []
-    for index, (upper, lower, row_top, row_bottom) in enumerate(sides):
-        origin = y - row_top
-        origins.append(origin)
-        y = origin + row_bottom
-        if index < len(channels):
-            levels = channel_levels[index]
-            tracks = {}
-            level_y = y - CHANNEL_MARGIN
+    origins = []
+    for index in range(count + 1):
+        levels = channel_levels[index]
+        tracks = {}
+        if levels:
+            level_y = y + CHANNEL_MARGIN + (len(levels) - 1) * TRACK_PITCH
             for level in levels:
                 for start, end, net in level:
-                    tracks[net] = (level_y, start, end)
+                    tracks[net] = (round(level_y, 3), start, end)
                 level_y -= TRACK_PITCH
-            channel_tracks.append(tracks)
-            y = level_y + TRACK_PITCH - CHANNEL_MARGIN
+            y += 2 * CHANNEL_MARGIN + (len(levels) - 1) * TRACK_PITCH
+        elif index < count:
+            y += EMPTY_CHANNEL
+        channel_tracks.append(tracks)
+        if index < count:
+            origin = round(y - sides[index]["bottom"], 3)
+            origins.append(origin)
+            y = origin + sides[index]["top"]
+    strip_top = y if channel_levels[-1] else y + CHANNEL_MARGIN
+
+    # columns over the rows; their plates are one piece of metal5
+    bar_spans = {input_net: [INPUT_BOTTOM - BAR_TAIL, input_top]}
+    columns = []
+    beside_plates = []
+    for anchor, side, names, beside in COLUMNS:
+        index = row_index[anchor]
+        y = origins[index] + sides[index]["bottom"] + COLUMN_LIFT
+        plates = []
+        for name in names:
+            width, length, _, _ = capacitors[name]
+            plates.append(drawing.column_unit(width, length, column_left(side, width), y))
+            y = plates[-1].top - 1.2 + MIM_GAP
+        slab = plates[0]
+        for plate in plates[1:]:
+            slab += plate
+        drawing.rect(top, "metal5", slab.left, slab.bottom, slab.right, slab.top)
+
+        # the top plates are one piece too, as their gaps would be notches
+        inset = 0.735 + (slab.width() - min(plate.width() for plate in plates)) / 2
+        drawing.rect(top, "topmetal1", slab.left + inset, slab.bottom + 0.735,
+                     slab.right - inset, slab.top - 0.735)
+        net = column_nets(names, capacitors)
+        bar_spans.setdefault(net, []).extend([slab.bottom, slab.top])
+        columns.append((slab, {capacitors[name][3] for name in names}))
+        strip_top = max(strip_top, slab.top + CHANNEL_MARGIN)
+
+        # a capacitor beside the column: its TopMetal1 covers exactly its
+        # metal5 plate, because an edge of either over the other costs more
+        # than the overlap, and a lead at mid height joins the column's
+        for name in beside:
+            width, length, top_net, bottom_net = capacitors[name]
+            if top_net != net:
+                fail(f"{name} does not share the top plate of its column")
+            low, high = beside_range[bottom_net]
+            x = spine_x[bottom_net]
+            plate = drawing.column_unit(width, length,
+                                        snap(min(max(x - width / 2 - 0.6, low), high - width - 1.2)),
+                                        snap(slab.center().y - length / 2 - 0.6))
+            drawing.rect(top, "topmetal1", plate.left, plate.bottom, plate.right, plate.top)
+            drawing.square(top, "via4", x, plate.center().y, VIA / 2)
+            edge = slab.right - inset if side == "left" else slab.left + inset
+            drawing.rect(top, "topmetal1", edge, plate.center().y - BAR / 2,
+                         plate.left if side == "left" else plate.right, plate.center().y + BAR / 2)
+            beside_plates.append((bottom_net, x, plate))
 
     # place the rows
     nwell = drawing.layer["nwell"]
-    for (_, mirror, items, _), origin in zip(arranged, origins):
+    for (_, mirror, items), origin in zip(arranged, origins):
         run = None
         for element, x in items:
             trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x, origin))
             top.insert(db.DCellInstArray(element.cell.cell_index(), trans))
 
-            # one nwell over each run of pmos and ntap
-            if element.kind in ("pmos", "dummy", "ntap"):
+            # one nwell over each run of pmos and ntap, which goes on under
+            # a capacitor
+            if WELLS.get(element.kind) == "n":
                 box = trans * element.cell.dbbox_per_layer(nwell)
                 run = box if run is None else run + box
-            elif run is not None:
+            elif run is not None and element.kind != "cap":
                 top.shapes(nwell).insert(run)
                 run = None
         if run is not None:
             top.shapes(nwell).insert(run)
 
-    # stubs from the terminals to the tracks: metal4 from the row above, metal2 from below
+    # stubs from the terminals to the tracks
     track_ys = {}
-    for index, (above, below) in enumerate(channels):
+    for index, (below, above) in enumerate(channels):
         tracks = channel_tracks[index]
-        for terminals, row, stub in ((above, index, "metal4"), (below, index + 1, "metal2")):
-            for net, x, ty, metal in terminals:
+        low, high = ("metal2", "metal4") if lifted[index] else ("metal4", "metal2")
+        for terminals_side, row, stub in ((below, index - 1, low), (above, index, high)):
+            for net, x, ty, metal in terminals_side:
                 ty += origins[row]
                 track_y = tracks[net][0]
                 drawing.stack(top, x, ty, metal, stub)
                 drawing.rect(top, stub, x - WIRE / 2, ty, x + WIRE / 2, track_y)
                 drawing.via(top, "metal2" if stub == "metal2" else "metal3", x, track_y)
         for net, (track_y, start, end) in tracks.items():
-            drawing.rect(top, "metal3", start - PAD / 2, track_y - WIRE / 2,
-                         end + PAD / 2, track_y + WIRE / 2)
+            if start == 0.0 and end == STRIP_WIDTH:
+                drawing.rect(top, "metal3", 0.0, track_y - WIRE / 2, STRIP_WIDTH, track_y + WIRE / 2)
+            else:
+                reach = max(PAD / 2, snap((PAD_LONG - end + start) / 2 + 0.0025))
+                drawing.rect(top, "metal3", start - reach, track_y - WIRE / 2,
+                             end + reach, track_y + WIRE / 2)
             track_ys.setdefault(net, []).append(track_y)
+
+    for net, x, plate in beside_plates:
+        if not min(track_ys[net]) < plate.center().y < max(track_ys[net]):
+            fail(f"the spine of {net} does not reach its capacitor beside the column")
 
     # spines
     for net, x in spine_x.items():
-        ys = track_ys[net]
+        ys = track_ys[net] + ([strip_top] if net == TOP_PORT else [])
         drawing.rect(top, "metal4", x - WIRE / 2, min(ys), x + WIRE / 2, max(ys))
-        for track_y in ys:
+        for track_y in track_ys[net]:
             drawing.via(top, "metal3", x, track_y)
+    drawing.label("metal4", TOP_PORT, spine_x[TOP_PORT] - WIRE / 2, strip_top - 0.5,
+                  spine_x[TOP_PORT] + WIRE / 2, strip_top)
 
-    # port labels on the first track of each port
-    for net in PORTS:
+    # the input column: one metal3 lane for each bottom plate net, under the
+    # plates and away from the bar
+    input_left = min(plate.left for _, _, plate in column_units)
+    input_right = max(plate.right for _, _, plate in column_units)
+    lanes = {}
+    for _, net, _ in column_units:
+        if net not in lanes:
+            offset = LANE_INSET + len(lanes) * LANE_PITCH
+            lanes[net] = (input_left + offset if bar_x[input_net] > STRIP_WIDTH / 2
+                          else input_right - offset)
+    for net, x in lanes.items():
+        centres = [plate.center().y for _, other, plate in column_units if other == net]
+        end = PAD_LONG + PAD_LONG / 2
+        low = 0.0 if net == BOTTOM_PORT else min(centres) - end
+        drawing.rect(top, "metal3", x - LANE / 2, low, x + LANE / 2, max(centres) + end)
+        for centre in centres:
+            for offset in (-PAD_LONG, PAD_LONG):
+                drawing.plate_drop(x, centre + offset)
+        if net == BOTTOM_PORT:
+            drawing.label("metal3", net, x - LANE / 2, 0.0, x + LANE / 2, LANE)
+        elif net in PORTS:
+            line_y = centres[0]
+            drawing.rect(top, "metal4", 0.0, line_y - LINE / 2, STRIP_WIDTH, line_y + LINE / 2)
+            drawing.label("metal4", net, 0.0, line_y - LINE / 2, LINE, line_y + LINE / 2)
+
+    # bars and their descents
+    for net, x in bar_x.items():
+        ys = bar_spans.get(net, [])
         for tracks in channel_tracks:
             if net in tracks:
-                track_y, start, _ = tracks[net]
-                pin = drawing.layout.layer(LAYERS["metal3"][0], 2)
-                top.shapes(pin).insert(db.Box(um(start - PAD / 2), um(track_y - WIRE / 2),
-                                              um(start + PAD / 2), um(track_y + WIRE / 2)))
-                top.shapes(pin).insert(db.Text(net, db.Trans(db.Vector(um(start), um(track_y)))))
-                break
-        else:
-            sys.exit(f"port {net} has no track")
+                drawing.descent(x, tracks[net][0])
+                ys += [tracks[net][0] - BAR / 2, tracks[net][0] + BAR / 2]
+                island = db.DBox(x - ISLAND / 2, tracks[net][0] - ISLAND / 2,
+                                 x + ISLAND / 2, tracks[net][0] + ISLAND / 2)
+                plates = [slab for slab, _ in columns] + [plate for _, _, plate in beside_plates]
+                if any(plate.enlarged(db.DVector(0.6, 0.6)).overlaps(island) for plate in plates):
+                    fail(f"a column covers the descent of {net}; start it higher")
+        for index, side in enumerate(sides):
+            for join_net, join_x, join_y in side["joins"]:
+                if join_net == net:
+                    join_y += origins[index]
+                    drawing.rect(top, "topmetal1", join_x, join_y - BAR / 2, x, join_y + BAR / 2)
+                    ys += [join_y - BAR / 2, join_y + BAR / 2]
+        drawing.rect(top, "topmetal1", x - BAR / 2, min(ys), x + BAR / 2, max(ys))
+
+    # column plates down to a track of their net in the channels that they cover
+    for slab, nets in columns:
+        for net in nets:
+            found = 0
+            for index, tracks in enumerate(channel_tracks):
+                if net not in tracks or found == PLATE_PINS:
+                    continue
+                track_y, start, end = tracks[net]
+                if not slab.bottom + 1.0 < track_y < slab.top - 1.0:
+                    continue
+                blocked = [bands[2 * index]]
+                x = free_x(slab.center().x, blocked, max(start, slab.left + 1.0),
+                           min(end, slab.right - 1.0))
+                if x is not None:
+                    drawing.plate_drop(x, track_y)
+                    bands[2 * index].append((x - SPINE_CLEAR, x + SPINE_CLEAR))
+                    found += 1
+            if not found:
+                fail(f"no channel under a column holds a track of {net}")
+
+    # port labels on the lines
+    for net, index in line_channel.items():
+        track_y = channel_tracks[index][net][0]
+        drawing.label("metal3", net, 0.0, track_y - WIRE / 2, WIRE, track_y + WIRE / 2)
+    for net in SIDE_SPINES:
+        index = min(presence[net])
+        track_y = channel_tracks[index][net][0]
+        drawing.label("metal3", net, 0.0, track_y - WIRE / 2, WIRE, track_y + WIRE / 2)
 
     os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
     drawing.layout.write(OUTPUT)
