@@ -102,8 +102,8 @@ ROWS = [
     ("pair_lower", "down", ["ntap", "pair"]),
     ("pair_upper", "up", ["ntap", "pair"]),
     ("switches", "up", ["ntap", "XShold1.XMp", "XShold2.XMp", "XSsum2.XMp", "XSsum1.XMp",
-                        "XSsum1.XMn", "XSsum2.XMn", "XSsum3", "XShold3", "XShold2.XMn",
-                        "XShold1.XMn", "ptap"]),
+                        "XShold1.XMn", "XShold2.XMn", "XSsum2.XMn", "XSsum1.XMn", "XSsum3",
+                        "XShold3", "ptap"]),
     ("mirror", "down", ["ptap", "XM4"]),
     ("mirror_out", "down", ["ptap", "XM3"]),
     ("boost_mirror_1", "down", ["ptap", "XM4b.1", "XM4b_sw"]),
@@ -141,11 +141,14 @@ COLUMNS = [
 
 # nets on TopMetal1 bars, near these x; a bar joins its net's top plates and
 # drops to the net's track in every channel
-BARS = {"sum": 15.0, "hold": 2.5, "out2": 15.0}
+BARS = {"sum": 15.0, "hold": 2.5, "out2": 2.5}
 
 # nets that keep off the side of the other nets' exposed bars
 NOISY = ["az", "ramp_rst", "az_n", "az_p", "az_n_late", "out1_reset_n", "out1_reset", "out2",
          "out2_n", "cmp"]
+
+# spines that keep SEPARATION from the noisy ones
+SENSITIVE = ["out1", "mirror"]
 
 # supply spines along the sides
 SIDE_SPINES = {"vss": 0.45, "vdd": STRIP_WIDTH - 0.45}
@@ -159,7 +162,7 @@ GAP = 0.5
 GAP_SAME = 0.4
 CAP_GAP = 0.5
 MIM_GAP = 0.6
-BESIDE_GAP = 1.0
+BESIDE_GAP = 0.3
 INPUT_BOTTOM = 2.0
 INPUT_CLEAR = 1.5
 COLUMN_LIFT = 0.2
@@ -173,6 +176,7 @@ SPINE_STEP = 0.05
 BAR = 1.64
 BAR_CLEAR = 1.3
 BAR_SPACE = 3.4
+SEPARATION = 2.5
 BAR_TAIL = 1.0
 ISLAND = 0.8
 TOPVIA = 0.42
@@ -621,8 +625,9 @@ def main():
                 noisy.append(side)
 
     # spines on metal4 for nets in several channels, and for the top port.
-    # The side spines go first, then always the spine with the fewest free
-    # columns left, at the free column nearest the middle of its terminals.
+    # The side spines and those beside a column go first, then always the
+    # spine with the fewest free columns left, at the free column nearest the
+    # middle of its terminals.
     spined = [net for net, where in presence.items()
               if net not in BARS and (len(where) > 1 or net == TOP_PORT)]
     terminals = {}
@@ -634,11 +639,15 @@ def main():
              for net in spined}
     spine_x = {}
 
+    sensitive_bands = [[] for _ in bands]
+
     def blocking(net):
         first, last = spans[net]
         blocked = bands[first:last + 1]
         if net in NOISY:
             blocked = blocked + noisy_bands[first:last + 1]
+        if net in SENSITIVE:
+            blocked = blocked + sensitive_bands[first:last + 1]
         return blocked
 
     def columns_free(net):
@@ -665,8 +674,8 @@ def main():
 
     while len(spine_x) < len(spined):
         waiting = [net for net in spined if net not in spine_x]
-        sides_left = [net for net in waiting if net in SIDE_SPINES]
-        net = sides_left[0] if sides_left else min(waiting, key=lambda net: (
+        fixed = [net for net in waiting if net in SIDE_SPINES or net in beside_range]
+        net = fixed[0] if fixed else min(waiting, key=lambda net: (
             columns_free(net), SPINE_FIRST.index(net) if net in SPINE_FIRST else len(SPINE_FIRST),
             net))
         first, last = spans[net]
@@ -685,6 +694,9 @@ def main():
         spine_x[net] = x
         for band in bands[first:last + 1]:
             band.append((x - SPINE_PITCH + 0.01, x + SPINE_PITCH - 0.01))
+        others = noisy_bands if net in SENSITIVE else sensitive_bands if net in NOISY else []
+        for band in others[first:last + 1]:
+            band.append((x - SEPARATION, x + SEPARATION))
 
     # port lines: the supplies in every channel, the other ports in the
     # channel that holds most of their terminals
@@ -770,20 +782,20 @@ def main():
         slab = plates[0]
         for plate in plates[1:]:
             slab += plate
-        drawing.rect(top, "metal5", slab.left, slab.bottom, slab.right, slab.top)
-
-        # the top plates are one piece too, as their gaps would be notches
-        inset = 0.735 + (slab.width() - min(plate.width() for plate in plates)) / 2
-        drawing.rect(top, "topmetal1", slab.left + inset, slab.bottom + 0.735,
-                     slab.right - inset, slab.top - 0.735)
         net = column_nets(names, capacitors)
         bar_spans.setdefault(net, []).extend([slab.bottom, slab.top])
         columns.append((slab, {capacitors[name][3] for name in names}))
         strip_top = max(strip_top, slab.top + CHANNEL_MARGIN)
 
+        # the top plates are one piece too, as their gaps would be notches
+        inset = 0.735 + (slab.width() - min(plate.width() for plate in plates)) / 2
+        drawing.rect(top, "topmetal1", slab.left + inset, slab.bottom + 0.735,
+                     slab.right - inset, slab.top - 0.735)
+
         # a capacitor beside the column: its TopMetal1 covers exactly its
         # metal5 plate, because an edge of either over the other costs more
         # than the overlap, and a lead at mid height joins the column's
+        windows = []
         for name in beside:
             width, length, top_net, bottom_net = capacitors[name]
             if top_net != net:
@@ -799,6 +811,20 @@ def main():
             drawing.rect(top, "topmetal1", edge, plate.center().y - BAR / 2,
                          plate.left if side == "left" else plate.right, plate.center().y + BAR / 2)
             beside_plates.append((bottom_net, x, plate))
+            windows.append(plate.enlarged(db.DVector(BESIDE_GAP, BESIDE_GAP)))
+
+        # the bottom plates are one piece of metal5, which reaches over the
+        # free side too and shields the spines there, but for a window
+        # around each capacitor beside the column
+        if windows:
+            shield = db.DBox(EDGE, slab.bottom, STRIP_WIDTH - EDGE, slab.top)
+        else:
+            shield = slab
+        metal5 = db.Region(db.Box(um(shield.left), um(shield.bottom), um(shield.right), um(shield.top)))
+        for window in windows:
+            metal5 -= db.Region(db.Box(um(window.left), um(window.bottom), um(window.right),
+                                       um(window.top)))
+        top.shapes(drawing.layer["metal5"]).insert(metal5)
 
     # place the rows
     nwell = drawing.layer["nwell"]
