@@ -96,8 +96,7 @@ CAPACITORS = [
 PARTS = {"XMtail": 2, "XMboost": 4, "XM3b": 2, "XM4b": 2}
 
 # rows from the bottom; "up" turns a row so that its gates face up. ntap,
-# ptap and pair are fillers, and a capacitor in a row joins its top plate to
-# that net's bar
+# ptap and pair are fillers
 ROWS = [
     ("pair_lower", "down", ["ntap", "pair"]),
     ("pair_upper", "up", ["ntap", "pair"]),
@@ -160,7 +159,7 @@ SPINE_FIRST = ["out1", "mirror", "tail", "boost3", "boost4", "boost"]
 EDGE = 0.9
 GAP = 0.5
 GAP_SAME = 0.4
-CAP_GAP = 0.5
+CAP_GAP = 1.0
 MIM_GAP = 0.6
 BESIDE_GAP = 0.3
 INPUT_BOTTOM = 2.0
@@ -223,16 +222,14 @@ def snap(value):
 
 
 class Element:
-    """One piece of a row, drawn in its own cell with its gates or plates
-    facing down. Terminals are (net, x, y, metal) in the cell, and joins are
-    (net, x, y) points of TopMetal1 that reach the net's bar."""
+    """One piece of a row, drawn in its own cell with its gates facing down.
+    Terminals are (net, x, y, metal) in the cell."""
 
-    def __init__(self, cell, kind, upper, lower, joins=()):
+    def __init__(self, cell, kind, upper, lower):
         self.cell = cell
         self.kind = kind
         self.upper = upper
         self.lower = lower
-        self.joins = list(joins)
 
 
 class Drawing:
@@ -263,8 +260,7 @@ class Drawing:
             self.via(cell, METALS[index], x, y, PAD_LONG)
 
     def label(self, layer, net, x0, y0, x1, y1):
-        number = LAYERS[layer][0]
-        pin = self.layout.layer(number, 2)
+        pin = self.layout.layer(LAYERS[layer][0], 2)
         self.top.shapes(pin).insert(db.Box(um(x0), um(y0), um(x1), um(y1)))
         centre = db.Vector(um((x0 + x1) / 2), um((y0 + y1) / 2))
         self.top.shapes(pin).insert(db.Text(net, db.Trans(centre)))
@@ -325,25 +321,9 @@ class Drawing:
         net = "vdd" if kind == "ntap" else "vss"
         return Element(cell, kind, [(net, 0.5, 0.39, "metal2")], [])
 
-    def capacitor(self, name, width, length, top_net, bottom_net):
-        # a small capacitor in a row: the bottom plate drops to metal4 under
-        # its middle, and a TopMetal1 square wide enough for TM1.a joins the
-        # top plate to its bar
-        cell = self.layout.create_cell(name)
-        device = self.pcell("cmim", {"model": "cap_cmim", "w": fmt(width), "l": fmt(length)})
-        cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
-        x, y = width / 2, length / 2
-        self.square(cell, "via4", x, y, VIA / 2)
-        self.rect(cell, "metal4", x - PAD / 2, y - PAD_LONG / 2, x + PAD / 2, y + PAD_LONG / 2)
-
-        # TopMetal1 as large as the bottom plate: an edge of TopMetal1 over
-        # the plate would add more coupling than the overlap itself
-        self.rect(cell, "topmetal1", -0.6, -0.6, width + 0.6, length + 0.6)
-        return Element(cell, "cap", [], [(bottom_net, x, y, "metal4")], [(top_net, x, y)])
-
-    def column_unit(self, width, length, x, y):
-        """One capacitor of a column with the lower left corner of its
-        metal5 plate at (x, y); gives the plate."""
+    def capacitor(self, width, length, x, y):
+        """One capacitor with the lower left corner of its metal5 plate at
+        (x, y); gives the plate."""
         device = self.pcell("cmim", {"model": "cap_cmim", "w": fmt(width), "l": fmt(length)})
         self.top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(x + 0.6, y + 0.6))))
         return db.DBox(x, y, x + width + 1.2, y + length + 1.2)
@@ -359,6 +339,9 @@ class Drawing:
         self.plate_drop(x, y)
         self.square(self.top, "metal5", x, y, ISLAND / 2)
         self.square(self.top, "topvia1", x, y, TOPVIA / 2)
+
+    def region(self, layer, region):
+        self.top.shapes(self.layer[layer]).insert(region)
 
 
 def device_table():
@@ -394,8 +377,10 @@ def draw_elements(drawing, capacitors):
     devices = device_table()
     pairs = pair_rows(devices)
     fillers = {"ntap": 0, "ptap": 0, "dummy": 0}
-    placed = set(INPUT_COLUMN) | {name for _, _, names, beside in COLUMNS
-                                  for name in names + beside}
+    stacked = INPUT_COLUMN + [name for _, _, names, beside in COLUMNS for name in names + beside]
+    placed = set(stacked)
+    if len(placed) < len(stacked):
+        fail("a capacitor stands in two columns")
     rows = []
     for row_name, facing, tokens in ROWS:
         elements = []
@@ -415,9 +400,6 @@ def draw_elements(drawing, capacitors):
             if token in placed:
                 fail(f"{token} is placed twice")
             placed.add(token)
-            if token in capacitors:
-                elements.append(drawing.capacitor(token, *capacitors[token]))
-                continue
             base, _, part = token.rpartition(".")
             if part.isdigit() and base in PARTS:
                 model, finger_w, length, fingers, *nets = devices[base]
@@ -477,10 +459,10 @@ def arrange_rows(rows):
 
 def row_sides(arranged):
     """Terminals of each row by side, in row coordinates (y from the row's
-    origin), with the row's top, bottom and joins."""
+    origin), with the row's top and bottom."""
     sides = []
     for _, mirror, items in arranged:
-        upper, lower, joins = [], [], []
+        upper, lower = [], []
         tops, bottoms = [], []
         for element, x in items:
             trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x, 0))
@@ -491,11 +473,7 @@ def row_sides(arranged):
                 for net, tx, ty, metal in terminals:
                     point = trans * db.DPoint(tx, ty)
                     (upper if faces_up else lower).append((net, point.x, point.y, metal))
-            for net, tx, ty in element.joins:
-                point = trans * db.DPoint(tx, ty)
-                joins.append((net, point.x, point.y))
-        sides.append({"upper": upper, "lower": lower, "top": max(tops), "bottom": min(bottoms),
-                      "joins": joins})
+        sides.append({"upper": upper, "lower": lower, "top": max(tops), "bottom": min(bottoms)})
     return sides
 
 
@@ -542,420 +520,458 @@ def column_nets(names, capacitors):
     return next(iter(tops))
 
 
-def main():
-    drawing = Drawing()
-    top = drawing.top
-    capacitors = {name: tuple(columns) for name, *columns in CAPACITORS}
-    rows = draw_elements(drawing, capacitors)
-    arranged = arrange_rows(rows)
-    sides = row_sides(arranged)
-    row_index = {row_name: index for index, (row_name, _, _) in enumerate(arranged)}
-    count = len(arranged)
+class Strip:
+    """The rows, channels, spines, bars and columns of the drawing. Channel
+    i lies below row i and the last one above the last row; in the bands
+    that spines cross, channel i is band 2i and row i is band 2i + 1."""
 
-    # channel i lies below row i, and the last one above the last row
-    channels = [([], sides[0]["lower"])]
-    for index in range(1, count):
-        channels.append((sides[index - 1]["upper"], sides[index]["lower"]))
-    channels.append((sides[-1]["upper"], []))
-    presence = {}
-    for index, (below, above) in enumerate(channels):
-        for net, *_ in below + above:
-            presence.setdefault(net, set()).add(index)
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.capacitors = {name: tuple(columns) for name, *columns in CAPACITORS}
+        self.arranged = arrange_rows(draw_elements(drawing, self.capacitors))
+        self.sides = row_sides(self.arranged)
+        self.row_index = {row_name: index for index, (row_name, _, _) in enumerate(self.arranged)}
+        self.count = len(self.arranged)
+        self.input_net = column_nets(INPUT_COLUMN, self.capacitors)
 
-    # in each channel the side with fewer terminals stacks up to metal4 and
-    # the other stays on metal2, so that the stubs cross and the busier row
-    # leaves room for spines
-    lifted = [len(above) <= len(below) for below, above in channels]
+        sides = self.sides
+        self.channels = [([], sides[0]["lower"])]
+        for index in range(1, self.count):
+            self.channels.append((sides[index - 1]["upper"], sides[index]["lower"]))
+        self.channels.append((sides[-1]["upper"], []))
+        self.presence = {}
+        self.terminals = {}
+        for index, (below, above) in enumerate(self.channels):
+            for net, x, _, _ in below + above:
+                self.presence.setdefault(net, set()).add(index)
+                self.terminals.setdefault(net, []).append(x)
 
-    # bands alternate channels and rows from the bottom: channel i is band
-    # 2i and row i is band 2i + 1
-    bands = [[] for _ in range(2 * count + 1)]
-    noisy_bands = [[] for _ in bands]
-    for index, (below, above) in enumerate(channels):
-        for terminals_side, row_band in ((above, 2 * index + 1), (below, 2 * index - 1)):
-            stubs = [(x - SPINE_CLEAR, x + SPINE_CLEAR) for _, x, _, metal in terminals_side
-                     if metal == "metal4" or lifted[index] == (terminals_side is above)]
-            bands[2 * index] += stubs
-            if 0 <= row_band < len(bands):
-                bands[row_band] += stubs
+    def block_stubs(self):
+        # in each channel the side with fewer terminals stacks up to metal4
+        # and the other stays on metal2, so that the stubs cross and the
+        # busier row leaves room for spines
+        self.lifted = [len(above) <= len(below) for below, above in self.channels]
+        self.bands = [[] for _ in range(2 * self.count + 1)]
+        self.noisy_bands = [[] for _ in self.bands]
+        self.sensitive_bands = [[] for _ in self.bands]
+        for index, (below, above) in enumerate(self.channels):
+            for terminals, row_band in ((above, 2 * index + 1), (below, 2 * index - 1)):
+                if self.lifted[index] != (terminals is above):
+                    continue
+                stubs = [(x - SPINE_CLEAR, x + SPINE_CLEAR) for _, x, _, _ in terminals]
+                self.bands[2 * index] += stubs
+                if 0 <= row_band < len(self.bands):
+                    self.bands[row_band] += stubs
 
-    # bars: the band span of each, from its channels, columns and joins
-    input_net = column_nets(INPUT_COLUMN, capacitors)
-    bar_bands = {}
-    bare_bands = {}
-    for net in BARS:
-        spots = [2 * index for index in presence.get(net, ())]
-        if net == input_net:
-            spots.append(-1)
-        for anchor, _, names, _ in COLUMNS:
-            if column_nets(names, capacitors) == net:
-                spots.append(2 * row_index[anchor] + 1)
-        joined = [2 * index + 1 for index, side in enumerate(sides)
-                  if any(join_net == net for join_net, *_ in side["joins"])]
-        spots += joined
-        if spots:
-            bar_bands[net] = (max(min(spots), 0), max(spots))
-            exposed = [spot for spot in spots if spot % 2 == 0] + joined
-            bare_bands[net] = (max(min(exposed), 0), max(exposed))
-    # a bar runs over the top plates of its columns
-    reach = {net: [EDGE + BAR / 2, STRIP_WIDTH - EDGE - BAR / 2] for net in BARS}
-    for side, names in [("centre", INPUT_COLUMN)] + [(side, names) for _, side, names, _ in COLUMNS]:
-        net = column_nets(names, capacitors)
-        for name in names:
-            left = column_left(side, capacitors[name][0]) + 0.735 + BAR / 2
-            right = left + capacitors[name][0] - 0.27 - BAR
-            reach[net] = [max(reach[net][0], left), min(reach[net][1], right)]
-    bar_x = {}
-    for net, (first, last) in sorted(bar_bands.items(), key=lambda item: item[1]):
-        blocked = [bands[2 * index] for index in presence.get(net, ())]
-        blocked.append([(x - BAR_SPACE, x + BAR_SPACE) for other, x in bar_x.items()
-                        if bar_bands[other][0] <= last and first <= bar_bands[other][1]])
-        x = free_x(BARS[net], blocked, *reach[net])
-        if x is None:
-            fail(f"no room for the bar of {net}")
-        bar_x[net] = x
+    def place_bars(self):
+        # the band span of each bar, from its channels and columns, and the
+        # part of it that no column plate covers
+        self.bar_bands = {}
+        bare_bands = {}
+        for net in BARS:
+            exposed = [2 * index for index in self.presence.get(net, ())]
+            spots = list(exposed)
+            if net == self.input_net:
+                spots.append(-1)
+            for anchor, _, names, _ in COLUMNS:
+                if column_nets(names, self.capacitors) == net:
+                    spots.append(2 * self.row_index[anchor] + 1)
+            if exposed:
+                self.bar_bands[net] = (max(min(spots), 0), max(spots))
+                bare_bands[net] = (min(exposed), max(exposed))
 
-        # spines keep clear of a bar where no column plate lies between them,
-        # and noisy ones leave the side between the bar and its edge as well
-        first, last = bare_bands[net]
-        side = (0.0, x + BAR_CLEAR) if x < STRIP_WIDTH / 2 else (x - BAR_CLEAR, STRIP_WIDTH)
-        for band, noisy in zip(bands[first:last + 1], noisy_bands[first:last + 1]):
-            band.append((x - BAR_CLEAR, x + BAR_CLEAR))
-            if net not in NOISY:
-                noisy.append(side)
+        # a bar runs over the top plates of its columns
+        reach = {net: [EDGE + BAR / 2, STRIP_WIDTH - EDGE - BAR / 2] for net in BARS}
+        for side, names in [("centre", INPUT_COLUMN)] + [(side, names) for _, side, names, _ in COLUMNS]:
+            net = column_nets(names, self.capacitors)
+            for name in names:
+                left = column_left(side, self.capacitors[name][0]) + 0.735 + BAR / 2
+                right = left + self.capacitors[name][0] - 0.27 - BAR
+                reach[net] = [max(reach[net][0], left), min(reach[net][1], right)]
 
-    # spines on metal4 for nets in several channels, and for the top port.
-    # The side spines and those beside a column go first, then always the
-    # spine with the fewest free columns left, at the free column nearest the
-    # middle of its terminals.
-    spined = [net for net, where in presence.items()
-              if net not in BARS and (len(where) > 1 or net == TOP_PORT)]
-    terminals = {}
-    for below, above in channels:
-        for net, x, _, _ in below + above:
-            terminals.setdefault(net, []).append(x)
-    spans = {net: (2 * min(presence[net]),
-                   len(bands) - 1 if net == TOP_PORT else 2 * max(presence[net]))
-             for net in spined}
-    spine_x = {}
-
-    sensitive_bands = [[] for _ in bands]
-
-    def blocking(net):
-        first, last = spans[net]
-        blocked = bands[first:last + 1]
-        if net in NOISY:
-            blocked = blocked + noisy_bands[first:last + 1]
-        if net in SENSITIVE:
-            blocked = blocked + sensitive_bands[first:last + 1]
-        return blocked
-
-    def columns_free(net):
-        steps = round((STRIP_WIDTH - 2 * EDGE) / SPINE_STEP)
-        return sum(all(not start < EDGE + step * SPINE_STEP < end
-                       for band in blocking(net) for start, end in band)
-                   for step in range(steps + 1))
-
-    # a capacitor beside a column stands on its bottom plate's spine, which
-    # is kept to the free side of the column
-    beside_range = {}
-    for _, side, names, beside in COLUMNS:
-        if beside and side == "centre":
-            fail(f"a centred column leaves no side for {', '.join(beside)}")
-        plate = max(capacitors[name][0] for name in names) + 1.2
-        left = column_left(side, plate - 1.2)
-        free = ((left + plate + BESIDE_GAP, STRIP_WIDTH - EDGE) if side == "left"
-                else (EDGE, left - BESIDE_GAP))
-        for name in beside:
-            net = capacitors[name][3]
-            if net not in spined or free[1] - free[0] < capacitors[name][0] + 1.2:
-                fail(f"{name} has no spine of {net} or no room beside its column")
-            beside_range[net] = free
-
-    while len(spine_x) < len(spined):
-        waiting = [net for net in spined if net not in spine_x]
-        fixed = [net for net in waiting if net in SIDE_SPINES or net in beside_range]
-        net = fixed[0] if fixed else min(waiting, key=lambda net: (
-            columns_free(net), SPINE_FIRST.index(net) if net in SPINE_FIRST else len(SPINE_FIRST),
-            net))
-        first, last = spans[net]
-        if net in SIDE_SPINES:
-            x = SIDE_SPINES[net]
-        elif net in beside_range:
-            low, high = beside_range[net]
-            x = free_x((low + high) / 2, blocking(net), low + SPINE_PITCH, high - SPINE_PITCH)
+        self.bar_x = {}
+        for net, (first, last) in sorted(self.bar_bands.items(), key=lambda item: item[1]):
+            blocked = [self.bands[2 * index] for index in self.presence[net]]
+            blocked.append([(x - BAR_SPACE, x + BAR_SPACE) for other, x in self.bar_x.items()
+                            if self.bar_bands[other][0] <= last and first <= self.bar_bands[other][1]])
+            x = free_x(BARS[net], blocked, *reach[net])
             if x is None:
-                fail(f"no room for the spine of {net} beside its column")
-        else:
-            xs = sorted(terminals[net])
-            x = free_x(xs[len(xs) // 2], blocking(net), EDGE, STRIP_WIDTH - EDGE)
+                fail(f"no room for the bar of {net}")
+            self.bar_x[net] = x
+
+            # spines keep clear of a bar where no column plate lies between
+            # them, and noisy ones leave the side between the bar and its
+            # edge as well
+            first, last = bare_bands[net]
+            side = (0.0, x + BAR_CLEAR) if x < STRIP_WIDTH / 2 else (x - BAR_CLEAR, STRIP_WIDTH)
+            for band, noisy in zip(self.bands[first:last + 1], self.noisy_bands[first:last + 1]):
+                band.append((x - BAR_CLEAR, x + BAR_CLEAR))
+                if net not in NOISY:
+                    noisy.append(side)
+
+    def place_spines(self):
+        # spines on metal4 for nets in several channels, and for the top
+        # port. The side spines and those beside a column go first, then
+        # always the spine with the fewest free columns left, at the free
+        # column nearest the middle of its terminals.
+        spined = [net for net, where in self.presence.items()
+                  if net not in BARS and (len(where) > 1 or net == TOP_PORT)]
+        self.spans = {net: (2 * min(self.presence[net]),
+                            len(self.bands) - 1 if net == TOP_PORT else 2 * max(self.presence[net]))
+                      for net in spined}
+
+        # a capacitor beside a column stands on its bottom plate's spine,
+        # which is kept to the free side of the column
+        self.beside_range = {}
+        for _, side, names, beside in COLUMNS:
+            if beside and side == "centre":
+                fail(f"a centred column leaves no side for {', '.join(beside)}")
+            plate = max(self.capacitors[name][0] for name in names) + 1.2
+            left = column_left(side, plate - 1.2)
+            free = ((left + plate + BESIDE_GAP, STRIP_WIDTH - EDGE) if side == "left"
+                    else (EDGE, left - BESIDE_GAP))
+            for name in beside:
+                net = self.capacitors[name][3]
+                if net not in spined or free[1] - free[0] < self.capacitors[name][0] + 1.2:
+                    fail(f"{name} has no spine of {net} or no room beside its column")
+                self.beside_range[net] = free
+
+        self.spine_x = {}
+        while len(self.spine_x) < len(spined):
+            waiting = [net for net in spined if net not in self.spine_x]
+            fixed = [net for net in waiting if net in SIDE_SPINES or net in self.beside_range]
+            net = fixed[0] if fixed else min(waiting, key=lambda net: (
+                self.columns_free(net),
+                SPINE_FIRST.index(net) if net in SPINE_FIRST else len(SPINE_FIRST), net))
+            if net in SIDE_SPINES:
+                x = SIDE_SPINES[net]
+            elif net in self.beside_range:
+                low, high = self.beside_range[net]
+                x = free_x((low + high) / 2, self.blocking(net), low + SPINE_PITCH, high - SPINE_PITCH)
+            else:
+                xs = sorted(self.terminals[net])
+                x = free_x(xs[len(xs) // 2], self.blocking(net), EDGE, STRIP_WIDTH - EDGE)
             if x is None:
                 fail(f"no room for the spine of {net}")
-        spine_x[net] = x
-        for band in bands[first:last + 1]:
-            band.append((x - SPINE_PITCH + 0.01, x + SPINE_PITCH - 0.01))
-        others = noisy_bands if net in SENSITIVE else sensitive_bands if net in NOISY else []
-        for band in others[first:last + 1]:
-            band.append((x - SEPARATION, x + SEPARATION))
+            self.spine_x[net] = x
 
-    # port lines: the supplies in every channel, the other ports in the
-    # channel that holds most of their terminals
-    line_channel = {}
-    for net in PORTS:
-        if net in presence and net not in (BOTTOM_PORT, TOP_PORT) and net not in SIDE_SPINES:
-            where = sorted(presence[net])
-            line_channel[net] = max(where, key=lambda index: sum(
-                other == net for other, *_ in channels[index][0] + channels[index][1]))
+            first, last = self.spans[net]
+            for band in self.bands[first:last + 1]:
+                band.append((x - SPINE_PITCH + 0.01, x + SPINE_PITCH - 0.01))
+            others = (self.noisy_bands if net in SENSITIVE
+                      else self.sensitive_bands if net in NOISY else [])
+            for band in others[first:last + 1]:
+                band.append((x - SEPARATION, x + SEPARATION))
 
-    # tracks in each channel
-    channel_levels = []
-    for index, (below, above) in enumerate(channels):
-        spans = {}
-        rank = {}
-        for net, x, *_ in below + above:
-            spans.setdefault(net, []).append(x)
-        for net in spans:
-            if net in spine_x:
-                spans[net].append(spine_x[net])
-            if net in bar_x:
-                spans[net].append(bar_x[net])
-            if net in SIDE_SPINES or line_channel.get(net) == index:
-                spans[net] += [0.0, STRIP_WIDTH]
-            up = sum(other == net for other, *_ in above)
-            down = sum(other == net for other, *_ in below)
-            rank[net] = round(up / (up + down), 1)
+    def blocking(self, net):
+        first, last = self.spans[net]
+        blocked = self.bands[first:last + 1]
+        if net in NOISY:
+            blocked = blocked + self.noisy_bands[first:last + 1]
+        if net in SENSITIVE:
+            blocked = blocked + self.sensitive_bands[first:last + 1]
+        return blocked
 
-            # a bar that ends here puts its track at the side it comes from,
-            # and the supplies sit in the middle, between the bars' tracks
-            if net in bar_x:
-                from_above = bar_bands[net][1] > 2 * index
-                if from_above != (bar_bands[net][0] < 2 * index):
-                    rank[net] = 1.0 if from_above else 0.0
-            elif net in SIDE_SPINES:
-                rank[net] = 0.5
-        levels = pack([(min(xs), max(xs), net) for net, xs in spans.items()], rank)
-        channel_levels.append(levels)
+    def columns_free(self, net):
+        steps = round((STRIP_WIDTH - 2 * EDGE) / SPINE_STEP)
+        return sum(all(not start < EDGE + step * SPINE_STEP < end
+                       for band in self.blocking(net) for start, end in band)
+                   for step in range(steps + 1))
 
-    # vertical placement from the input column up
-    column_units = []
-    y = INPUT_BOTTOM
-    for name in INPUT_COLUMN:
-        width, length, _, bottom_net = capacitors[name]
-        plate = drawing.column_unit(width, length, column_left("centre", width), y)
-        column_units.append((name, bottom_net, plate))
-        y = plate.top + CAP_GAP
-    input_top = y - CAP_GAP
-    y = input_top + INPUT_CLEAR
-    channel_tracks = []
-    origins = []
-    for index in range(count + 1):
-        levels = channel_levels[index]
-        tracks = {}
-        if levels:
-            level_y = y + CHANNEL_MARGIN + (len(levels) - 1) * TRACK_PITCH
-            for level in levels:
-                for start, end, net in level:
-                    tracks[net] = (round(level_y, 3), start, end)
-                level_y -= TRACK_PITCH
-            y += 2 * CHANNEL_MARGIN + (len(levels) - 1) * TRACK_PITCH
-        elif index < count:
-            y += EMPTY_CHANNEL
-        channel_tracks.append(tracks)
-        if index < count:
-            origin = round(y - sides[index]["bottom"], 3)
-            origins.append(origin)
-            y = origin + sides[index]["top"]
-    strip_top = y if channel_levels[-1] else y + CHANNEL_MARGIN
+    def pack_tracks(self):
+        # port lines: the supplies in every channel, the other ports in the
+        # channel that holds most of their terminals
+        self.line_channel = {}
+        for net in PORTS:
+            if net in self.presence and net not in (BOTTOM_PORT, TOP_PORT) and net not in SIDE_SPINES:
+                self.line_channel[net] = max(sorted(self.presence[net]), key=lambda index: sum(
+                    other == net for other, *_ in self.channels[index][0] + self.channels[index][1]))
 
-    # columns over the rows; their plates are one piece of metal5
-    bar_spans = {input_net: [INPUT_BOTTOM - BAR_TAIL, input_top]}
-    columns = []
-    beside_plates = []
-    for anchor, side, names, beside in COLUMNS:
-        index = row_index[anchor]
-        y = origins[index] + sides[index]["bottom"] + COLUMN_LIFT
-        plates = []
-        for name in names:
-            width, length, _, _ = capacitors[name]
-            plates.append(drawing.column_unit(width, length, column_left(side, width), y))
-            y = plates[-1].top - 1.2 + MIM_GAP
-        slab = plates[0]
-        for plate in plates[1:]:
-            slab += plate
-        net = column_nets(names, capacitors)
-        bar_spans.setdefault(net, []).extend([slab.bottom, slab.top])
-        columns.append((slab, {capacitors[name][3] for name in names}))
-        strip_top = max(strip_top, slab.top + CHANNEL_MARGIN)
+        self.channel_levels = []
+        for index, (below, above) in enumerate(self.channels):
+            spans = {}
+            rank = {}
+            for net, x, *_ in below + above:
+                spans.setdefault(net, []).append(x)
+            for net in spans:
+                if net in self.spine_x:
+                    spans[net].append(self.spine_x[net])
+                if net in self.bar_x:
+                    spans[net].append(self.bar_x[net])
+                if net in SIDE_SPINES or self.line_channel.get(net) == index:
+                    spans[net] += [0.0, STRIP_WIDTH]
+                up = sum(other == net for other, *_ in above)
+                down = sum(other == net for other, *_ in below)
+                rank[net] = round(up / (up + down), 1)
 
-        # the top plates are one piece too, as their gaps would be notches
-        inset = 0.735 + (slab.width() - min(plate.width() for plate in plates)) / 2
-        drawing.rect(top, "topmetal1", slab.left + inset, slab.bottom + 0.735,
-                     slab.right - inset, slab.top - 0.735)
+                # a bar that ends here puts its track at the side it comes
+                # from, and the supplies sit in the middle, between the bars'
+                # tracks
+                if net in self.bar_x:
+                    from_above = self.bar_bands[net][1] > 2 * index
+                    if from_above != (self.bar_bands[net][0] < 2 * index):
+                        rank[net] = 1.0 if from_above else 0.0
+                elif net in SIDE_SPINES:
+                    rank[net] = 0.5
+            self.channel_levels.append(pack([(min(xs), max(xs), net) for net, xs in spans.items()],
+                                            rank))
 
-        # a capacitor beside the column: its TopMetal1 covers exactly its
-        # metal5 plate, because an edge of either over the other costs more
-        # than the overlap, and a lead at mid height joins the column's
-        windows = []
-        for name in beside:
-            width, length, top_net, bottom_net = capacitors[name]
-            if top_net != net:
-                fail(f"{name} does not share the top plate of its column")
-            low, high = beside_range[bottom_net]
-            x = spine_x[bottom_net]
-            plate = drawing.column_unit(width, length,
-                                        snap(min(max(x - width / 2 - 0.6, low), high - width - 1.2)),
-                                        snap(slab.center().y - length / 2 - 0.6))
-            drawing.rect(top, "topmetal1", plate.left, plate.bottom, plate.right, plate.top)
-            drawing.square(top, "via4", x, plate.center().y, VIA / 2)
-            edge = slab.right - inset if side == "left" else slab.left + inset
-            drawing.rect(top, "topmetal1", edge, plate.center().y - BAR / 2,
-                         plate.left if side == "left" else plate.right, plate.center().y + BAR / 2)
-            beside_plates.append((bottom_net, x, plate))
-            windows.append(plate.enlarged(db.DVector(BESIDE_GAP, BESIDE_GAP)))
+    def place_vertically(self):
+        # the input column from the bottom, then channels and rows
+        drawing = self.drawing
+        self.input_units = []
+        y = INPUT_BOTTOM
+        for name in INPUT_COLUMN:
+            width, length, _, bottom_net = self.capacitors[name]
+            plate = drawing.capacitor(width, length, column_left("centre", width), y)
+            self.input_units.append((bottom_net, plate))
+            y = plate.top + CAP_GAP
+        self.input_top = y - CAP_GAP
 
-        # the bottom plates are one piece of metal5, which reaches over the
-        # free side too and shields the spines there, but for a window
-        # around each capacitor beside the column
-        if windows:
-            shield = db.DBox(EDGE, slab.bottom, STRIP_WIDTH - EDGE, slab.top)
-        else:
-            shield = slab
-        metal5 = db.Region(db.Box(um(shield.left), um(shield.bottom), um(shield.right), um(shield.top)))
-        for window in windows:
-            metal5 -= db.Region(db.Box(um(window.left), um(window.bottom), um(window.right),
-                                       um(window.top)))
-        top.shapes(drawing.layer["metal5"]).insert(metal5)
+        # a channel where a bar drops to its track starts above any column
+        # that would cover it
+        heights = {}
+        for anchor, _, names, _ in COLUMNS:
+            heights[self.row_index[anchor]] = (sum(self.capacitors[name][1] + MIM_GAP for name in names)
+                                               + 1.2 - MIM_GAP)
+        column_tops = []
 
-    # place the rows
-    nwell = drawing.layer["nwell"]
-    for (_, mirror, items), origin in zip(arranged, origins):
-        run = None
-        for element, x in items:
-            trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x, origin))
-            top.insert(db.DCellInstArray(element.cell.cell_index(), trans))
+        y = self.input_top + INPUT_CLEAR
+        self.channel_tracks = []
+        self.origins = []
+        for index in range(self.count + 1):
+            levels = self.channel_levels[index]
+            if any(net in self.bar_x for _, _, net in sum(levels, [])):
+                y = max([y] + column_tops)
+            tracks = {}
+            if levels:
+                level_y = y + CHANNEL_MARGIN + (len(levels) - 1) * TRACK_PITCH
+                for level in levels:
+                    for start, end, net in level:
+                        tracks[net] = (round(level_y, 3), start, end)
+                    level_y -= TRACK_PITCH
+                y += 2 * CHANNEL_MARGIN + (len(levels) - 1) * TRACK_PITCH
+            elif index < self.count:
+                y += EMPTY_CHANNEL
+            self.channel_tracks.append(tracks)
+            if index < self.count:
+                origin = round(y - self.sides[index]["bottom"], 3)
+                self.origins.append(origin)
+                y = origin + self.sides[index]["top"]
+                if index in heights:
+                    column_tops.append(y - self.sides[index]["top"] + self.sides[index]["bottom"]
+                                       + COLUMN_LIFT + heights[index])
+        self.strip_top = y if self.channel_levels[-1] else y + CHANNEL_MARGIN
 
-            # one nwell over each run of pmos and ntap, which goes on under
-            # a capacitor
-            if WELLS.get(element.kind) == "n":
-                box = trans * element.cell.dbbox_per_layer(nwell)
-                run = box if run is None else run + box
-            elif run is not None and element.kind != "cap":
-                top.shapes(nwell).insert(run)
-                run = None
-        if run is not None:
-            top.shapes(nwell).insert(run)
+        self.track_ys = {}
+        for tracks in self.channel_tracks:
+            for net, (track_y, _, _) in tracks.items():
+                self.track_ys.setdefault(net, []).append(track_y)
 
-    # stubs from the terminals to the tracks
-    track_ys = {}
-    for index, (below, above) in enumerate(channels):
-        tracks = channel_tracks[index]
-        low, high = ("metal2", "metal4") if lifted[index] else ("metal4", "metal2")
-        for terminals_side, row, stub in ((below, index - 1, low), (above, index, high)):
-            for net, x, ty, metal in terminals_side:
-                ty += origins[row]
-                track_y = tracks[net][0]
-                drawing.stack(top, x, ty, metal, stub)
-                drawing.rect(top, stub, x - WIRE / 2, ty, x + WIRE / 2, track_y)
-                drawing.via(top, "metal2" if stub == "metal2" else "metal3", x, track_y)
-        for net, (track_y, start, end) in tracks.items():
-            if start == 0.0 and end == STRIP_WIDTH:
-                drawing.rect(top, "metal3", 0.0, track_y - WIRE / 2, STRIP_WIDTH, track_y + WIRE / 2)
-            else:
-                reach = max(PAD / 2, snap((PAD_LONG - end + start) / 2 + 0.0025))
+    def draw_columns(self):
+        # columns over the rows
+        drawing = self.drawing
+        top = drawing.top
+        self.bar_spans = {self.input_net: [INPUT_BOTTOM - BAR_TAIL, self.input_top]}
+        self.columns = []
+        self.beside_plates = []
+        for anchor, side, names, beside in COLUMNS:
+            index = self.row_index[anchor]
+            y = self.origins[index] + self.sides[index]["bottom"] + COLUMN_LIFT
+            plates = []
+            for name in names:
+                width, length, _, _ = self.capacitors[name]
+                plates.append(drawing.capacitor(width, length, column_left(side, width), y))
+                y = plates[-1].top - 1.2 + MIM_GAP
+            slab = plates[0]
+            for plate in plates[1:]:
+                slab += plate
+            net = column_nets(names, self.capacitors)
+            self.bar_spans.setdefault(net, []).extend([slab.bottom, slab.top])
+            self.columns.append((slab, {self.capacitors[name][3] for name in names}))
+            self.strip_top = max(self.strip_top, slab.top + CHANNEL_MARGIN)
+
+            # the top plates are one piece too, as their gaps would be notches
+            inset = 0.735 + (slab.width() - min(plate.width() for plate in plates)) / 2
+            drawing.rect(top, "topmetal1", slab.left + inset, slab.bottom + 0.735,
+                         slab.right - inset, slab.top - 0.735)
+
+            # a capacitor beside the column: its TopMetal1 covers exactly its
+            # metal5 plate, because an edge of either over the other costs
+            # more than the overlap, and a lead at mid height joins the
+            # column's
+            windows = []
+            for name in beside:
+                width, length, top_net, bottom_net = self.capacitors[name]
+                if top_net != net:
+                    fail(f"{name} does not share the top plate of its column")
+                low, high = self.beside_range[bottom_net]
+                x = self.spine_x[bottom_net]
+                plate = drawing.capacitor(width, length,
+                                          snap(min(max(x - width / 2 - 0.6, low), high - width - 1.2)),
+                                          snap(slab.center().y - length / 2 - 0.6))
+                if not min(self.track_ys[bottom_net]) < plate.center().y < max(self.track_ys[bottom_net]):
+                    fail(f"the spine of {bottom_net} does not reach {name}")
+                drawing.rect(top, "topmetal1", plate.left, plate.bottom, plate.right, plate.top)
+                drawing.square(top, "via4", x, plate.center().y, VIA / 2)
+                edge = slab.right - inset if side == "left" else slab.left + inset
+                drawing.rect(top, "topmetal1", edge, plate.center().y - BAR / 2,
+                             plate.left if side == "left" else plate.right, plate.center().y + BAR / 2)
+                self.beside_plates.append(plate)
+                windows.append(plate.enlarged(db.DVector(BESIDE_GAP, BESIDE_GAP)))
+
+            # the bottom plates are one piece of metal5, which reaches over
+            # the free side too and shields the spines there, but for a
+            # window around each capacitor beside the column
+            shield = db.DBox(EDGE, slab.bottom, STRIP_WIDTH - EDGE, slab.top) if windows else slab
+            metal5 = db.Region(db.Box(um(shield.left), um(shield.bottom), um(shield.right),
+                                      um(shield.top)))
+            for window in windows:
+                metal5 -= db.Region(db.Box(um(window.left), um(window.bottom), um(window.right),
+                                           um(window.top)))
+            drawing.region("metal5", metal5)
+
+    def draw_rows(self):
+        drawing = self.drawing
+        nwell = drawing.layer["nwell"]
+        for (_, mirror, items), origin in zip(self.arranged, self.origins):
+            run = None
+            for element, x in items:
+                trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x, origin))
+                drawing.top.insert(db.DCellInstArray(element.cell.cell_index(), trans))
+
+                # one nwell over each run of pmos and ntap
+                if WELLS.get(element.kind) == "n":
+                    box = trans * element.cell.dbbox_per_layer(nwell)
+                    run = box if run is None else run + box
+                elif run is not None:
+                    drawing.top.shapes(nwell).insert(run)
+                    run = None
+            if run is not None:
+                drawing.top.shapes(nwell).insert(run)
+
+    def draw_wiring(self):
+        drawing = self.drawing
+        top = drawing.top
+
+        # stubs from the terminals to the tracks
+        for index, (below, above) in enumerate(self.channels):
+            tracks = self.channel_tracks[index]
+            low, high = ("metal2", "metal4") if self.lifted[index] else ("metal4", "metal2")
+            for terminals, row, stub in ((below, index - 1, low), (above, index, high)):
+                for net, x, ty, metal in terminals:
+                    ty += self.origins[row]
+                    track_y = tracks[net][0]
+                    drawing.stack(top, x, ty, metal, stub)
+                    drawing.rect(top, stub, x - WIRE / 2, ty, x + WIRE / 2, track_y)
+                    drawing.via(top, "metal2" if stub == "metal2" else "metal3", x, track_y)
+
+            # tracks, at least long enough for the minimum area
+            for net, (track_y, start, end) in tracks.items():
+                if start == 0.0 and end == STRIP_WIDTH:
+                    reach = 0.0
+                else:
+                    reach = max(PAD / 2, snap((PAD_LONG - end + start) / 2 + 0.0025))
                 drawing.rect(top, "metal3", start - reach, track_y - WIRE / 2,
                              end + reach, track_y + WIRE / 2)
-            track_ys.setdefault(net, []).append(track_y)
 
-    for net, x, plate in beside_plates:
-        if not min(track_ys[net]) < plate.center().y < max(track_ys[net]):
-            fail(f"the spine of {net} does not reach its capacitor beside the column")
+        # spines
+        for net, x in self.spine_x.items():
+            ys = self.track_ys[net] + ([self.strip_top] if net == TOP_PORT else [])
+            drawing.rect(top, "metal4", x - WIRE / 2, min(ys), x + WIRE / 2, max(ys))
+            for track_y in self.track_ys[net]:
+                drawing.via(top, "metal3", x, track_y)
 
-    # spines
-    for net, x in spine_x.items():
-        ys = track_ys[net] + ([strip_top] if net == TOP_PORT else [])
-        drawing.rect(top, "metal4", x - WIRE / 2, min(ys), x + WIRE / 2, max(ys))
-        for track_y in track_ys[net]:
-            drawing.via(top, "metal3", x, track_y)
-    drawing.label("metal4", TOP_PORT, spine_x[TOP_PORT] - WIRE / 2, strip_top - 0.5,
-                  spine_x[TOP_PORT] + WIRE / 2, strip_top)
+    def draw_input_column(self):
+        # one metal3 lane for each bottom plate net, under the plates and
+        # away from the bar
+        drawing = self.drawing
+        left = min(plate.left for _, plate in self.input_units)
+        right = max(plate.right for _, plate in self.input_units)
+        lanes = {}
+        for net, _ in self.input_units:
+            if net not in lanes:
+                offset = LANE_INSET + len(lanes) * LANE_PITCH
+                lanes[net] = left + offset if self.bar_x[self.input_net] > STRIP_WIDTH / 2 else right - offset
+        for net, x in lanes.items():
+            centres = [plate.center().y for other, plate in self.input_units if other == net]
+            end = PAD_LONG + PAD_LONG / 2
+            low = 0.0 if net == BOTTOM_PORT else min(centres) - end
+            drawing.rect(drawing.top, "metal3", x - LANE / 2, low, x + LANE / 2, max(centres) + end)
+            for centre in centres:
+                for offset in (-PAD_LONG, PAD_LONG):
+                    drawing.plate_drop(x, centre + offset)
 
-    # the input column: one metal3 lane for each bottom plate net, under the
-    # plates and away from the bar
-    input_left = min(plate.left for _, _, plate in column_units)
-    input_right = max(plate.right for _, _, plate in column_units)
-    lanes = {}
-    for _, net, _ in column_units:
-        if net not in lanes:
-            offset = LANE_INSET + len(lanes) * LANE_PITCH
-            lanes[net] = (input_left + offset if bar_x[input_net] > STRIP_WIDTH / 2
-                          else input_right - offset)
-    for net, x in lanes.items():
-        centres = [plate.center().y for _, other, plate in column_units if other == net]
-        end = PAD_LONG + PAD_LONG / 2
-        low = 0.0 if net == BOTTOM_PORT else min(centres) - end
-        drawing.rect(top, "metal3", x - LANE / 2, low, x + LANE / 2, max(centres) + end)
-        for centre in centres:
-            for offset in (-PAD_LONG, PAD_LONG):
-                drawing.plate_drop(x, centre + offset)
-        if net == BOTTOM_PORT:
-            drawing.label("metal3", net, x - LANE / 2, 0.0, x + LANE / 2, LANE)
-        elif net in PORTS:
-            line_y = centres[0]
-            drawing.rect(top, "metal4", 0.0, line_y - LINE / 2, STRIP_WIDTH, line_y + LINE / 2)
-            drawing.label("metal4", net, 0.0, line_y - LINE / 2, LINE, line_y + LINE / 2)
+            # the bottom port leaves at the lane's end, and a port line
+            # crosses the strip under the net's first plate
+            if net == BOTTOM_PORT:
+                drawing.label("metal3", net, x - LANE / 2, 0.0, x + LANE / 2, LANE)
+            elif net in PORTS:
+                line_y = centres[0]
+                drawing.rect(drawing.top, "metal4", 0.0, line_y - LINE / 2, STRIP_WIDTH,
+                             line_y + LINE / 2)
+                drawing.label("metal4", net, 0.0, line_y - LINE / 2, LINE, line_y + LINE / 2)
 
-    # bars and their descents
-    for net, x in bar_x.items():
-        ys = bar_spans.get(net, [])
-        for tracks in channel_tracks:
-            if net in tracks:
-                drawing.descent(x, tracks[net][0])
-                ys += [tracks[net][0] - BAR / 2, tracks[net][0] + BAR / 2]
-                island = db.DBox(x - ISLAND / 2, tracks[net][0] - ISLAND / 2,
-                                 x + ISLAND / 2, tracks[net][0] + ISLAND / 2)
-                plates = [slab for slab, _ in columns] + [plate for _, _, plate in beside_plates]
-                if any(plate.enlarged(db.DVector(0.6, 0.6)).overlaps(island) for plate in plates):
-                    fail(f"a column covers the descent of {net}; start it higher")
-        for index, side in enumerate(sides):
-            for join_net, join_x, join_y in side["joins"]:
-                if join_net == net:
-                    join_y += origins[index]
-                    drawing.rect(top, "topmetal1", join_x, join_y - BAR / 2, x, join_y + BAR / 2)
-                    ys += [join_y - BAR / 2, join_y + BAR / 2]
-        drawing.rect(top, "topmetal1", x - BAR / 2, min(ys), x + BAR / 2, max(ys))
+    def draw_bars(self):
+        drawing = self.drawing
+        plates = [slab for slab, _ in self.columns] + self.beside_plates
+        for net, x in self.bar_x.items():
+            ys = self.bar_spans.get(net, [])
+            for tracks in self.channel_tracks:
+                if net in tracks:
+                    track_y = tracks[net][0]
+                    drawing.descent(x, track_y)
+                    ys += [track_y - BAR / 2, track_y + BAR / 2]
+                    island = db.DBox(x - ISLAND / 2, track_y - ISLAND / 2,
+                                     x + ISLAND / 2, track_y + ISLAND / 2)
+                    if any(plate.enlarged(db.DVector(0.6, 0.6)).overlaps(island) for plate in plates):
+                        fail(f"a column covers the descent of {net}; start it higher")
+            drawing.rect(drawing.top, "topmetal1", x - BAR / 2, min(ys), x + BAR / 2, max(ys))
 
-    # column plates down to a track of their net in the channels that they cover
-    for slab, nets in columns:
-        for net in nets:
-            found = 0
-            for index, tracks in enumerate(channel_tracks):
-                if net not in tracks or found == PLATE_PINS:
-                    continue
-                track_y, start, end = tracks[net]
-                if not slab.bottom + 1.0 < track_y < slab.top - 1.0:
-                    continue
-                blocked = [bands[2 * index]]
-                x = free_x(slab.center().x, blocked, max(start, slab.left + 1.0),
-                           min(end, slab.right - 1.0))
-                if x is not None:
-                    drawing.plate_drop(x, track_y)
-                    bands[2 * index].append((x - SPINE_CLEAR, x + SPINE_CLEAR))
-                    found += 1
-            if not found:
-                fail(f"no channel under a column holds a track of {net}")
+    def drop_plates(self):
+        # column plates down to a track of their net in the channels that
+        # they cover
+        for slab, nets in self.columns:
+            for net in nets:
+                found = 0
+                for index, tracks in enumerate(self.channel_tracks):
+                    if net not in tracks or found == PLATE_PINS:
+                        continue
+                    track_y, start, end = tracks[net]
+                    if not slab.bottom + 1.0 < track_y < slab.top - 1.0:
+                        continue
+                    x = free_x(slab.center().x, [self.bands[2 * index]],
+                               max(start, slab.left + 1.0), min(end, slab.right - 1.0))
+                    if x is not None:
+                        self.drawing.plate_drop(x, track_y)
+                        self.bands[2 * index].append((x - SPINE_CLEAR, x + SPINE_CLEAR))
+                        found += 1
+                if not found:
+                    fail(f"no channel under a column holds a track of {net}")
 
-    # port labels on the lines
-    for net, index in line_channel.items():
-        track_y = channel_tracks[index][net][0]
-        drawing.label("metal3", net, 0.0, track_y - WIRE / 2, WIRE, track_y + WIRE / 2)
-    for net in SIDE_SPINES:
-        index = min(presence[net])
-        track_y = channel_tracks[index][net][0]
-        drawing.label("metal3", net, 0.0, track_y - WIRE / 2, WIRE, track_y + WIRE / 2)
+    def label_ports(self):
+        drawing = self.drawing
+        x = self.spine_x[TOP_PORT]
+        drawing.label("metal4", TOP_PORT, x - WIRE / 2, self.strip_top - 0.5, x + WIRE / 2,
+                      self.strip_top)
+        lines = dict(self.line_channel)
+        lines.update({net: min(self.presence[net]) for net in SIDE_SPINES})
+        for net, index in lines.items():
+            track_y = self.channel_tracks[index][net][0]
+            drawing.label("metal3", net, 0.0, track_y - WIRE / 2, WIRE, track_y + WIRE / 2)
+
+
+def main():
+    drawing = Drawing()
+    strip = Strip(drawing)
+    for step in (strip.block_stubs, strip.place_bars, strip.place_spines, strip.pack_tracks,
+                 strip.place_vertically, strip.draw_columns, strip.draw_rows, strip.draw_wiring,
+                 strip.draw_input_column, strip.draw_bars, strip.drop_plates, strip.label_ports):
+        step()
 
     os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
     drawing.layout.write(OUTPUT)
-    bbox = top.dbbox()
+    bbox = drawing.top.dbbox()
     print(f"wrote {OUTPUT}: {bbox.width():.1f} x {bbox.height():.1f} um")
 
 
