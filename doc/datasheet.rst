@@ -298,8 +298,9 @@ Area
      - Area (um2)
      - Source
    * - Comparator
-     - 10058
-     - drawn, 110.1 x 91.4 um (``comparator.area_um2`` of the sign-off)
+     - 3695
+     - drawn as a column strip, 20.0 x 184.8 um (``comparator.area_um2`` of
+       the sign-off)
    * - Conversion logic
      - 45069
      - stock OpenROAD flow, die of the routed block (14056 um2 of
@@ -310,7 +311,7 @@ Area
        decoupling) and 4383 um2 of gate area; both blocks are shared by the
        channels that the ramp drives
 
-The comparator and the logic are per column, so a channel takes 55127 um2
+The comparator and the logic are per column, so a channel takes 48764 um2
 as drawn and routed today. The logic's die comes from the stock flow at 40 %
 core utilisation, and a column layout would place its cells in the column's
 own pitch.
@@ -347,4 +348,4 @@ Plots
 
 .. figure:: layout.png
 
-   The drawn comparator.
+   The drawn comparator, on its side with pix at the left.

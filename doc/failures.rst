@@ -251,7 +251,7 @@ Minimum-area and notch errors on Metal1 to Metal3
 Offset capacitor under the MIM area rule
    Cause: the kit's smallest cap_cmim, 1.14 x 1.14 um, is under the 1.3 um2
    of MIM.f, and its TopMetal1 is narrower than TM1.a allows. Fix: 1.14 x
-   1.15 um, with a 1.64 um TopMetal1 bar over it.
+   1.15 um, with TopMetal1 over its whole metal5 plate.
 
 Wiring capacitance of the first draft
    Cause: every net's vertical spine ran at the right edge of the block,
@@ -259,3 +259,50 @@ Wiring capacitance of the first draft
    margin in the auto-zero loop at slow. Fix: each spine runs at the free
    column nearest its net's devices, and each channel orders its tracks by
    the side from which their terminals come.
+
+Layout errors passed unseen
+   Cause: ``klayout -r`` takes SystemExit as success, so every check in the
+   drawing script that ended it with ``sys.exit`` left the last GDS in place
+   and ``make layout`` passed. Fix: the script raises an exception, which
+   KLayout reports and which fails the make target.
+
+No room for the spines in the strip
+   Cause: every terminal facing down stacked up to metal4, so the pair rows
+   and the boost rows, whose drains and sources face each other, blocked
+   almost every column, and the switch drivers' spines had to cross the pair.
+   Fix: in each channel the side with fewer terminals stacks up to metal4,
+   the boost, tail, mirror and stage-2 rows all face the same way, both
+   switch groups share one row above the pair, and the spine with the
+   fewest free columns is placed next.
+
+Notches between the hold units' top plates
+   Cause: units 0.6 um apart leave 0.87 um between their TopMetal1 plates,
+   under TM1.b. Fix: one TopMetal1 piece over the whole hold column.
+
+Metal3 area and endcap errors in the strip
+   Cause: a track whose terminals share one column was a single 0.29 um pad,
+   and the lanes under the input column ended at their last via.
+   Fix: tracks are at least 0.5 um long, and lanes reach 0.75 um past their
+   last plate's middle.
+
+PMOS body open beside the offset capacitor
+   Cause: with XCoffset in the switch row, the capacitor split the row's
+   nwell, and two PMOS lost their tie. Fix: XCoffset moved beside the hold
+   column, so the row's nwell is one run again.
+
+Hold coupled to az_n_late by 0.57 fF
+   Cause: the hold bar ran over XCoffset's az_n_late plate, and Magic counts
+   66 aF/um for an edge of TopMetal1 over metal5 against 43 aF/um2 for the
+   overlap. After that was mended, the az_n_late spine beside the hold column
+   still ran 54 um within the 8 um fringe halo of the hold plate (0.31 fF,
+   ``signoff extract``). Fix: TopMetal1 exactly as large as XCoffset's metal5
+   plate and joined from the side, the hold column's vss plate reaching over
+   the spine with a 0.3 um window around the capacitor, and the switch
+   drivers' nets off the hold bar's side. The coupling is now 0.19 fF, of
+   which the plate's own overlap is 0.18 fF.
+
+Out1 coupled to az_n by 10.6 fF
+   Cause: the two spines ran side by side at the minimum pitch over most of
+   the strip (``signoff extract``). Fix: the spines of the noisy nets keep
+   2.5 um from those of out1 and mirror, which brought out1 from 37.3 to
+   30.3 fF.

@@ -112,25 +112,61 @@ as large as the comparator's.
 
 ## Comparator layout
 
-The comparator is the drawn core. `layout/comparator.py` places the kit's
-PCells one at a time and wires them itself, and `make layout` writes
-`build/layout/comparator.gds`. The input pair is split into four 1 x 1 um
-units a side, placed common-centroid in two rows (ABBA over BAAB) and closed
-by dummies at both ends. Cs and Cr are two units each in one MIM row
-(Ch1, Cs1, Cr1, Cr2, Cs2, Ch2), so they share one centroid. The summing node
-runs only in the two channels beside the pair's gates and the capacitor row,
-away from az, ramp_rst, their drivers and cmp. Every port is labelled on
-metal in the top cell.
+The comparator is the drawn core, laid out as a column strip of 20.0 um
+pitch. `layout/comparator.py` places the kit's PCells one at a time and wires
+them itself, and `make layout` writes `build/layout/comparator.gds`. The
+tables at the top of the script hold every size, connection and placement,
+so a new device or unit count is an edit there.
 
-![Comparator layout](doc/layout.png)
+From the bottom, the strip holds the input column and then the rows of
+transistors, with the hold column and the load capacitor lying over the rows.
+The input column stacks Cs and Cr in 12.87 um units (Cs1, Cr1, Cr2, Cs2), so
+they share one centroid. pix enters at the bottom edge on a metal3 lane under
+the Cs plates, and ramp crosses the strip on a metal4 line under a Cr plate.
+The input pair above is split into four 1 x 1 um units a side, placed
+common-centroid in two rows (ABBA over BAAB) and closed by dummies at both
+ends. The switches of both tees share the row above the pair, followed by the
+mirror, tail, boost, stage-2, buffer and logic rows. The four Ch units lie
+over the switch and mirror rows and Cbl over the logic, and the bottom plates
+of each are one piece of vss metal5, which shields the rows from hold and
+out2. cmp leaves at the top edge on metal4.
 
-The drawn comparator is 110.1 x 91.4 um (`comparator.area_um2` = 10058 in
-the sign-off run named under Results). It has no error in the kit's KLayout
-DRC deck and matches its schematic in LVS, and its extraction is what every
-channel bench simulates. `signoff/comparator.toml` signs the drawing off
-(DRC, LVS, extraction and a planted layout fault), and its one row, the
-auto-zero loop's stability, is held open by the tool as `signoff/pending`
-explains.
+sum and hold run on TopMetal1 bars and drop to metal3 only in the two
+channels of the pair's gates, where a supply line separates their tracks.
+The sum bar crosses every Cs and Cr unit in the same way, so both couple
+equally to sum. XCoffset stands beside the hold column on the az_n_late
+spine, in a window of the vss plate, under a TopMetal1 plate as large as its
+metal5 plate. The nets of az, ramp_rst, their drivers, out2, out2_n and cmp
+keep off the side of the sum and hold bars and 2.5 um away from the out1 and
+mirror spines. Every port but pix and cmp runs on a line across the whole
+width, vss and vdd spines run along the sides, and no other shape comes
+nearer than 0.9 um to a side, so identical strips abut in either
+orientation.
+
+![Comparator layout, on its side with pix at the left](doc/layout.png)
+
+| Extracted wiring capacitance (fF) | Strip | Previous drawing |
+|---|---|---|
+| sum to pix | 2.49 | 3.48 |
+| sum to ramp | 2.55 | 4.91 |
+| hold to pix | 0.03 | 0.39 |
+| hold to ramp | 0.00 | 0.02 |
+| hold to az_n_late | 0.19 | 2.24 |
+| sum to hold | 2.34 | 9.99 |
+| total on sum | 21.1 | 36.4 |
+| total on hold | 22.4 | 41.8 |
+| total on out1 | 30.3 | 26.6 |
+| total on mirror | 49.0 | 44.4 |
+| total on out2 | 15.1 | 18.4 |
+
+The strip is 20.0 x 184.8 um (`comparator.area_um2` = 3695). It has no error
+in the kit's KLayout DRC deck, also with four strips side by side in both
+orientations, and matches its schematic in LVS. On its extraction the
+auto-zero loop keeps 74.5 deg of phase margin at slow. The figures under
+Results were measured on the previous drawing, 110.1 x 91.4 um, which kept
+75.9 deg. `signoff/comparator.toml` signs the drawing off (DRC, LVS,
+extraction and a planted layout fault), and its one row, the auto-zero
+loop's stability, is held open by the tool as `signoff/pending` explains.
 
 ## Plots
 
