@@ -384,6 +384,8 @@ def draw_elements(drawing, capacitors):
     rows = []
     for row_name, facing, tokens in ROWS:
         elements = []
+        if "pair" in tokens and row_name not in pairs:
+            fail(f"row {row_name} holds the pair but has no pattern in PAIR_ROWS")
         expanded = [name for token in tokens
                     for name in (pairs[row_name] if token == "pair" else [token])]
         for token in expanded:
@@ -403,6 +405,8 @@ def draw_elements(drawing, capacitors):
             base, _, part = token.rpartition(".")
             if part.isdigit() and base in PARTS:
                 model, finger_w, length, fingers, *nets = devices[base]
+                if fingers % PARTS[base]:
+                    fail(f"{base} has {fingers} fingers, which {PARTS[base]} parts cannot share")
                 fingers //= PARTS[base]
             elif token in devices:
                 model, finger_w, length, fingers, *nets = devices[token]
@@ -438,7 +442,7 @@ def arrange_rows(rows):
             x += bbox.width()
         if x > STRIP_WIDTH - 2 * EDGE:
             fail(f"row {row_name} is {x:.2f} um wide, over the {STRIP_WIDTH - 2 * EDGE:.2f} "
-                     "um between the edges")
+                 "um between the edges")
         for item in items:
             item[1] = round(item[1] + snap((STRIP_WIDTH - x) / 2), 3)
         arranged.append((row_name, facing == "up", items))
