@@ -1,8 +1,8 @@
 .subckt comparator vdd vss pix ramp az ramp_rst vbp_cmp vbp_cmp2 cmp
 
 * switch drivers
-* az_n_late rises only after az_p has fallen, so the tee middles meet the
-* mirror node after the series switches have opened
+* az_n_late rises only after az_p has fallen, so the tee middles meet their
+* level after the series switches have opened
 XIaz1 az_n az vdd vss comparator_inverter
 XIaz2 az_p az_n vdd vss comparator_inverter
 XIaz3 az_n_late az_p vdd vss comparator_inverter
@@ -21,26 +21,30 @@ XCh2 hold vss cap_cmim w=12.87u l=12.87u
 XCh3 hold vss cap_cmim w=12.87u l=12.87u
 XCh4 hold vss cap_cmim w=12.87u l=12.87u
 
-* auto-zero offset
-* the smallest cmim (1.3 um2 of mim at least) lifts hold by about 2.3 mV as
-* az opens, which puts the reset crossing about 15 to 21 codes into the reset
-* ramp, so stage 1 has left its reset state before the reset decision
-XCoffset hold az_n_late cap_cmim w=1.14u l=1.15u
-
 * auto-zero switches
-* each is a tee whose middle sits on the mirror node while open, so no
-* switch terminal on sum or hold faces a rail (leakage at fast)
+* each is a tee whose middle sits on the tee level while open, so no switch
+* terminal on sum or hold faces a rail (leakage at fast)
 XSsum1 sum sum_tee az_p az_n vdd vss comparator_switch
 XSsum2 sum_tee out1 az_p az_n vdd vss comparator_switch
-XSsum3 sum_tee az_n_late mirror vss sg13_lv_nmos w=0.15u l=0.13u
+XSsum3 sum_tee az_n_late tee_level vss sg13_lv_nmos w=0.15u l=0.13u
 XShold1 hold hold_tee az_p az_n vdd vss comparator_switch
 XShold2 hold_tee mirror az_p az_n vdd vss comparator_switch
-XShold3 hold_tee az_n_late mirror vss sg13_lv_nmos w=0.15u l=0.13u
+XShold3 hold_tee az_n_late tee_level vss sg13_lv_nmos w=0.15u l=0.13u
 
-* tail, 1.2 uA
-XMtail tail vbp_cmp vdd vdd sg13_lv_pmos w=1u l=4u m=6
+* tee level
+* the mirror node collapses while the summing node is far below hold, so the
+* tee middles get a level of their own, 20 nA into a 0.15 x 60 um nmos diode
+* drawn as four in series, about 20 mV under the mirror's balanced level
+XMtee_source tee_level vbp_cmp vdd vdd sg13_lv_pmos w=0.3u l=12u
+XMtee_level1 tee_level tee_level tee_step1 vss sg13_lv_nmos w=0.15u l=15u
+XMtee_level2 tee_step1 tee_level tee_step2 vss sg13_lv_nmos w=0.15u l=15u
+XMtee_level3 tee_step2 tee_level tee_step3 vss sg13_lv_nmos w=0.15u l=15u
+XMtee_level4 tee_step3 tee_level vss vss sg13_lv_nmos w=0.15u l=15u
 
-* auto-zero boost to 3.6 uA
+* tail, 1.6 uA
+XMtail tail vbp_cmp vdd vdd sg13_lv_pmos w=1u l=4u m=8
+
+* auto-zero boost to 4 uA
 * the mirror grows with the tail, so the stored level and the headroom at slow stay put
 XMboost boost vbp_cmp vdd vdd sg13_lv_pmos w=1u l=4u m=12
 XMboost_sw tail az_n boost vdd sg13_lv_pmos w=1u l=0.13u
@@ -49,24 +53,37 @@ XM4b mirror mirror boost4 vss sg13_lv_nmos w=0.5u l=10u m=2
 XM3b_sw boost3 az_p vss vss sg13_lv_nmos w=0.5u l=0.13u
 XM4b_sw boost4 az_p vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* input pair, weak inversion
-* 4 um2 of gate each, because thin-oxide gate leakage at fast grows with area
-* and with the summing node's swing below hold
+* input pair, weak inversion, in a well of its own on the tail
+* 5 um2 of gate a side sets the balance of 1/f noise against gate
+* leakage at fast; the well on the tail lowers vgs, and with it the leakage
 * four units a side, common-centroid in the drawn pair
-XM1a out1 sum tail vdd sg13_lv_pmos w=1u l=1u
-XM1b out1 sum tail vdd sg13_lv_pmos w=1u l=1u
-XM1c out1 sum tail vdd sg13_lv_pmos w=1u l=1u
-XM1d out1 sum tail vdd sg13_lv_pmos w=1u l=1u
-XM2a mirror hold tail vdd sg13_lv_pmos w=1u l=1u
-XM2b mirror hold tail vdd sg13_lv_pmos w=1u l=1u
-XM2c mirror hold tail vdd sg13_lv_pmos w=1u l=1u
-XM2d mirror hold tail vdd sg13_lv_pmos w=1u l=1u
+XM1a out1 sum tail tail sg13_lv_pmos w=1.25u l=1u
+XM1b out1 sum tail tail sg13_lv_pmos w=1.25u l=1u
+XM1c out1 sum tail tail sg13_lv_pmos w=1.25u l=1u
+XM1d out1 sum tail tail sg13_lv_pmos w=1.25u l=1u
+XM2a mirror hold tail tail sg13_lv_pmos w=1.25u l=1u
+XM2b mirror hold tail tail sg13_lv_pmos w=1.25u l=1u
+XM2c mirror hold tail tail sg13_lv_pmos w=1.25u l=1u
+XM2d mirror hold tail tail sg13_lv_pmos w=1.25u l=1u
 
 * mirror load
 * strong inversion near its zero-tc point holds the auto-zero level at
-* 0.44 to 0.50 V, which keeps the summing node above 0.19 V over the span
+* 0.44 to 0.51 V, which keeps the summing node above 0.19 V over the span
 XM3 out1 mirror vss vss sg13_lv_nmos w=0.5u l=10u
 XM4 mirror mirror vss vss sg13_lv_nmos w=0.5u l=10u
+
+* summing-node clamp
+* while the summing node sits below hold, out1 would rise to the tail and put
+* m1 in triode with its whole gate swing across the oxide; once the tail is
+* within about 0.2 V of out1 the sense device lets go of clamp_sense and the
+* clamp takes the tail current from out1, so m1 stays saturated with the tail
+* a weak-inversion vgs above the summing node; the clamp is off at a decision,
+* where out1 sits about 0.4 V below the tail
+XMclamp_bias clamp_bias vbp_cmp vdd vdd sg13_lv_pmos w=0.3u l=12u
+XMclamp_mirror clamp_bias clamp_bias vss vss sg13_lv_nmos w=0.3u l=2u
+XMclamp_sink clamp_sense clamp_bias vss vss sg13_lv_nmos w=0.15u l=2u
+XMclamp_sense clamp_sense out1 tail vdd sg13_lv_pmos w=6u l=0.3u
+XMclamp vss clamp_sense out1 tail sg13_lv_pmos w=4u l=0.3u
 
 * stage-1 output reset
 * out1 is shorted to the tail, its not-crossed level, which leaves the tail
@@ -74,11 +91,14 @@ XM4 mirror mirror vss vss sg13_lv_nmos w=0.5u l=10u
 XMreset out1 out1_reset_n tail vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * stage 2 and band limit
-* the long nmos trips near the auto-zero level; cbl sets t_i by the 0.4 uA slew
-XM8 out2 out1 vss vss sg13_lv_nmos w=0.3u l=6u
+* the wide nmos trips below the level to which the clamp holds out1, at every
+* corner; cbl sets t_i by the 0.4 uA slew
+XM8 out2 out1 vss vss sg13_lv_nmos w=0.6u l=6u
 XM9 out2 vbp_cmp2 vdd vdd sg13_lv_pmos w=1u l=4u m=2
 XMclear out2 out1_reset vss vss sg13_lv_nmos w=0.3u l=0.13u
-XCbl out2 vss cap_cmim w=17u l=17u
+XCbl1 out2 vss cap_cmim w=12.7u l=12.7u
+XCbl2 out2 vss cap_cmim w=12.7u l=12.7u
+XCbl3 out2 vss cap_cmim w=12.7u l=12.7u
 
 * buffer
 * the first inverter draws at most 0.2 uA while out2 slews through it
