@@ -13,33 +13,48 @@ BOTTOM_PORT = "pix"
 TOP_PORT = "cmp"
 
 # input pair units, A for M1 on sum and B for M2 on hold; each pattern fills
-# the row of that name, between two dummies
-PAIR_UNIT_W = 1.0
+# the row of that name, between two dummies. The pair and its dummies sit in
+# an nwell on the tail, and every terminal of a dummy is on the tail, so that
+# LVS drops it.
+PAIR_UNIT_W = 1.25
 PAIR_UNIT_L = 1.0
-PAIR_ROWS = {"pair_lower": "ABBA", "pair_upper": "BAAB"}
+PAIR_BODY = "tail"
+PAIR_ROWS = {"pair_lower": "BAAB", "pair_upper": "ABBA"}
+DUMMY_NETS = ("tail", "tail", "tail")
 
-# transistors: name, model, finger width, length, fingers, drain, gate, source
-# several fingers are drawn as one device with that many gates, which the
-# schematic lists with m
+# transistors: name, model, finger width, length, fingers, drain, gate, source,
+# body. The fingers of a device are drawn as one PCell with that many gates;
+# their total width is the schematic's w times m. XMclamp names out1 as its
+# drain, which puts it on the middle stripe.
 TRANSISTORS = [
-    ("XMtail", "pmos", 1.0, 4.0, 6, "tail", "vbp_cmp", "vdd"),
-    ("XMboost", "pmos", 1.0, 4.0, 12, "boost", "vbp_cmp", "vdd"),
-    ("XMboost_sw", "pmos", 1.0, 0.13, 1, "tail", "az_n", "boost"),
-    ("XM3b", "nmos", 0.5, 10.0, 2, "out1", "mirror", "boost3"),
-    ("XM4b", "nmos", 0.5, 10.0, 2, "mirror", "mirror", "boost4"),
-    ("XM3b_sw", "nmos", 0.5, 0.13, 1, "boost3", "az_p", "vss"),
-    ("XM4b_sw", "nmos", 0.5, 0.13, 1, "boost4", "az_p", "vss"),
-    ("XM3", "nmos", 0.5, 10.0, 1, "out1", "mirror", "vss"),
-    ("XM4", "nmos", 0.5, 10.0, 1, "mirror", "mirror", "vss"),
-    ("XMreset", "pmos", 0.5, 0.13, 1, "out1", "out1_reset_n", "tail"),
-    ("XM8", "nmos", 0.3, 6.0, 1, "out2", "out1", "vss"),
-    ("XM9", "pmos", 1.0, 4.0, 2, "out2", "vbp_cmp2", "vdd"),
-    ("XMclear", "nmos", 0.3, 0.13, 1, "out2", "out1_reset", "vss"),
-    ("XMbuffer_limit", "pmos", 1.0, 4.0, 1, "buffer_source", "vbp_cmp2", "vdd"),
-    ("XMbuffer_p", "pmos", 0.5, 0.13, 1, "out2_n", "out2", "buffer_source"),
-    ("XMbuffer_n", "nmos", 0.3, 4.0, 1, "out2_n", "out2", "vss"),
-    ("XSsum3", "nmos", 0.15, 0.13, 1, "sum_tee", "az_n_late", "mirror"),
-    ("XShold3", "nmos", 0.15, 0.13, 1, "hold_tee", "az_n_late", "mirror"),
+    ("XMtail", "pmos", 1.0, 4.0, 8, "tail", "vbp_cmp", "vdd", "vdd"),
+    ("XMboost", "pmos", 1.0, 4.0, 12, "boost", "vbp_cmp", "vdd", "vdd"),
+    ("XMboost_sw", "pmos", 1.0, 0.13, 1, "tail", "az_n", "boost", "vdd"),
+    ("XM3b", "nmos", 0.5, 10.0, 2, "out1", "mirror", "boost3", "vss"),
+    ("XM4b", "nmos", 0.5, 10.0, 2, "mirror", "mirror", "boost4", "vss"),
+    ("XM3b_sw", "nmos", 0.5, 0.13, 1, "boost3", "az_p", "vss", "vss"),
+    ("XM4b_sw", "nmos", 0.5, 0.13, 1, "boost4", "az_p", "vss", "vss"),
+    ("XM3", "nmos", 0.5, 10.0, 1, "out1", "mirror", "vss", "vss"),
+    ("XM4", "nmos", 0.5, 10.0, 1, "mirror", "mirror", "vss", "vss"),
+    ("XMclamp_bias", "pmos", 0.3, 12.0, 1, "clamp_bias", "vbp_cmp", "vdd", "vdd"),
+    ("XMclamp_mirror", "nmos", 0.3, 2.0, 1, "clamp_bias", "clamp_bias", "vss", "vss"),
+    ("XMclamp_sink", "nmos", 0.15, 2.0, 1, "clamp_sense", "clamp_bias", "vss", "vss"),
+    ("XMclamp_sense", "pmos", 2.0, 0.3, 3, "clamp_sense", "out1", "tail", "vdd"),
+    ("XMclamp", "pmos", 2.0, 0.3, 2, "out1", "clamp_sense", "vss", "tail"),
+    ("XMreset", "pmos", 0.5, 0.13, 1, "out1", "out1_reset_n", "tail", "vdd"),
+    ("XM8", "nmos", 0.6, 6.0, 1, "out2", "out1", "vss", "vss"),
+    ("XM9", "pmos", 1.0, 4.0, 2, "out2", "vbp_cmp2", "vdd", "vdd"),
+    ("XMclear", "nmos", 0.3, 0.13, 1, "out2", "out1_reset", "vss", "vss"),
+    ("XMbuffer_limit", "pmos", 1.0, 4.0, 1, "buffer_source", "vbp_cmp2", "vdd", "vdd"),
+    ("XMbuffer_p", "pmos", 0.5, 0.13, 1, "out2_n", "out2", "buffer_source", "vdd"),
+    ("XMbuffer_n", "nmos", 0.3, 4.0, 1, "out2_n", "out2", "vss", "vss"),
+    ("XSsum3", "nmos", 0.15, 0.13, 1, "sum_tee", "az_n_late", "tee_level", "vss"),
+    ("XShold3", "nmos", 0.15, 0.13, 1, "hold_tee", "az_n_late", "tee_level", "vss"),
+    ("XMtee_source", "pmos", 0.3, 12.0, 1, "tee_level", "vbp_cmp", "vdd", "vdd"),
+    ("XMtee_level1", "nmos", 0.15, 15.0, 1, "tee_level", "tee_level", "tee_step1", "vss"),
+    ("XMtee_level2", "nmos", 0.15, 15.0, 1, "tee_step1", "tee_level", "tee_step2", "vss"),
+    ("XMtee_level3", "nmos", 0.15, 15.0, 1, "tee_step2", "tee_level", "tee_step3", "vss"),
+    ("XMtee_level4", "nmos", 0.15, 15.0, 1, "tee_step3", "tee_level", "vss", "vss"),
 ]
 
 # subcircuit instances: name, kind, nets in the subcircuit's pin order
@@ -63,18 +78,18 @@ GATE_PINS = {
 }
 GATE_KINDS = {
     "inverter": [
-        ("XMp", "pmos", 0.6, 0.13, 1, "out", "in", "vdd"),
-        ("XMn", "nmos", 0.3, 0.13, 1, "out", "in", "vss"),
+        ("XMp", "pmos", 0.6, 0.13, 1, "out", "in", "vdd", "vdd"),
+        ("XMn", "nmos", 0.3, 0.13, 1, "out", "in", "vss", "vss"),
     ],
     "nand": [
-        ("XMpa", "pmos", 0.6, 0.13, 1, "out", "a", "vdd"),
-        ("XMpb", "pmos", 0.6, 0.13, 1, "out", "b", "vdd"),
-        ("XMna", "nmos", 0.6, 0.13, 1, "out", "a", "stack"),
-        ("XMnb", "nmos", 0.6, 0.13, 1, "stack", "b", "vss"),
+        ("XMpa", "pmos", 0.6, 0.13, 1, "out", "a", "vdd", "vdd"),
+        ("XMpb", "pmos", 0.6, 0.13, 1, "out", "b", "vdd", "vdd"),
+        ("XMna", "nmos", 0.6, 0.13, 1, "out", "a", "stack", "vss"),
+        ("XMnb", "nmos", 0.6, 0.13, 1, "stack", "b", "vss", "vss"),
     ],
     "switch": [
-        ("XMn", "nmos", 0.3, 0.13, 1, "a", "on", "b"),
-        ("XMp", "pmos", 0.3, 0.13, 1, "a", "on_n", "b"),
+        ("XMn", "nmos", 0.3, 0.13, 1, "a", "on", "b", "vss"),
+        ("XMp", "pmos", 0.3, 0.13, 1, "a", "on_n", "b", "vdd"),
     ],
 }
 
@@ -88,41 +103,58 @@ CAPACITORS = [
     ("XCh2", 12.87, 12.87, "hold", "vss"),
     ("XCh3", 12.87, 12.87, "hold", "vss"),
     ("XCh4", 12.87, 12.87, "hold", "vss"),
-    ("XCoffset", 1.14, 1.15, "hold", "az_n_late"),
-    ("XCbl", 17.0, 17.0, "out2", "vss"),
+    ("XCbl1", 12.7, 12.7, "out2", "vss"),
+    ("XCbl2", 12.7, 12.7, "out2", "vss"),
+    ("XCbl3", 12.7, 12.7, "out2", "vss"),
 ]
 
 # devices drawn in parts of equal fingers, placed as NAME.1, NAME.2 and so on
-PARTS = {"XMtail": 2, "XMboost": 4, "XM3b": 2, "XM4b": 2}
+PARTS = {"XMtail": 4, "XMboost": 4, "XM3b": 2, "XM4b": 2}
 
-# rows from the bottom; "up" turns a row so that its gates face up. ntap,
-# ptap and pair are fillers
+# taps: kind and net
+TAPS = {"ntap": ("ntap", "vdd"), "ptap": ("ptap", "vss"), "tail_tap": ("ntap", "tail")}
+
+# rows from the bottom; "up" turns a row so that its gates face up. Taps,
+# "pair" and "dummy" are fillers
 ROWS = [
-    ("pair_lower", "down", ["ntap", "pair"]),
-    ("pair_upper", "up", ["ntap", "pair"]),
+    ("pair_lower", "down", ["tail_tap", "pair"]),
+    ("pair_upper", "up", ["tail_tap", "pair"]),
     ("switches", "up", ["ntap", "XShold1.XMp", "XShold2.XMp", "XSsum2.XMp", "XSsum1.XMp",
                         "XShold1.XMn", "XShold2.XMn", "XSsum2.XMn", "XSsum1.XMn", "XSsum3",
                         "XShold3", "ptap"]),
     ("mirror", "down", ["ptap", "XM4"]),
     ("mirror_out", "down", ["ptap", "XM3"]),
     ("boost_mirror_1", "down", ["ptap", "XM4b.1", "XM4b_sw"]),
-    ("boost_mirror_out_1", "down", ["ptap", "XM3b.1", "XM3b_sw"]),
+    ("boost_mirror_out_1", "down", ["ptap", "XM3b.1", "XM3b_sw", "tail_tap", "XMclamp"]),
     ("boost_mirror_2", "down", ["ptap", "XM4b.2"]),
     ("boost_mirror_out_2", "down", ["ptap", "XM3b.2"]),
+    ("clamp", "down", ["ntap", "XMreset", "XMclamp_sense"]),
+    ("stage2_n", "down", ["XMclamp_mirror", "XMclamp_sink", "XMclear", "XM8", "ptap"]),
+    ("stage2_p", "down", ["ntap", "XM9", "XMbuffer_limit"]),
+    ("buffer", "down", ["ntap", "XMbuffer_p", "XIbuffer.XMp", "XMbuffer_n", "XIbuffer.XMn",
+                        "ptap"]),
+    ("clamp_bias", "down", ["ntap", "XMclamp_bias"]),
+    ("logic_p", "up", ["ntap", "XIaz1.XMp", "XIaz2.XMp", "XIaz3.XMp", "XNreset.XMpa",
+                       "XNreset.XMpb", "XIreset.XMp"]),
+    ("logic_n", "down", ["ptap", "XIaz1.XMn", "XIaz2.XMn", "XIaz3.XMn", "XNreset.XMna",
+                         "XNreset.XMnb", "XIreset.XMn"]),
     ("tail_1", "down", ["ntap", "XMtail.1", "XMboost_sw"]),
-    ("tail_2", "down", ["ntap", "XMtail.2", "XMreset"]),
+    ("tail_2", "down", ["ntap", "XMtail.2"]),
+    ("tail_3", "down", ["ntap", "XMtail.3"]),
+    ("tail_4", "down", ["ntap", "XMtail.4"]),
     ("boost_1", "down", ["ntap", "XMboost.1"]),
     ("boost_2", "down", ["ntap", "XMboost.2"]),
     ("boost_3", "down", ["ntap", "XMboost.3"]),
     ("boost_4", "down", ["ntap", "XMboost.4"]),
-    ("stage2_n", "down", ["ptap", "XM8", "XMclear", "XMbuffer_n"]),
-    ("stage2_p", "down", ["ntap", "XM9"]),
-    ("buffer", "down", ["ntap", "XMbuffer_limit", "XMbuffer_p"]),
-    ("logic_p", "up", ["ntap", "XIbuffer.XMp", "XIaz1.XMp", "XIaz2.XMp", "XIaz3.XMp",
-                       "XNreset.XMpa", "XNreset.XMpb", "XIreset.XMp"]),
-    ("logic_n", "down", ["ptap", "XIbuffer.XMn", "XIaz1.XMn", "XIaz2.XMn", "XIaz3.XMn",
-                         "XNreset.XMna", "XNreset.XMnb", "XIreset.XMn"]),
+    ("tee_source", "down", ["ntap", "XMtee_source"]),
+    ("tee_1", "down", ["ptap", "XMtee_level1"]),
+    ("tee_2", "up", ["ptap", "XMtee_level2"]),
+    ("tee_3", "down", ["ptap", "XMtee_level3"]),
+    ("tee_4", "up", ["ptap", "XMtee_level4"]),
 ]
+
+# rows against one side, which brings out1 near its spine
+JUSTIFIED = {"clamp": "right"}
 
 # rows that hold the pair are shifted so that its units line up
 ALIGNED = ["pair_lower", "pair_upper"]
@@ -130,27 +162,32 @@ ALIGNED = ["pair_lower", "pair_upper"]
 # capacitor columns, bottom unit first. The input column stands centred
 # below the rows; the others lie over the rows from the bottom of the named
 # row, at the left, the right or the centre, and their bottom plates shield
-# the rows from the top plates. Small capacitors beside a column share its
-# top plate and stand on the spine of their bottom plate's net.
+# the rows from the top plates.
 INPUT_COLUMN = ["XCs1", "XCr1", "XCr2", "XCs2"]
 COLUMNS = [
-    ("switches", "left", ["XCh1", "XCh2", "XCh3", "XCh4"], ["XCoffset"]),
-    ("logic_p", "centre", ["XCbl"], []),
+    ("switches", "left", ["XCh1", "XCh2", "XCh3", "XCh4"]),
+    ("clamp_bias", "right", ["XCbl1", "XCbl2", "XCbl3"]),
 ]
 
 # nets on TopMetal1 bars, near these x; a bar joins its net's top plates and
 # drops to the net's track in every channel
-BARS = {"sum": 15.0, "hold": 2.5, "out2": 2.5}
+BARS = {"sum": 13.5, "hold": 2.5, "out2": 17.5}
 
 # nets that keep off the side of the other nets' exposed bars
 NOISY = ["az", "ramp_rst", "az_n", "az_p", "az_n_late", "out1_reset_n", "out1_reset", "out2",
-         "out2_n", "cmp"]
+         "out2_n", "cmp", "clamp_sense"]
 
 # spines that keep SEPARATION from the noisy ones
 SENSITIVE = ["out1", "mirror"]
 
 # supply spines along the sides
 SIDE_SPINES = {"vss": 0.45, "vdd": STRIP_WIDTH - 0.45}
+
+# spines drawn near this x rather than the middle of their terminals
+SPINE_AT = {"out1": 15.7}
+
+# tracks with an empty level on either side
+ISOLATED = ["out1", "sum_tee"]
 
 # of spines as hard to place, these go first
 SPINE_FIRST = ["out1", "mirror", "tail", "boost3", "boost4", "boost"]
@@ -159,12 +196,13 @@ SPINE_FIRST = ["out1", "mirror", "tail", "boost3", "boost4", "boost"]
 EDGE = 0.9
 GAP = 0.5
 GAP_SAME = 0.4
+WELL_SPACE = 1.8
 CAP_GAP = 1.0
 MIM_GAP = 0.6
-BESIDE_GAP = 0.3
 INPUT_BOTTOM = 2.0
 INPUT_CLEAR = 1.5
 COLUMN_LIFT = 0.2
+COLUMN_CLEAR = 0.85
 CHANNEL_MARGIN = 1.0
 EMPTY_CHANNEL = 1.2
 TRACK_PITCH = 0.6
@@ -197,7 +235,6 @@ LAYERS = {
 }
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
 VIAS = {"metal1": "via1", "metal2": "via2", "metal3": "via3", "metal4": "via4"}
-WELLS = {"pmos": "n", "dummy": "n", "ntap": "n", "nmos": "p", "ptap": "p"}
 
 
 class LayoutError(Exception):
@@ -223,13 +260,15 @@ def snap(value):
 
 class Element:
     """One piece of a row, drawn in its own cell with its gates facing down.
-    Terminals are (net, x, y, metal) in the cell."""
+    Terminals are (net, x, y, metal) in the cell; well is the net of its
+    nwell, or None."""
 
-    def __init__(self, cell, kind, upper, lower):
+    def __init__(self, cell, kind, upper, lower, well):
         self.cell = cell
         self.kind = kind
         self.upper = upper
         self.lower = lower
+        self.well = well
 
 
 class Drawing:
@@ -271,7 +310,7 @@ class Drawing:
             fail(f"no PCell {name} in SG13_dev (is KLAYOUT_PATH set?)")
         return variant
 
-    def transistor(self, name, model, finger_w, length, fingers, drain, gate, source):
+    def transistor(self, name, model, finger_w, length, fingers, drain, gate, source, body):
         cell = self.layout.create_cell(name.replace(".", "_"))
         params = {"model": f"sg13_lv_{model}", "w": fmt(round(finger_w * fingers, 3)),
                   "ws": fmt(finger_w), "l": fmt(length), "ng": str(fingers)}
@@ -311,15 +350,16 @@ class Drawing:
         self.via(cell, "metal1", middle, -0.48)
         if model == "pmos":
             self.rect(cell, "psd", strap_left - 0.1, -0.76, strap_right + 0.1, 0)
-        return Element(cell, model, upper, [(gate, middle, -0.48, "metal2")])
+        return Element(cell, model, upper, [(gate, middle, -0.48, "metal2")],
+                       body if model == "pmos" else None)
 
-    def tap(self, name, kind):
+    def tap(self, name, kind, net):
         cell = self.layout.create_cell(name)
         device = self.pcell(kind + "1", {"w": "1u", "l": "0.78u"})
         cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
         self.via(cell, "metal1", 0.5, 0.39)
-        net = "vdd" if kind == "ntap" else "vss"
-        return Element(cell, kind, [(net, 0.5, 0.39, "metal2")], [])
+        return Element(cell, kind, [(net, 0.5, 0.39, "metal2")], [],
+                       net if kind == "ntap" else None)
 
     def capacitor(self, width, length, x, y):
         """One capacitor with the lower left corner of its metal5 plate at
@@ -327,6 +367,12 @@ class Drawing:
         device = self.pcell("cmim", {"model": "cap_cmim", "w": fmt(width), "l": fmt(length)})
         self.top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(x + 0.6, y + 0.6))))
         return db.DBox(x, y, x + width + 1.2, y + length + 1.2)
+
+    def top_inset(self, width, length):
+        # the PCell sets its TopMetal1 on a grid of its own, so the inset
+        # from the metal5 plate's edge depends on the size
+        device = self.pcell("cmim", {"model": "cap_cmim", "w": fmt(width), "l": fmt(length)})
+        return round(device.dbbox_per_layer(self.layer["topmetal1"]).left + 0.6, 3)
 
     def plate_drop(self, x, y):
         # metal5 plate down to a metal3 track
@@ -340,9 +386,6 @@ class Drawing:
         self.square(self.top, "metal5", x, y, ISLAND / 2)
         self.square(self.top, "topvia1", x, y, TOPVIA / 2)
 
-    def region(self, layer, region):
-        self.top.shapes(self.layer[layer]).insert(region)
-
 
 def device_table():
     devices = {}
@@ -351,8 +394,8 @@ def device_table():
     for name, kind, nets in GATES:
         pins = dict(zip(GATE_PINS[kind], nets), vdd="vdd", vss="vss")
         for sub, model, finger_w, length, fingers, *terminals in GATE_KINDS[kind]:
-            drain, gate, source = (pins.get(pin, f"{name}_{pin}") for pin in terminals)
-            devices[f"{name}.{sub}"] = (model, finger_w, length, fingers, drain, gate, source)
+            nets = [pins.get(pin, f"{name}_{pin}") for pin in terminals]
+            devices[f"{name}.{sub}"] = (model, finger_w, length, fingers, *nets)
     return devices
 
 
@@ -365,7 +408,7 @@ def pair_rows(devices):
             counts[letter] += 1
             name = ("XM1" if letter == "A" else "XM2") + "abcdefghijklmnop"[counts[letter] - 1]
             drain, gate = ("out1", "sum") if letter == "A" else ("mirror", "hold")
-            devices[name] = ("pmos", PAIR_UNIT_W, PAIR_UNIT_L, 1, drain, gate, "tail")
+            devices[name] = ("pmos", PAIR_UNIT_W, PAIR_UNIT_L, 1, drain, gate, "tail", PAIR_BODY)
             names.append(name)
         rows[row_name] = ["dummy"] + names + ["dummy"]
     if counts["A"] != counts["B"]:
@@ -376,8 +419,8 @@ def pair_rows(devices):
 def draw_elements(drawing, capacitors):
     devices = device_table()
     pairs = pair_rows(devices)
-    fillers = {"ntap": 0, "ptap": 0, "dummy": 0}
-    stacked = INPUT_COLUMN + [name for _, _, names, beside in COLUMNS for name in names + beside]
+    fillers = dict.fromkeys(list(TAPS) + ["dummy"], 0)
+    stacked = INPUT_COLUMN + [name for _, _, names in COLUMNS for name in names]
     placed = set(stacked)
     if len(placed) < len(stacked):
         fail("a capacitor stands in two columns")
@@ -394,10 +437,10 @@ def draw_elements(drawing, capacitors):
                 label = f"{token}_{fillers[token]}"
                 if token == "dummy":
                     elements.append(drawing.transistor(label, "pmos", PAIR_UNIT_W, PAIR_UNIT_L,
-                                                       1, "vdd", "vdd", "vdd"))
+                                                       1, *DUMMY_NETS, PAIR_BODY))
                     elements[-1].kind = "dummy"
                 else:
-                    elements.append(drawing.tap(label, token))
+                    elements.append(drawing.tap(label, *TAPS[token]))
                 continue
             if token in placed:
                 fail(f"{token} is placed twice")
@@ -424,12 +467,14 @@ def draw_elements(drawing, capacitors):
 
 
 def gap(left, right):
-    wells = WELLS.get(left.kind), WELLS.get(right.kind)
-    return GAP_SAME if wells[0] and wells[0] == wells[1] else GAP
+    if left.well and right.well and left.well != right.well:
+        return WELL_SPACE
+    return GAP_SAME if bool(left.well) == bool(right.well) else GAP
 
 
 def arrange_rows(rows):
-    """Elements placed side by side, each row centred in the strip."""
+    """Elements placed side by side, each row centred in the strip or
+    against the side that JUSTIFIED names."""
     arranged = []
     for row_name, facing, elements in rows:
         x = 0.0
@@ -443,8 +488,10 @@ def arrange_rows(rows):
         if x > STRIP_WIDTH - 2 * EDGE:
             fail(f"row {row_name} is {x:.2f} um wide, over the {STRIP_WIDTH - 2 * EDGE:.2f} "
                  "um between the edges")
+        shift = {"left": EDGE, "right": STRIP_WIDTH - EDGE - x}.get(JUSTIFIED.get(row_name),
+                                                                   snap((STRIP_WIDTH - x) / 2))
         for item in items:
-            item[1] = round(item[1] + snap((STRIP_WIDTH - x) / 2), 3)
+            item[1] = round(item[1] + shift, 3)
         arranged.append((row_name, facing == "up", items))
     anchors = {}
     for row_name, _, items in arranged:
@@ -461,13 +508,15 @@ def arrange_rows(rows):
     return arranged
 
 
-def row_sides(arranged):
+def row_sides(arranged, nwell):
     """Terminals of each row by side, in row coordinates (y from the row's
-    origin), with the row's top and bottom."""
+    origin), with the row's top and bottom and its nwells as (net, box)."""
     sides = []
     for _, mirror, items in arranged:
         upper, lower = [], []
         tops, bottoms = [], []
+        wells = []
+        last_well = None
         for element, x in items:
             trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x, 0))
             box = trans * element.cell.dbbox()
@@ -477,7 +526,17 @@ def row_sides(arranged):
                 for net, tx, ty, metal in terminals:
                     point = trans * db.DPoint(tx, ty)
                     (upper if faces_up else lower).append((net, point.x, point.y, metal))
-        sides.append({"upper": upper, "lower": lower, "top": max(tops), "bottom": min(bottoms)})
+
+            # one nwell over each run of elements on the same well net
+            if element.well:
+                box = trans * element.cell.dbbox_per_layer(nwell)
+                if last_well == element.well:
+                    wells[-1][1] += box
+                else:
+                    wells.append([element.well, box])
+            last_well = element.well
+        sides.append({"upper": upper, "lower": lower, "top": max(tops), "bottom": min(bottoms),
+                      "wells": wells})
     return sides
 
 
@@ -499,15 +558,26 @@ def pack(intervals, rank):
     return levels
 
 
-def free_x(preferred, bands, low, high):
-    """The x nearest the preferred one that no band blocks."""
+def blocked_at(x, bands, net=None):
+    """Whether a band blocks x. A stub of the spine's own net lets it run
+    straight over the stub, so that their vias coincide."""
+    return any(start < x < end and (owner != [net] or abs(x - (start + end) / 2) > 0.001)
+               for band in bands for start, end, *owner in band)
+
+
+def free_x(preferred, bands, low, high, net=None):
+    """The x nearest the preferred one that no band blocks, on the spine
+    grid or over a stub of the net."""
     centre = round(preferred / SPINE_STEP) * SPINE_STEP
-    for step in range(100000):
-        x = round(centre + (step + 1) // 2 * SPINE_STEP * (1 if step % 2 else -1), 3)
-        if low <= x <= high and all(not start < x < end for band in bands for start, end in band):
+    steps = round(2 * STRIP_WIDTH / SPINE_STEP)
+    candidates = [round(centre + (step + 1) // 2 * SPINE_STEP * (1 if step % 2 else -1), 3)
+                  for step in range(steps)]
+    candidates += [round((start + end) / 2, 3) for band in bands for start, end, *owner in band
+                   if owner == [net]]
+    for x in sorted(candidates, key=lambda x: abs(x - preferred)):
+        if low <= x <= high and not blocked_at(x, bands, net):
             return x
-        if step * SPINE_STEP > 2 * STRIP_WIDTH:
-            return None
+    return None
 
 
 def column_left(side, width):
@@ -533,7 +603,7 @@ class Strip:
         self.drawing = drawing
         self.capacitors = {name: tuple(columns) for name, *columns in CAPACITORS}
         self.arranged = arrange_rows(draw_elements(drawing, self.capacitors))
-        self.sides = row_sides(self.arranged)
+        self.sides = row_sides(self.arranged, drawing.layer["nwell"])
         self.row_index = {row_name: index for index, (row_name, _, _) in enumerate(self.arranged)}
         self.count = len(self.arranged)
         self.input_net = column_nets(INPUT_COLUMN, self.capacitors)
@@ -562,7 +632,7 @@ class Strip:
             for terminals, row_band in ((above, 2 * index + 1), (below, 2 * index - 1)):
                 if self.lifted[index] != (terminals is above):
                     continue
-                stubs = [(x - SPINE_CLEAR, x + SPINE_CLEAR) for _, x, _, _ in terminals]
+                stubs = [(x - SPINE_CLEAR, x + SPINE_CLEAR, net) for net, x, _, _ in terminals]
                 self.bands[2 * index] += stubs
                 if 0 <= row_band < len(self.bands):
                     self.bands[row_band] += stubs
@@ -577,7 +647,7 @@ class Strip:
             spots = list(exposed)
             if net == self.input_net:
                 spots.append(-1)
-            for anchor, _, names, _ in COLUMNS:
+            for anchor, _, names in COLUMNS:
                 if column_nets(names, self.capacitors) == net:
                     spots.append(2 * self.row_index[anchor] + 1)
             if exposed:
@@ -586,11 +656,13 @@ class Strip:
 
         # a bar runs over the top plates of its columns
         reach = {net: [EDGE + BAR / 2, STRIP_WIDTH - EDGE - BAR / 2] for net in BARS}
-        for side, names in [("centre", INPUT_COLUMN)] + [(side, names) for _, side, names, _ in COLUMNS]:
+        for side, names in [("centre", INPUT_COLUMN)] + [(side, names) for _, side, names in COLUMNS]:
             net = column_nets(names, self.capacitors)
             for name in names:
-                left = column_left(side, self.capacitors[name][0]) + 0.735 + BAR / 2
-                right = left + self.capacitors[name][0] - 0.27 - BAR
+                width, length = self.capacitors[name][:2]
+                inset = self.drawing.top_inset(width, length)
+                left = column_left(side, width) + inset + BAR / 2
+                right = column_left(side, width) + width + 1.2 - inset - BAR / 2
                 reach[net] = [max(reach[net][0], left), min(reach[net][1], right)]
 
         self.bar_x = {}
@@ -615,46 +687,28 @@ class Strip:
 
     def place_spines(self):
         # spines on metal4 for nets in several channels, and for the top
-        # port. The side spines and those beside a column go first, then
-        # always the spine with the fewest free columns left, at the free
-        # column nearest the middle of its terminals.
+        # port. The side spines go first, then always the spine with the
+        # fewest free columns left, at the free column nearest the middle of
+        # its terminals.
         spined = [net for net, where in self.presence.items()
                   if net not in BARS and (len(where) > 1 or net == TOP_PORT)]
         self.spans = {net: (2 * min(self.presence[net]),
                             len(self.bands) - 1 if net == TOP_PORT else 2 * max(self.presence[net]))
                       for net in spined}
 
-        # a capacitor beside a column stands on its bottom plate's spine,
-        # which is kept to the free side of the column
-        self.beside_range = {}
-        for _, side, names, beside in COLUMNS:
-            if beside and side == "centre":
-                fail(f"a centred column leaves no side for {', '.join(beside)}")
-            plate = max(self.capacitors[name][0] for name in names) + 1.2
-            left = column_left(side, plate - 1.2)
-            free = ((left + plate + BESIDE_GAP, STRIP_WIDTH - EDGE) if side == "left"
-                    else (EDGE, left - BESIDE_GAP))
-            for name in beside:
-                net = self.capacitors[name][3]
-                if net not in spined or free[1] - free[0] < self.capacitors[name][0] + 1.2:
-                    fail(f"{name} has no spine of {net} or no room beside its column")
-                self.beside_range[net] = free
-
         self.spine_x = {}
         while len(self.spine_x) < len(spined):
             waiting = [net for net in spined if net not in self.spine_x]
-            fixed = [net for net in waiting if net in SIDE_SPINES or net in self.beside_range]
+            fixed = [net for net in waiting if net in SIDE_SPINES]
             net = fixed[0] if fixed else min(waiting, key=lambda net: (
                 self.columns_free(net),
                 SPINE_FIRST.index(net) if net in SPINE_FIRST else len(SPINE_FIRST), net))
             if net in SIDE_SPINES:
                 x = SIDE_SPINES[net]
-            elif net in self.beside_range:
-                low, high = self.beside_range[net]
-                x = free_x((low + high) / 2, self.blocking(net), low + SPINE_PITCH, high - SPINE_PITCH)
             else:
                 xs = sorted(self.terminals[net])
-                x = free_x(xs[len(xs) // 2], self.blocking(net), EDGE, STRIP_WIDTH - EDGE)
+                x = free_x(SPINE_AT.get(net, xs[len(xs) // 2]), self.blocking(net), EDGE,
+                           STRIP_WIDTH - EDGE, net)
             if x is None:
                 fail(f"no room for the spine of {net}")
             self.spine_x[net] = x
@@ -678,8 +732,7 @@ class Strip:
 
     def columns_free(self, net):
         steps = round((STRIP_WIDTH - 2 * EDGE) / SPINE_STEP)
-        return sum(all(not start < EDGE + step * SPINE_STEP < end
-                       for band in self.blocking(net) for start, end in band)
+        return sum(not blocked_at(EDGE + step * SPINE_STEP, self.blocking(net), net)
                    for step in range(steps + 1))
 
     def pack_tracks(self):
@@ -735,7 +788,7 @@ class Strip:
         # a channel where a bar drops to its track starts above any column
         # that would cover it
         heights = {}
-        for anchor, _, names, _ in COLUMNS:
+        for anchor, _, names in COLUMNS:
             heights[self.row_index[anchor]] = (sum(self.capacitors[name][1] + MIM_GAP for name in names)
                                                + 1.2 - MIM_GAP)
         column_tops = []
@@ -746,20 +799,26 @@ class Strip:
         for index in range(self.count + 1):
             levels = self.channel_levels[index]
             if any(net in self.bar_x for _, _, net in sum(levels, [])):
-                y = max([y] + column_tops)
+                y = max([y] + [top + COLUMN_CLEAR for top in column_tops])
             tracks = {}
             if levels:
-                level_y = y + CHANNEL_MARGIN + (len(levels) - 1) * TRACK_PITCH
-                for level in levels:
+                # an isolated net's track keeps an empty level on either side
+                steps = [TRACK_PITCH * (2 if any(net in ISOLATED for _, _, net in upper + lower)
+                                        else 1)
+                         for upper, lower in zip(levels, levels[1:])]
+                level_y = y + CHANNEL_MARGIN + sum(steps)
+                for level, step in zip(levels, steps + [0]):
                     for start, end, net in level:
                         tracks[net] = (round(level_y, 3), start, end)
-                    level_y -= TRACK_PITCH
-                y += 2 * CHANNEL_MARGIN + (len(levels) - 1) * TRACK_PITCH
+                    level_y -= step
+                y += 2 * CHANNEL_MARGIN + sum(steps)
             elif index < self.count:
                 y += EMPTY_CHANNEL
             self.channel_tracks.append(tracks)
             if index < self.count:
                 origin = round(y - self.sides[index]["bottom"], 3)
+                if index:
+                    origin = max(origin, self.well_clearance(index))
                 self.origins.append(origin)
                 y = origin + self.sides[index]["top"]
                 if index in heights:
@@ -772,14 +831,25 @@ class Strip:
             for net, (track_y, _, _) in tracks.items():
                 self.track_ys.setdefault(net, []).append(track_y)
 
+    def well_clearance(self, index):
+        """The lowest origin of a row whose nwells keep the spacing of
+        different nets from those of the row below."""
+        lowest = 0.0
+        below = self.origins[index - 1]
+        for net, box in self.sides[index]["wells"]:
+            for other, other_box in self.sides[index - 1]["wells"]:
+                if (net != other and box.left < other_box.right + WELL_SPACE
+                        and other_box.left < box.right + WELL_SPACE):
+                    lowest = max(lowest, round(below + other_box.top + WELL_SPACE - box.bottom, 3))
+        return lowest
+
     def draw_columns(self):
         # columns over the rows
         drawing = self.drawing
         top = drawing.top
         self.bar_spans = {self.input_net: [INPUT_BOTTOM - BAR_TAIL, self.input_top]}
         self.columns = []
-        self.beside_plates = []
-        for anchor, side, names, beside in COLUMNS:
+        for anchor, side, names in COLUMNS:
             index = self.row_index[anchor]
             y = self.origins[index] + self.sides[index]["bottom"] + COLUMN_LIFT
             plates = []
@@ -796,63 +866,24 @@ class Strip:
             self.strip_top = max(self.strip_top, slab.top + CHANNEL_MARGIN)
 
             # the top plates are one piece too, as their gaps would be notches
-            inset = 0.735 + (slab.width() - min(plate.width() for plate in plates)) / 2
-            drawing.rect(top, "topmetal1", slab.left + inset, slab.bottom + 0.735,
-                         slab.right - inset, slab.top - 0.735)
+            narrowest = min(names, key=lambda name: self.capacitors[name][0])
+            margin = drawing.top_inset(*self.capacitors[narrowest][:2])
+            inset = margin + (slab.width() - self.capacitors[narrowest][0] - 1.2) / 2
+            drawing.rect(top, "topmetal1", slab.left + inset, slab.bottom + margin,
+                         slab.right - inset, slab.top - margin)
 
-            # a capacitor beside the column: its TopMetal1 covers exactly its
-            # metal5 plate, because an edge of either over the other costs
-            # more than the overlap, and a lead at mid height joins the
-            # column's
-            windows = []
-            for name in beside:
-                width, length, top_net, bottom_net = self.capacitors[name]
-                if top_net != net:
-                    fail(f"{name} does not share the top plate of its column")
-                low, high = self.beside_range[bottom_net]
-                x = self.spine_x[bottom_net]
-                plate = drawing.capacitor(width, length,
-                                          snap(min(max(x - width / 2 - 0.6, low), high - width - 1.2)),
-                                          snap(slab.center().y - length / 2 - 0.6))
-                if not min(self.track_ys[bottom_net]) < plate.center().y < max(self.track_ys[bottom_net]):
-                    fail(f"the spine of {bottom_net} does not reach {name}")
-                drawing.rect(top, "topmetal1", plate.left, plate.bottom, plate.right, plate.top)
-                drawing.square(top, "via4", x, plate.center().y, VIA / 2)
-                edge = slab.right - inset if side == "left" else slab.left + inset
-                drawing.rect(top, "topmetal1", edge, plate.center().y - BAR / 2,
-                             plate.left if side == "left" else plate.right, plate.center().y + BAR / 2)
-                self.beside_plates.append(plate)
-                windows.append(plate.enlarged(db.DVector(BESIDE_GAP, BESIDE_GAP)))
-
-            # the bottom plates are one piece of metal5, which reaches over
-            # the free side too and shields the spines there, but for a
-            # window around each capacitor beside the column
-            shield = db.DBox(EDGE, slab.bottom, STRIP_WIDTH - EDGE, slab.top) if windows else slab
-            metal5 = db.Region(db.Box(um(shield.left), um(shield.bottom), um(shield.right),
-                                      um(shield.top)))
-            for window in windows:
-                metal5 -= db.Region(db.Box(um(window.left), um(window.bottom), um(window.right),
-                                           um(window.top)))
-            drawing.region("metal5", metal5)
+            # the bottom plates are one piece of metal5
+            drawing.rect(top, "metal5", slab.left, slab.bottom, slab.right, slab.top)
 
     def draw_rows(self):
         drawing = self.drawing
         nwell = drawing.layer["nwell"]
-        for (_, mirror, items), origin in zip(self.arranged, self.origins):
-            run = None
+        for (_, mirror, items), origin, sides in zip(self.arranged, self.origins, self.sides):
             for element, x in items:
                 trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x, origin))
                 drawing.top.insert(db.DCellInstArray(element.cell.cell_index(), trans))
-
-                # one nwell over each run of pmos and ntap
-                if WELLS.get(element.kind) == "n":
-                    box = trans * element.cell.dbbox_per_layer(nwell)
-                    run = box if run is None else run + box
-                elif run is not None:
-                    drawing.top.shapes(nwell).insert(run)
-                    run = None
-            if run is not None:
-                drawing.top.shapes(nwell).insert(run)
+            for _, box in sides["wells"]:
+                drawing.top.shapes(nwell).insert(box.moved(0, origin))
 
     def draw_wiring(self):
         drawing = self.drawing
@@ -918,7 +949,7 @@ class Strip:
 
     def draw_bars(self):
         drawing = self.drawing
-        plates = [slab for slab, _ in self.columns] + self.beside_plates
+        plates = [slab for slab, _ in self.columns]
         for net, x in self.bar_x.items():
             ys = self.bar_spans.get(net, [])
             for tracks in self.channel_tracks:
