@@ -298,8 +298,8 @@ Area
      - Area (um2)
      - Source
    * - Comparator
-     - 3695
-     - drawn as a column strip, 20.0 x 184.8 um (``comparator.area_um2`` of
+     - 4806
+     - drawn as a column strip, 20.0 x 240.3 um (``comparator.area_um2`` of
        the sign-off)
    * - Conversion logic
      - 45069
@@ -311,7 +311,7 @@ Area
        decoupling) and 4383 um2 of gate area; both blocks are shared by the
        channels that the ramp drives
 
-The comparator and the logic are per column, so a channel takes 48764 um2
+The comparator and the logic are per column, so a channel takes 49875 um2
 as drawn and routed today. The logic's die comes from the stock flow at 40 %
 core utilisation, and a column layout would place its cells in the column's
 own pitch.

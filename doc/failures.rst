@@ -306,3 +306,52 @@ Out1 coupled to az_n by 10.6 fF
    the strip (``signoff extract``). Fix: the spines of the noisy nets keep
    2.5 um from those of out1 and mirror, which brought out1 from 37.3 to
    30.3 fF.
+
+Pair dummies kept by LVS
+   Cause: with their drain and source on the tail but their gates on vdd,
+   the dummies in the tail well were compared as one more PMOS (``signoff
+   extract``). Fix: every terminal of a dummy is on the tail, which LVS
+   drops as shorted.
+
+No room for the switch drivers' spines
+   Cause: with the tee level and the clamp bias rows between the logic and
+   the switches, the az_p spine ran past 27 rows and found no free column.
+   Fix: the tee level closes the strip at its top end, above every row that
+   the drivers reach.
+
+Generated buried layer too narrow in a tail row
+   Cause: XMclamp_sense drawn as two 3 um fingers made its row's nwell
+   3.62 um tall. The kit's deck derives an nBuLay from NWell shrunk by 1.5 um
+   and grown by 0.5 um, and that piece met the ntap's own nBuLay at a 0.58 um
+   neck (NBL.a). Fix: three 2 um fingers, so that no row's nwell reaches
+   3 um.
+
+TopMetal1 notches in the Cbl column
+   Cause: the 12.7 um cmim draws its TopMetal1 0.65 um inside the metal5
+   plate, where the 12.87 um one leaves 0.735 um, so the one-piece top plate
+   left a 0.085 um notch (TM1.b). Fix: the script reads the inset from the
+   PCell.
+
+Out2 bar too near the hold plate
+   Cause: a channel holding a bar's track started right at the top of the
+   hold column, 0.9 um from its TopMetal1 (TM1.b), and the end of the out2
+   bar then faced the hold plate with 0.10 fF. Fix: such a channel starts
+   0.85 um above a column, and the Cbl column stands at the right with the
+   out2 bar near the right edge, which leaves 0.02 fF.
+
+Merged Via3 over a stub
+   Cause: once a spine could cross a stub of its own net, a spine 0.07 um
+   beside the stub put two via3 squares into one non-square via (V3.a). Fix:
+   such a spine runs exactly over the stub.
+
+Phase margin of 57.0 deg at slow
+   Cause: the new schematic keeps 64.6 deg at slow and loses about a quarter
+   of a degree for each femtofarad on out1. The first drawing ran the
+   clamp_sense spine 1.2 um from out1 (3.3 fF), and once that was moved
+   out1 still carried 35.7 fF (``signoff extract``), with XM8 above the tail
+   and logic rows and the out1 spine under the hold column's metal5. Fix:
+   clamp_sense among the noisy nets, XM8, XMreset and the clamp devices
+   directly above the mirror rows, the out1 spine beside the hold column over
+   a drain stub of the pair, and the out1 and sum_tee tracks with an empty
+   level on either side. out1 carries 20.5 fF and the loop keeps 60.9 deg
+   (``signoff sim`` az_loop at slow).

@@ -123,20 +123,31 @@ transistors, with the hold column and the load capacitor lying over the rows.
 The input column stacks Cs and Cr in 12.87 um units (Cs1, Cr1, Cr2, Cs2), so
 they share one centroid. pix enters at the bottom edge on a metal3 lane under
 the Cs plates, and ramp crosses the strip on a metal4 line under a Cr plate.
-The input pair above is split into four 1 x 1 um units a side, placed
-common-centroid in two rows (ABBA over BAAB) and closed by dummies at both
-ends. The switches of both tees share the row above the pair, followed by the
-mirror, tail, boost, stage-2, buffer and logic rows. The four Ch units lie
-over the switch and mirror rows and Cbl over the logic, and the bottom plates
-of each are one piece of vss metal5, which shields the rows from hold and
-out2. cmp leaves at the top edge on metal4.
+The input pair above is split into four 1.25 x 1 um units a side, placed
+common-centroid in two rows (BAAB under ABBA) and closed at both ends by
+dummies with every terminal on the tail. Each pair row sits in an nwell tied
+to the tail by a tap of its own. The script keeps nwells of different nets
+1.8 um apart, within a row and from one row to the next.
+
+The switches of both tees share the row above the pair. Every other device
+on out1 follows directly, so that the out1 spine stays short: the mirror and
+boost mirror rows, with XMclamp in a tail well of its own at the end of one,
+then XMreset with XMclamp_sense, and XM8 with the clamp's bias mirror. XM9,
+the tail, buffer, clamp bias, logic and boost rows come next, and the tee
+level's source and its four 15 um devices close the strip. The four Ch units
+lie over the rows from the switches to XM8, and the three Cbl units over the
+rows from the clamp bias upwards. The bottom plates of each column are one
+piece of vss metal5, which shields the rows from hold and out2. cmp leaves at
+the top edge on metal4.
 
 sum and hold run on TopMetal1 bars and drop to metal3 only in the two
-channels of the pair's gates, where a supply line separates their tracks.
+channels of the pair's gates, where the tail's track lies between theirs.
 The sum bar crosses every Cs and Cr unit in the same way, so both couple
-equally to sum. XCoffset stands beside the hold column on the az_n_late
-spine, in a window of the vss plate, under a TopMetal1 plate as large as its
-metal5 plate. The nets of az, ramp_rst, their drivers, out2, out2_n and cmp
+equally to sum. The out1 spine runs beside the hold column, outside its
+metal5, and the tracks of out1 and sum_tee keep an empty level on either
+side. At slow, each femtofarad on out1 or sum_tee costs the auto-zero loop
+0.2 to 0.25 deg of phase margin, and one between out1 and mirror twice that.
+The nets of az, ramp_rst, their drivers, out2, out2_n, cmp and clamp_sense
 keep off the side of the sum and hold bars and 2.5 um away from the out1 and
 mirror spines. Every port but pix and cmp runs on a line across the whole
 width, vss and vdd spines run along the sides, and no other shape comes
@@ -145,28 +156,32 @@ orientation.
 
 ![Comparator layout, on its side with pix at the left](doc/layout.png)
 
-| Extracted wiring capacitance (fF) | Strip | Previous drawing |
+| Extracted wiring capacitance (fF) | Strip | Strip before the clamp |
 |---|---|---|
-| sum to pix | 2.49 | 3.48 |
-| sum to ramp | 2.55 | 4.91 |
-| hold to pix | 0.03 | 0.39 |
-| hold to ramp | 0.00 | 0.02 |
-| hold to az_n_late | 0.19 | 2.24 |
-| sum to hold | 2.34 | 9.99 |
-| total on sum | 21.1 | 36.4 |
-| total on hold | 22.4 | 41.8 |
-| total on out1 | 30.3 | 26.6 |
-| total on mirror | 49.0 | 44.4 |
-| total on out2 | 15.1 | 18.4 |
+| sum to pix | 2.54 | 2.49 |
+| sum to ramp | 2.57 | 2.55 |
+| hold to pix | 0.03 | 0.03 |
+| hold to ramp | 0.00 | 0.00 |
+| hold to az_n_late | 0.02 | 0.19 |
+| sum to hold | 0.80 | 2.34 |
+| total on sum | 21.6 | 21.1 |
+| total on hold | 21.8 | 22.4 |
+| total on out1 | 20.5 | 30.3 |
+| total on mirror | 39.2 | 49.0 |
+| total on tail | 49.7 | |
+| total on out2 | 26.1 | 15.1 |
+| total on clamp_sense | 18.2 | |
 
-The strip is 20.0 x 184.8 um (`comparator.area_um2` = 3695). It has no error
+The strip is 20.0 x 240.3 um (`comparator.area_um2` = 4806). It has no error
 in the kit's KLayout DRC deck, also with four strips side by side in both
 orientations, and matches its schematic in LVS. On its extraction the
-auto-zero loop keeps 74.5 deg of phase margin at slow. The figures under
-Results were measured on the previous drawing, 110.1 x 91.4 um, which kept
-75.9 deg. `signoff/comparator.toml` signs the drawing off (DRC, LVS,
-extraction and a planted layout fault), and its one row, the auto-zero
-loop's stability, is held open by the tool as `signoff/pending` explains.
+auto-zero loop keeps 60.9 deg of phase margin at slow (64.6 deg on the
+schematic), 100.6 deg at typical and 98.9 deg at fast. The figures under
+Results were measured on an earlier drawing, 110.1 x 91.4 um, before the
+clamp and the tee level were added. `signoff/comparator.toml` signs the
+drawing off (DRC, LVS, extraction and a planted layout fault), and its one
+row, the auto-zero loop's stability, is held open by the tool as
+`signoff/pending` explains.
 
 ## Plots
 
