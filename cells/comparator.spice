@@ -82,7 +82,7 @@ XM4 mirror mirror vss vss sg13_lv_nmos w=0.5u l=10u
 XMclamp_bias clamp_bias vbp_cmp vdd vdd sg13_lv_pmos w=0.3u l=12u
 XMclamp_mirror clamp_bias clamp_bias vss vss sg13_lv_nmos w=0.3u l=2u
 XMclamp_sink clamp_sense clamp_bias vss vss sg13_lv_nmos w=0.15u l=2u
-XMclamp_sense clamp_sense out1 tail vdd sg13_lv_pmos w=6u l=0.3u
+XMclamp_sense clamp_sense out1 tail vdd sg13_lv_pmos w=3u l=0.15u
 XMclamp vss clamp_sense out1 tail sg13_lv_pmos w=4u l=0.3u
 
 * stage-1 output reset
@@ -91,14 +91,15 @@ XMclamp vss clamp_sense out1 tail sg13_lv_pmos w=4u l=0.3u
 XMreset out1 out1_reset_n tail vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * stage 2 and band limit
-* the wide nmos trips below the level to which the clamp holds out1, at every
-* corner; cbl sets t_i by the 0.4 uA slew
-XM8 out2 out1 vss vss sg13_lv_nmos w=0.6u l=6u
+* the short nmos trips below the level to which the clamp holds out1 at every
+* corner, with little gate on out1; cbl sets t_i by the 0.4 uA slew
+XM8 out2 out1 vss vss sg13_lv_nmos w=0.3u l=3u
 XM9 out2 vbp_cmp2 vdd vdd sg13_lv_pmos w=1u l=4u m=2
 XMclear out2 out1_reset vss vss sg13_lv_nmos w=0.3u l=0.13u
-XCbl1 out2 vss cap_cmim w=12.7u l=12.7u
-XCbl2 out2 vss cap_cmim w=12.7u l=12.7u
-XCbl3 out2 vss cap_cmim w=12.7u l=12.7u
+XCbl1 out2 vss cap_cmim w=12u l=12u
+XCbl2 out2 vss cap_cmim w=12u l=12u
+XCbl3 out2 vss cap_cmim w=12u l=12u
+XCbl4 out2 vss cap_cmim w=12u l=12u
 
 * buffer
 * the first inverter draws at most 0.2 uA while out2 slews through it

@@ -39,10 +39,10 @@ TRANSISTORS = [
     ("XMclamp_bias", "pmos", 0.3, 12.0, 1, "clamp_bias", "vbp_cmp", "vdd", "vdd"),
     ("XMclamp_mirror", "nmos", 0.3, 2.0, 1, "clamp_bias", "clamp_bias", "vss", "vss"),
     ("XMclamp_sink", "nmos", 0.15, 2.0, 1, "clamp_sense", "clamp_bias", "vss", "vss"),
-    ("XMclamp_sense", "pmos", 2.0, 0.3, 3, "clamp_sense", "out1", "tail", "vdd"),
+    ("XMclamp_sense", "pmos", 1.0, 0.15, 3, "clamp_sense", "out1", "tail", "vdd"),
     ("XMclamp", "pmos", 2.0, 0.3, 2, "out1", "clamp_sense", "vss", "tail"),
     ("XMreset", "pmos", 0.5, 0.13, 1, "out1", "out1_reset_n", "tail", "vdd"),
-    ("XM8", "nmos", 0.6, 6.0, 1, "out2", "out1", "vss", "vss"),
+    ("XM8", "nmos", 0.3, 3.0, 1, "out2", "out1", "vss", "vss"),
     ("XM9", "pmos", 1.0, 4.0, 2, "out2", "vbp_cmp2", "vdd", "vdd"),
     ("XMclear", "nmos", 0.3, 0.13, 1, "out2", "out1_reset", "vss", "vss"),
     ("XMbuffer_limit", "pmos", 1.0, 4.0, 1, "buffer_source", "vbp_cmp2", "vdd", "vdd"),
@@ -103,9 +103,10 @@ CAPACITORS = [
     ("XCh2", 12.87, 12.87, "hold", "vss"),
     ("XCh3", 12.87, 12.87, "hold", "vss"),
     ("XCh4", 12.87, 12.87, "hold", "vss"),
-    ("XCbl1", 12.7, 12.7, "out2", "vss"),
-    ("XCbl2", 12.7, 12.7, "out2", "vss"),
-    ("XCbl3", 12.7, 12.7, "out2", "vss"),
+    ("XCbl1", 12.0, 12.0, "out2", "vss"),
+    ("XCbl2", 12.0, 12.0, "out2", "vss"),
+    ("XCbl3", 12.0, 12.0, "out2", "vss"),
+    ("XCbl4", 12.0, 12.0, "out2", "vss"),
 ]
 
 # devices drawn in parts of equal fingers, placed as NAME.1, NAME.2 and so on
@@ -166,7 +167,7 @@ ALIGNED = ["pair_lower", "pair_upper"]
 INPUT_COLUMN = ["XCs1", "XCr1", "XCr2", "XCs2"]
 COLUMNS = [
     ("switches", "left", ["XCh1", "XCh2", "XCh3", "XCh4"]),
-    ("clamp_bias", "right", ["XCbl1", "XCbl2", "XCbl3"]),
+    ("clamp_bias", "right", ["XCbl1", "XCbl2", "XCbl3", "XCbl4"]),
 ]
 
 # nets on TopMetal1 bars, near these x; a bar joins its net's top plates and
