@@ -320,7 +320,7 @@ Minimum-area and notch errors on Metal1 to Metal3
 Offset capacitor under the MIM area rule
    Cause: the kit's smallest cap_cmim, 1.14 x 1.14 um, is under the 1.3 um2
    of MIM.f, and its TopMetal1 is narrower than TM1.a allows. Fix: 1.14 x
-   1.15 um, with a 1.64 um TopMetal1 bar over it.
+   1.15 um, with TopMetal1 over its whole metal5 plate.
 
 Wiring capacitance of the first draft
    Cause: every net's vertical spine ran at the right edge of the block,
@@ -328,3 +328,99 @@ Wiring capacitance of the first draft
    margin in the auto-zero loop at slow. Fix: each spine runs at the free
    column nearest its net's devices, and each channel orders its tracks by
    the side from which their terminals come.
+
+Layout errors passed unseen
+   Cause: ``klayout -r`` takes SystemExit as success, so every check in the
+   drawing script that ended it with ``sys.exit`` left the last GDS in place
+   and ``make layout`` passed. Fix: the script raises an exception, which
+   KLayout reports and which fails the make target.
+
+No room for the spines in the strip
+   Cause: every terminal facing down stacked up to metal4, so the pair rows
+   and the boost rows, whose drains and sources face each other, blocked
+   almost every column, and the switch drivers' spines had to cross the pair.
+   Fix: in each channel the side with fewer terminals stacks up to metal4,
+   the boost, tail, mirror and stage-2 rows all face the same way, both
+   switch groups share one row above the pair, and the spine with the
+   fewest free columns is placed next.
+
+Notches between the hold units' top plates
+   Cause: units 0.6 um apart leave 0.87 um between their TopMetal1 plates,
+   under TM1.b. Fix: one TopMetal1 piece over the whole hold column.
+
+Metal3 area and endcap errors in the strip
+   Cause: a track whose terminals share one column was a single 0.29 um pad,
+   and the lanes under the input column ended at their last via.
+   Fix: tracks are at least 0.5 um long, and lanes reach 0.75 um past their
+   last plate's middle.
+
+PMOS body open beside the offset capacitor
+   Cause: with XCoffset in the switch row, the capacitor split the row's
+   nwell, and two PMOS lost their tie. Fix: XCoffset moved beside the hold
+   column, so the row's nwell is one run again.
+
+Hold coupled to az_n_late by 0.57 fF
+   Cause: the hold bar ran over XCoffset's az_n_late plate, and Magic counts
+   66 aF/um for an edge of TopMetal1 over metal5 against 43 aF/um2 for the
+   overlap. After that was mended, the az_n_late spine beside the hold column
+   still ran 54 um within the 8 um fringe halo of the hold plate (0.31 fF,
+   ``signoff extract``). Fix: TopMetal1 exactly as large as XCoffset's metal5
+   plate and joined from the side, the hold column's vss plate reaching over
+   the spine with a 0.3 um window around the capacitor, and the switch
+   drivers' nets off the hold bar's side. The coupling is now 0.19 fF, of
+   which the plate's own overlap is 0.18 fF.
+
+Out1 coupled to az_n by 10.6 fF
+   Cause: the two spines ran side by side at the minimum pitch over most of
+   the strip (``signoff extract``). Fix: the spines of the noisy nets keep
+   2.5 um from those of out1 and mirror, which brought out1 from 37.3 to
+   30.3 fF.
+
+Pair dummies kept by LVS
+   Cause: with their drain and source on the tail but their gates on vdd,
+   the dummies in the tail well were compared as one more PMOS (``signoff
+   extract``). Fix: every terminal of a dummy is on the tail, which LVS
+   drops as shorted.
+
+No room for the switch drivers' spines
+   Cause: with the tee level and the clamp bias rows between the logic and
+   the switches, the az_p spine ran past 27 rows and found no free column.
+   Fix: the tee level closes the strip at its top end, above every row that
+   the drivers reach.
+
+Generated buried layer too narrow in a tail row
+   Cause: XMclamp_sense drawn as two 3 um fingers made its row's nwell
+   3.62 um tall. The kit's deck derives an nBuLay from NWell shrunk by 1.5 um
+   and grown by 0.5 um, and that piece met the ntap's own nBuLay at a 0.58 um
+   neck (NBL.a). Fix: three 2 um fingers, so that no row's nwell reaches
+   3 um.
+
+TopMetal1 notches in the Cbl column
+   Cause: the 12.7 um cmim draws its TopMetal1 0.65 um inside the metal5
+   plate, where the 12.87 um one leaves 0.735 um, so the one-piece top plate
+   left a 0.085 um notch (TM1.b). Fix: the script reads the inset from the
+   PCell.
+
+Out2 bar too near the hold plate
+   Cause: a channel holding a bar's track started right at the top of the
+   hold column, 0.9 um from its TopMetal1 (TM1.b), and the end of the out2
+   bar then faced the hold plate with 0.10 fF. Fix: such a channel starts
+   0.85 um above a column, and the Cbl column stands at the right with the
+   out2 bar near the right edge, which leaves 0.02 fF.
+
+Merged Via3 over a stub
+   Cause: once a spine could cross a stub of its own net, a spine 0.07 um
+   beside the stub put two via3 squares into one non-square via (V3.a). Fix:
+   such a spine runs exactly over the stub.
+
+Phase margin of 57.0 deg at slow
+   Cause: the new schematic keeps 64.6 deg at slow and loses about a quarter
+   of a degree for each femtofarad on out1. The first drawing ran the
+   clamp_sense spine 1.2 um from out1 (3.3 fF), and once that was moved
+   out1 still carried 35.7 fF (``signoff extract``), with XM8 above the tail
+   and logic rows and the out1 spine under the hold column's metal5. Fix:
+   clamp_sense among the noisy nets, XM8, XMreset and the clamp devices
+   directly above the mirror rows, the out1 spine beside the hold column over
+   a drain stub of the pair, and the out1 and sum_tee tracks with an empty
+   level on either side. out1 carries 20.5 fF and the loop keeps 60.9 deg
+   (``signoff sim`` az_loop at slow).

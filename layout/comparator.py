@@ -1,5 +1,4 @@
 import os
-import sys
 
 import klayout.db as db
 
@@ -7,34 +6,55 @@ OUTPUT = os.environ.get("LAYOUT_OUT", "build/layout/comparator.gds")
 
 PORTS = ["vdd", "vss", "pix", "ramp", "az", "ramp_rst", "vbp_cmp", "vbp_cmp2", "cmp"]
 
-# input pair units, A for M1 and B for M2, common-centroid over two rows
-PAIR_UNIT_W = 1.0
-PAIR_UNIT_L = 1.0
-PAIR_UPPER = "ABBA"
-PAIR_LOWER = "BAAB"
+# the strip tiles at its width, so every port but the two edge ports runs on
+# a line across the whole strip, where the neighbours join it
+STRIP_WIDTH = 20.0
+BOTTOM_PORT = "pix"
+TOP_PORT = "cmp"
 
-# transistors: name, model, finger width, length, fingers, drain, gate, source
-# several fingers are drawn as one device with that many gates, which the
-# schematic lists with m
+# input pair units, A for M1 on sum and B for M2 on hold; each pattern fills
+# the row of that name, between two dummies. The pair and its dummies sit in
+# an nwell on the tail, and every terminal of a dummy is on the tail, so that
+# LVS drops it.
+PAIR_UNIT_W = 1.25
+PAIR_UNIT_L = 1.0
+PAIR_BODY = "tail"
+PAIR_ROWS = {"pair_lower": "BAAB", "pair_upper": "ABBA"}
+DUMMY_NETS = ("tail", "tail", "tail")
+
+# transistors: name, model, finger width, length, fingers, drain, gate, source,
+# body. The fingers of a device are drawn as one PCell with that many gates;
+# their total width is the schematic's w times m. XMclamp names out1 as its
+# drain, which puts it on the middle stripe.
 TRANSISTORS = [
-    ("XMtail", "pmos", 1.0, 4.0, 6, "tail", "vbp_cmp", "vdd"),
-    ("XMboost", "pmos", 1.0, 4.0, 12, "boost", "vbp_cmp", "vdd"),
-    ("XMboost_sw", "pmos", 1.0, 0.13, 1, "tail", "az_n", "boost"),
-    ("XM3b", "nmos", 0.5, 10.0, 2, "out1", "mirror", "boost3"),
-    ("XM4b", "nmos", 0.5, 10.0, 2, "mirror", "mirror", "boost4"),
-    ("XM3b_sw", "nmos", 0.5, 0.13, 1, "boost3", "az_p", "vss"),
-    ("XM4b_sw", "nmos", 0.5, 0.13, 1, "boost4", "az_p", "vss"),
-    ("XM3", "nmos", 0.5, 10.0, 1, "out1", "mirror", "vss"),
-    ("XM4", "nmos", 0.5, 10.0, 1, "mirror", "mirror", "vss"),
-    ("XMreset", "pmos", 0.5, 0.13, 1, "out1", "out1_reset_n", "tail"),
-    ("XM8", "nmos", 0.3, 6.0, 1, "out2", "out1", "vss"),
-    ("XM9", "pmos", 1.0, 4.0, 2, "out2", "vbp_cmp2", "vdd"),
-    ("XMclear", "nmos", 0.3, 0.13, 1, "out2", "out1_reset", "vss"),
-    ("XMbuffer_limit", "pmos", 1.0, 4.0, 1, "buffer_source", "vbp_cmp2", "vdd"),
-    ("XMbuffer_p", "pmos", 0.5, 0.13, 1, "out2_n", "out2", "buffer_source"),
-    ("XMbuffer_n", "nmos", 0.3, 4.0, 1, "out2_n", "out2", "vss"),
-    ("XSsum3", "nmos", 0.15, 0.13, 1, "sum_tee", "az_n_late", "mirror"),
-    ("XShold3", "nmos", 0.15, 0.13, 1, "hold_tee", "az_n_late", "mirror"),
+    ("XMtail", "pmos", 1.0, 4.0, 8, "tail", "vbp_cmp", "vdd", "vdd"),
+    ("XMboost", "pmos", 1.0, 4.0, 12, "boost", "vbp_cmp", "vdd", "vdd"),
+    ("XMboost_sw", "pmos", 1.0, 0.13, 1, "tail", "az_n", "boost", "vdd"),
+    ("XM3b", "nmos", 0.5, 10.0, 2, "out1", "mirror", "boost3", "vss"),
+    ("XM4b", "nmos", 0.5, 10.0, 2, "mirror", "mirror", "boost4", "vss"),
+    ("XM3b_sw", "nmos", 0.5, 0.13, 1, "boost3", "az_p", "vss", "vss"),
+    ("XM4b_sw", "nmos", 0.5, 0.13, 1, "boost4", "az_p", "vss", "vss"),
+    ("XM3", "nmos", 0.5, 10.0, 1, "out1", "mirror", "vss", "vss"),
+    ("XM4", "nmos", 0.5, 10.0, 1, "mirror", "mirror", "vss", "vss"),
+    ("XMclamp_bias", "pmos", 0.3, 12.0, 1, "clamp_bias", "vbp_cmp", "vdd", "vdd"),
+    ("XMclamp_mirror", "nmos", 0.3, 2.0, 1, "clamp_bias", "clamp_bias", "vss", "vss"),
+    ("XMclamp_sink", "nmos", 0.15, 2.0, 1, "clamp_sense", "clamp_bias", "vss", "vss"),
+    ("XMclamp_sense", "pmos", 1.0, 0.15, 3, "clamp_sense", "out1", "tail", "vdd"),
+    ("XMclamp", "pmos", 2.0, 0.3, 2, "out1", "clamp_sense", "vss", "tail"),
+    ("XMreset", "pmos", 0.5, 0.13, 1, "out1", "out1_reset_n", "tail", "vdd"),
+    ("XM8", "nmos", 0.3, 3.0, 1, "out2", "out1", "vss", "vss"),
+    ("XM9", "pmos", 1.0, 4.0, 2, "out2", "vbp_cmp2", "vdd", "vdd"),
+    ("XMclear", "nmos", 0.3, 0.13, 1, "out2", "out1_reset", "vss", "vss"),
+    ("XMbuffer_limit", "pmos", 1.0, 4.0, 1, "buffer_source", "vbp_cmp2", "vdd", "vdd"),
+    ("XMbuffer_p", "pmos", 0.5, 0.13, 1, "out2_n", "out2", "buffer_source", "vdd"),
+    ("XMbuffer_n", "nmos", 0.3, 4.0, 1, "out2_n", "out2", "vss", "vss"),
+    ("XSsum3", "nmos", 0.15, 0.13, 1, "sum_tee", "az_n_late", "tee_level", "vss"),
+    ("XShold3", "nmos", 0.15, 0.13, 1, "hold_tee", "az_n_late", "tee_level", "vss"),
+    ("XMtee_source", "pmos", 0.3, 12.0, 1, "tee_level", "vbp_cmp", "vdd", "vdd"),
+    ("XMtee_level1", "nmos", 0.15, 15.0, 1, "tee_level", "tee_level", "tee_step1", "vss"),
+    ("XMtee_level2", "nmos", 0.15, 15.0, 1, "tee_step1", "tee_level", "tee_step2", "vss"),
+    ("XMtee_level3", "nmos", 0.15, 15.0, 1, "tee_step2", "tee_level", "tee_step3", "vss"),
+    ("XMtee_level4", "nmos", 0.15, 15.0, 1, "tee_step3", "tee_level", "vss", "vss"),
 ]
 
 # subcircuit instances: name, kind, nets in the subcircuit's pin order
@@ -58,18 +78,18 @@ GATE_PINS = {
 }
 GATE_KINDS = {
     "inverter": [
-        ("XMp", "pmos", 0.6, 0.13, 1, "out", "in", "vdd"),
-        ("XMn", "nmos", 0.3, 0.13, 1, "out", "in", "vss"),
+        ("XMp", "pmos", 0.6, 0.13, 1, "out", "in", "vdd", "vdd"),
+        ("XMn", "nmos", 0.3, 0.13, 1, "out", "in", "vss", "vss"),
     ],
     "nand": [
-        ("XMpa", "pmos", 0.6, 0.13, 1, "out", "a", "vdd"),
-        ("XMpb", "pmos", 0.6, 0.13, 1, "out", "b", "vdd"),
-        ("XMna", "nmos", 0.6, 0.13, 1, "out", "a", "stack"),
-        ("XMnb", "nmos", 0.6, 0.13, 1, "stack", "b", "vss"),
+        ("XMpa", "pmos", 0.6, 0.13, 1, "out", "a", "vdd", "vdd"),
+        ("XMpb", "pmos", 0.6, 0.13, 1, "out", "b", "vdd", "vdd"),
+        ("XMna", "nmos", 0.6, 0.13, 1, "out", "a", "stack", "vss"),
+        ("XMnb", "nmos", 0.6, 0.13, 1, "stack", "b", "vss", "vss"),
     ],
     "switch": [
-        ("XMn", "nmos", 0.3, 0.13, 1, "a", "on", "b"),
-        ("XMp", "pmos", 0.3, 0.13, 1, "a", "on_n", "b"),
+        ("XMn", "nmos", 0.3, 0.13, 1, "a", "on", "b", "vss"),
+        ("XMp", "pmos", 0.3, 0.13, 1, "a", "on_n", "b", "vdd"),
     ],
 }
 
@@ -79,52 +99,130 @@ CAPACITORS = [
     ("XCs2", 12.87, 12.87, "sum", "pix"),
     ("XCr1", 12.87, 12.87, "sum", "ramp"),
     ("XCr2", 12.87, 12.87, "sum", "ramp"),
-    ("XCh1", 18.2, 18.2, "hold", "vss"),
-    ("XCh2", 18.2, 18.2, "hold", "vss"),
-    ("XCoffset", 1.14, 1.15, "hold", "az_n_late"),
-    ("XCbl", 17.0, 17.0, "out2", "vss"),
+    ("XCh1", 12.87, 12.87, "hold", "vss"),
+    ("XCh2", 12.87, 12.87, "hold", "vss"),
+    ("XCh3", 12.87, 12.87, "hold", "vss"),
+    ("XCh4", 12.87, 12.87, "hold", "vss"),
+    ("XCbl1", 12.0, 12.0, "out2", "vss"),
+    ("XCbl2", 12.0, 12.0, "out2", "vss"),
+    ("XCbl3", 12.0, 12.0, "out2", "vss"),
+    ("XCbl4", 12.0, 12.0, "out2", "vss"),
 ]
 
 # devices drawn in parts of equal fingers, placed as NAME.1, NAME.2 and so on
-PARTS = {"XMboost": 2}
+PARTS = {"XMtail": 4, "XMboost": 4, "XM3b": 2, "XM4b": 2}
 
-# rows from the top; "up" turns a row so that its gates or plates face up.
-# ntap, ptap and dummy are fillers, and pair_upper and pair_lower expand to
-# the pair's units between two dummies
+# taps: kind and net
+TAPS = {"ntap": ("ntap", "vdd"), "ptap": ("ptap", "vss"), "tail_tap": ("ntap", "tail")}
+
+# rows from the bottom; "up" turns a row so that its gates face up. Taps,
+# "pair" and "dummy" are fillers
 ROWS = [
-    ("input_caps", "down", ["XCh1", "XCs1", "XCr1", "XCr2", "XCs2", "XCh2"]),
-    ("pair_upper", "up", ["ntap", "XMtail", "ntap", "pair_upper", "ntap"]),
-    ("pair_lower", "down", ["ntap", "XMboost.1", "ntap", "pair_lower", "ntap", "XMboost.2",
-                            "ntap"]),
-    ("switches", "down", ["ntap", "XSsum1.XMp", "XSsum2.XMp", "XShold1.XMp", "XShold2.XMp",
-                          "ntap", "ptap", "XSsum1.XMn", "XSsum2.XMn", "XSsum3", "XShold1.XMn",
-                          "XShold2.XMn", "XShold3", "ptap"]),
-    ("pmos_misc", "down", ["ntap", "XMboost_sw", "XMreset", "XM9", "ntap", "XMbuffer_limit",
-                           "XMbuffer_p", "XIbuffer.XMp", "ntap", "XIaz1.XMp", "XIaz2.XMp",
-                           "XIaz3.XMp", "XNreset.XMpa", "XNreset.XMpb", "XIreset.XMp", "ntap"]),
-    ("nmos_misc", "up", ["ptap", "XM8", "XMclear", "XMbuffer_n", "XIbuffer.XMn", "ptap",
-                         "XIaz1.XMn", "XIaz2.XMn", "XIaz3.XMn", "XNreset.XMna", "XNreset.XMnb",
-                         "XIreset.XMn", "ptap"]),
-    ("mirror", "down", ["ptap", "XM3b", "ptap", "XM3", "XM4", "ptap", "XM4b", "ptap",
-                        "XM3b_sw", "XM4b_sw", "ptap"]),
-    ("load_caps", "up", ["XCoffset", "XCbl"]),
+    ("pair_lower", "down", ["tail_tap", "pair"]),
+    ("pair_upper", "up", ["tail_tap", "pair"]),
+    ("switches", "up", ["ntap", "XShold1.XMp", "XShold2.XMp", "XSsum1.XMp", "XSsum2.XMp",
+                        "XShold1.XMn", "XShold2.XMn", "XSsum1.XMn", "XSsum2.XMn", "XSsum3",
+                        "XShold3", "ptap"]),
+    ("mirror", "down", ["ptap", "XM4"]),
+    ("mirror_out", "down", ["ptap", "XM3"]),
+    ("boost_mirror_1", "down", ["ptap", "XM4b.1", "XM4b_sw"]),
+    ("boost_mirror_out_1", "down", ["ptap", "XM3b.1", "XM3b_sw", "tail_tap", "XMclamp"]),
+    ("boost_mirror_2", "down", ["ptap", "XM4b.2"]),
+    ("boost_mirror_out_2", "down", ["ptap", "XM3b.2"]),
+    ("clamp", "down", ["ntap", "XMreset", "XMclamp_sense"]),
+    ("stage2_n", "down", ["XMclamp_mirror", "XMclamp_sink", "XMclear", "XM8", "ptap"]),
+    ("stage2_p", "down", ["ntap", "XM9", "XMbuffer_limit"]),
+    ("tail_1", "down", ["ntap", "XMtail.1", "XMboost_sw"]),
+    ("tail_2", "down", ["ntap", "XMtail.2"]),
+    ("tail_3", "down", ["ntap", "XMtail.3"]),
+    ("tail_4", "down", ["ntap", "XMtail.4"]),
+    ("buffer", "down", ["ntap", "XMbuffer_p", "XIbuffer.XMp", "XMbuffer_n", "XIbuffer.XMn",
+                        "ptap"]),
+    ("clamp_bias", "down", ["ntap", "XMclamp_bias"]),
+    ("logic_p", "up", ["ntap", "XIaz1.XMp", "XIaz2.XMp", "XIaz3.XMp", "XNreset.XMpa",
+                       "XNreset.XMpb", "XIreset.XMp"]),
+    ("logic_n", "down", ["ptap", "XIaz1.XMn", "XIaz2.XMn", "XIaz3.XMn", "XNreset.XMna",
+                         "XNreset.XMnb", "XIreset.XMn"]),
+    ("boost_1", "down", ["ntap", "XMboost.1"]),
+    ("boost_2", "down", ["ntap", "XMboost.2"]),
+    ("boost_3", "down", ["ntap", "XMboost.3"]),
+    ("boost_4", "down", ["ntap", "XMboost.4"]),
+    ("tee_source", "down", ["ntap", "XMtee_source"]),
+    ("tee_1", "down", ["ptap", "XMtee_level1"]),
+    ("tee_2", "up", ["ptap", "XMtee_level2"]),
+    ("tee_3", "down", ["ptap", "XMtee_level3"]),
+    ("tee_4", "up", ["ptap", "XMtee_level4"]),
 ]
+
+# rows against one side, which brings out1 near its spine
+JUSTIFIED = {"clamp": "right"}
 
 # rows that hold the pair are shifted so that its units line up
 ALIGNED = ["pair_lower", "pair_upper"]
 
-# nets that get their spines first, so nearest their devices
-SPINE_FIRST = ["sum", "hold", "out1", "mirror", "tail", "sum_tee", "hold_tee", "out2"]
+# capacitor columns, bottom unit first. The input column stands centred
+# below the rows; the others lie over the rows from the bottom of the named
+# row, at the left, the right or the centre, and their bottom plates shield
+# the rows from the top plates.
+INPUT_COLUMN = ["XCs1", "XCr1", "XCr2", "XCs2"]
+COLUMNS = [
+    ("switches", "left", ["XCh1", "XCh2", "XCh3", "XCh4"]),
+    ("clamp_bias", "right", ["XCbl1", "XCbl2", "XCbl3", "XCbl4"]),
+]
+
+# nets on TopMetal1 bars, near these x; a bar joins its net's top plates and
+# drops to the net's track in every channel
+BARS = {"sum": 13.5, "hold": 2.5, "out2": 17.5}
+
+# nets that keep off the side of the other nets' exposed bars
+NOISY = ["az", "ramp_rst", "az_n", "az_p", "az_n_late", "out1_reset_n", "out1_reset", "out2",
+         "out2_n", "cmp", "clamp_sense"]
+
+# spines that keep SEPARATION from the noisy ones
+SENSITIVE = ["out1", "mirror"]
+
+# supply spines along the sides
+SIDE_SPINES = {"vss": 0.45, "vdd": STRIP_WIDTH - 0.45}
+
+# spines drawn near this x rather than the middle of their terminals
+SPINE_AT = {"out1": 15.7}
+
+# tracks with an empty level on either side
+ISOLATED = ["out1", "sum_tee"]
+
+# of spines as hard to place, these go first
+SPINE_FIRST = ["out1", "mirror", "tail", "boost3", "boost4", "boost"]
 
 # geometry in um
-GAP = 1.0
-CAP_GAP = 3.0
+EDGE = 0.9
+GAP = 0.5
+GAP_SAME = 0.4
+WELL_SPACE = 1.8
+CAP_GAP = 1.0
+MIM_GAP = 0.6
+INPUT_BOTTOM = 2.0
+INPUT_CLEAR = 1.5
+COLUMN_LIFT = 0.2
+COLUMN_CLEAR = 0.85
 CHANNEL_MARGIN = 1.0
+EMPTY_CHANNEL = 1.2
 TRACK_PITCH = 0.6
 TRACK_GAP = 0.5
 SPINE_PITCH = 0.6
-SPINE_CLEAR = 0.55
+SPINE_CLEAR = 0.5
 SPINE_STEP = 0.05
+BAR = 1.64
+BAR_CLEAR = 1.3
+BAR_SPACE = 3.4
+SEPARATION = 2.5
+BAR_TAIL = 1.0
+ISLAND = 0.8
+TOPVIA = 0.42
+LANE = 0.5
+LANE_INSET = 1.5
+LANE_PITCH = 1.5
+LINE = 0.5
+PLATE_PINS = 2
 VIA = 0.19
 PAD = 0.29
 WIRE = PAD
@@ -140,6 +238,15 @@ METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
 VIAS = {"metal1": "via1", "metal2": "via2", "metal3": "via3", "metal4": "via4"}
 
 
+class LayoutError(Exception):
+    pass
+
+
+def fail(message):
+    # klayout -r takes SystemExit for success, so errors are raised
+    raise LayoutError(message)
+
+
 def um(value):
     return int(round(value * 1000))
 
@@ -148,16 +255,21 @@ def fmt(value):
     return f"{value:g}u"
 
 
-class Element:
-    """One piece of a row, drawn in its own cell with its gates or plates
-    facing down. Terminals are (net, x, y, metal) in the cell."""
+def snap(value):
+    return round(value / 0.005) * 0.005
 
-    def __init__(self, cell, kind, upper, lower, spacing=GAP):
+
+class Element:
+    """One piece of a row, drawn in its own cell with its gates facing down.
+    Terminals are (net, x, y, metal) in the cell; well is the net of its
+    nwell, or None."""
+
+    def __init__(self, cell, kind, upper, lower, well):
         self.cell = cell
         self.kind = kind
         self.upper = upper
         self.lower = lower
-        self.spacing = spacing
+        self.well = well
 
 
 class Drawing:
@@ -187,13 +299,19 @@ class Drawing:
         for index in range(low, high):
             self.via(cell, METALS[index], x, y, PAD_LONG)
 
+    def label(self, layer, net, x0, y0, x1, y1):
+        pin = self.layout.layer(LAYERS[layer][0], 2)
+        self.top.shapes(pin).insert(db.Box(um(x0), um(y0), um(x1), um(y1)))
+        centre = db.Vector(um((x0 + x1) / 2), um((y0 + y1) / 2))
+        self.top.shapes(pin).insert(db.Text(net, db.Trans(centre)))
+
     def pcell(self, name, params):
         variant = self.layout.create_cell(name, "SG13_dev", params)
         if variant is None:
-            sys.exit(f"no PCell {name} in SG13_dev (is KLAYOUT_PATH set?)")
+            fail(f"no PCell {name} in SG13_dev (is KLAYOUT_PATH set?)")
         return variant
 
-    def transistor(self, name, model, finger_w, length, fingers, drain, gate, source):
+    def transistor(self, name, model, finger_w, length, fingers, drain, gate, source, body):
         cell = self.layout.create_cell(name.replace(".", "_"))
         params = {"model": f"sg13_lv_{model}", "w": fmt(round(finger_w * fingers, 3)),
                   "ws": fmt(finger_w), "l": fmt(length), "ng": str(fingers)}
@@ -208,7 +326,7 @@ class Drawing:
         poly_bottom = device.dbbox_per_layer(self.layer["gatpoly"]).bottom
         stripe_top = device.dbbox_per_layer(self.layer["metal1"]).top
         if len(stripes) != fingers + 1 or len(fingers_x) != fingers:
-            sys.exit(f"{name}: unexpected PCell geometry")
+            fail(f"{name}: unexpected PCell geometry")
 
         # sources on the even stripes, drains on the odd
         upper = []
@@ -233,44 +351,41 @@ class Drawing:
         self.via(cell, "metal1", middle, -0.48)
         if model == "pmos":
             self.rect(cell, "psd", strap_left - 0.1, -0.76, strap_right + 0.1, 0)
-        return Element(cell, model, upper, [(gate, middle, -0.48, "metal2")])
+        return Element(cell, model, upper, [(gate, middle, -0.48, "metal2")],
+                       body if model == "pmos" else None)
 
-    def tap(self, name, kind):
+    def tap(self, name, kind, net):
         cell = self.layout.create_cell(name)
         device = self.pcell(kind + "1", {"w": "1u", "l": "0.78u"})
         cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
         self.via(cell, "metal1", 0.5, 0.39)
-        net = "vdd" if kind == "ntap" else "vss"
-        return Element(cell, kind, [(net, 0.5, 0.39, "metal2")], [])
+        return Element(cell, kind, [(net, 0.5, 0.39, "metal2")], [],
+                       net if kind == "ntap" else None)
 
-    def capacitor(self, name, width, length, top_net, bottom_net):
-        cell = self.layout.create_cell(name)
+    def capacitor(self, width, length, x, y):
+        """One capacitor with the lower left corner of its metal5 plate at
+        (x, y); gives the plate."""
         device = self.pcell("cmim", {"model": "cap_cmim", "w": fmt(width), "l": fmt(length)})
-        side = min(width, length)
-        cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+        self.top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(x + 0.6, y + 0.6))))
+        return db.DBox(x, y, x + width + 1.2, y + length + 1.2)
 
-        # bottom plate: a metal5 tab below the plate, down to metal4
-        bottom_x = 0.8
-        self.rect(cell, "metal5", bottom_x - 0.6, -2.4, bottom_x + 0.6, -0.6)
-        self.rect(cell, "metal4", bottom_x - 0.6, -2.4, bottom_x + 0.6, -1.5)
-        for x in (bottom_x - 0.25, bottom_x + 0.25):
-            self.square(cell, "via4", x, -1.95, VIA / 2)
+    def top_inset(self, width, length):
+        # the PCell sets its TopMetal1 on a grid of its own, so the inset
+        # from the metal5 plate's edge depends on the size
+        device = self.pcell("cmim", {"model": "cap_cmim", "w": fmt(width), "l": fmt(length)})
+        return round(device.dbbox_per_layer(self.layer["topmetal1"]).left + 0.6, 3)
 
-        # top plate: a topmetal1 strap past the bottom plate to a metal5 island
-        top_x = max(side - 0.82, bottom_x + 3.0)
-        plate = device.dbbox_per_layer(self.layer["topmetal1"])
-        reach = min(plate.top, 2.0)
-        self.rect(cell, "topmetal1", top_x - 0.82, -3.6, top_x + 0.82, reach)
-        if top_x - 0.82 > plate.right:
-            self.rect(cell, "topmetal1", plate.left, reach - 1.64, top_x + 0.82, reach)
-        self.square(cell, "topvia1", top_x, -2.9, 0.21)
-        self.rect(cell, "metal5", top_x - 0.5, -3.4, top_x + 0.5, -2.4)
-        self.rect(cell, "metal4", top_x - 0.5, -3.4, top_x + 0.5, -2.4)
-        for x in (top_x - 0.25, top_x + 0.25):
-            self.square(cell, "via4", x, -2.9, VIA / 2)
+    def plate_drop(self, x, y):
+        # metal5 plate down to a metal3 track
+        self.square(self.top, "via3", x, y, VIA / 2)
+        self.square(self.top, "via4", x, y, VIA / 2)
+        self.rect(self.top, "metal4", x - PAD / 2, y - PAD_LONG / 2, x + PAD / 2, y + PAD_LONG / 2)
 
-        lower = [(top_net, top_x, -2.9, "metal4"), (bottom_net, bottom_x, -1.95, "metal4")]
-        return Element(cell, "cap", [], lower, CAP_GAP)
+    def descent(self, x, y):
+        # TopMetal1 bar down to a metal3 track through a metal5 island
+        self.plate_drop(x, y)
+        self.square(self.top, "metal5", x, y, ISLAND / 2)
+        self.square(self.top, "topvia1", x, y, TOPVIA / 2)
 
 
 def device_table():
@@ -280,62 +395,67 @@ def device_table():
     for name, kind, nets in GATES:
         pins = dict(zip(GATE_PINS[kind], nets), vdd="vdd", vss="vss")
         for sub, model, finger_w, length, fingers, *terminals in GATE_KINDS[kind]:
-            drain, gate, source = (pins.get(pin, f"{name}_{pin}") for pin in terminals)
-            devices[f"{name}.{sub}"] = (model, finger_w, length, fingers, drain, gate, source)
+            nets = [pins.get(pin, f"{name}_{pin}") for pin in terminals]
+            devices[f"{name}.{sub}"] = (model, finger_w, length, fingers, *nets)
     return devices
 
 
 def pair_rows(devices):
     counts = {"A": 0, "B": 0}
-    rows = []
-    for pattern in (PAIR_UPPER, PAIR_LOWER):
+    rows = {}
+    for row_name, pattern in PAIR_ROWS.items():
         names = []
         for letter in pattern:
             counts[letter] += 1
             name = ("XM1" if letter == "A" else "XM2") + "abcdefghijklmnop"[counts[letter] - 1]
             drain, gate = ("out1", "sum") if letter == "A" else ("mirror", "hold")
-            devices[name] = ("pmos", PAIR_UNIT_W, PAIR_UNIT_L, 1, drain, gate, "tail")
+            devices[name] = ("pmos", PAIR_UNIT_W, PAIR_UNIT_L, 1, drain, gate, "tail", PAIR_BODY)
             names.append(name)
-        rows.append(["dummy"] + names + ["dummy"])
+        rows[row_name] = ["dummy"] + names + ["dummy"]
     if counts["A"] != counts["B"]:
-        sys.exit("the pair patterns must hold as many A as B")
-    return {"pair_upper": rows[0], "pair_lower": rows[1]}
+        fail("the pair patterns must hold as many A as B")
+    return rows
 
 
-def draw_elements(drawing):
+def draw_elements(drawing, capacitors):
     devices = device_table()
-    groups = pair_rows(devices)
-    capacitors = {name: columns for name, *columns in CAPACITORS}
-    fillers = {"ntap": 0, "ptap": 0, "dummy": 0}
-    placed = set()
+    pairs = pair_rows(devices)
+    fillers = dict.fromkeys(list(TAPS) + ["dummy"], 0)
+    stacked = INPUT_COLUMN + [name for _, _, names in COLUMNS for name in names]
+    placed = set(stacked)
+    if len(placed) < len(stacked):
+        fail("a capacitor stands in two columns")
     rows = []
     for row_name, facing, tokens in ROWS:
         elements = []
-        for token in [name for token in tokens for name in groups.get(token, [token])]:
+        if "pair" in tokens and row_name not in pairs:
+            fail(f"row {row_name} holds the pair but has no pattern in PAIR_ROWS")
+        expanded = [name for token in tokens
+                    for name in (pairs[row_name] if token == "pair" else [token])]
+        for token in expanded:
             if token in fillers:
                 fillers[token] += 1
                 label = f"{token}_{fillers[token]}"
                 if token == "dummy":
                     elements.append(drawing.transistor(label, "pmos", PAIR_UNIT_W, PAIR_UNIT_L,
-                                                       1, "vdd", "vdd", "vdd"))
+                                                       1, *DUMMY_NETS, PAIR_BODY))
                     elements[-1].kind = "dummy"
                 else:
-                    elements.append(drawing.tap(label, token))
+                    elements.append(drawing.tap(label, *TAPS[token]))
                 continue
             if token in placed:
-                sys.exit(f"{token} is placed twice")
+                fail(f"{token} is placed twice")
             placed.add(token)
-            if token in capacitors:
-                elements.append(drawing.capacitor(token, *capacitors[token]))
-                continue
             base, _, part = token.rpartition(".")
             if part.isdigit() and base in PARTS:
                 model, finger_w, length, fingers, *nets = devices[base]
+                if fingers % PARTS[base]:
+                    fail(f"{base} has {fingers} fingers, which {PARTS[base]} parts cannot share")
                 fingers //= PARTS[base]
             elif token in devices:
                 model, finger_w, length, fingers, *nets = devices[token]
             else:
-                sys.exit(f"{token} is not in the device table")
+                fail(f"{token} is not in the device table")
             elements.append(drawing.transistor(token, model, finger_w, length, fingers, *nets))
         rows.append((row_name, facing, elements))
 
@@ -343,8 +463,82 @@ def draw_elements(drawing):
     for name in devices:
         expected |= {f"{name}.{part + 1}" for part in range(PARTS[name])} if name in PARTS else {name}
     if placed != expected:
-        sys.exit(f"not placed: {sorted(expected - placed)}, unknown: {sorted(placed - expected)}")
+        fail(f"not placed: {sorted(expected - placed)}, unknown: {sorted(placed - expected)}")
     return rows
+
+
+def gap(left, right):
+    if left.well and right.well and left.well != right.well:
+        return WELL_SPACE
+    return GAP_SAME if bool(left.well) == bool(right.well) else GAP
+
+
+def arrange_rows(rows):
+    """Elements placed side by side, each row centred in the strip or
+    against the side that JUSTIFIED names."""
+    arranged = []
+    for row_name, facing, elements in rows:
+        x = 0.0
+        items = []
+        for index, element in enumerate(elements):
+            bbox = element.cell.dbbox()
+            if index:
+                x += gap(elements[index - 1], element)
+            items.append([element, x - bbox.left])
+            x += bbox.width()
+        if x > STRIP_WIDTH - 2 * EDGE:
+            fail(f"row {row_name} is {x:.2f} um wide, over the {STRIP_WIDTH - 2 * EDGE:.2f} "
+                 "um between the edges")
+        shift = {"left": EDGE, "right": STRIP_WIDTH - EDGE - x}.get(JUSTIFIED.get(row_name),
+                                                                   snap((STRIP_WIDTH - x) / 2))
+        for item in items:
+            item[1] = round(item[1] + shift, 3)
+        arranged.append((row_name, facing == "up", items))
+    anchors = {}
+    for row_name, _, items in arranged:
+        if row_name in ALIGNED:
+            anchors[row_name] = next(x for element, x in items if element.kind == "dummy")
+    for row_name, _, items in arranged:
+        if row_name in ALIGNED:
+            for item in items:
+                item[1] += anchors[ALIGNED[0]] - anchors[row_name]
+            left = min(x + element.cell.dbbox().left for element, x in items)
+            right = max(x + element.cell.dbbox().right for element, x in items)
+            if left < EDGE or right > STRIP_WIDTH - EDGE:
+                fail(f"row {row_name} leaves the strip when aligned")
+    return arranged
+
+
+def row_sides(arranged, nwell):
+    """Terminals of each row by side, in row coordinates (y from the row's
+    origin), with the row's top and bottom and its nwells as (net, box)."""
+    sides = []
+    for _, mirror, items in arranged:
+        upper, lower = [], []
+        tops, bottoms = [], []
+        wells = []
+        last_well = None
+        for element, x in items:
+            trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x, 0))
+            box = trans * element.cell.dbbox()
+            tops.append(box.top)
+            bottoms.append(box.bottom)
+            for terminals, faces_up in ((element.upper, not mirror), (element.lower, mirror)):
+                for net, tx, ty, metal in terminals:
+                    point = trans * db.DPoint(tx, ty)
+                    (upper if faces_up else lower).append((net, point.x, point.y, metal))
+
+            # one nwell over each run of elements on the same well net
+            if element.well:
+                box = trans * element.cell.dbbox_per_layer(nwell)
+                if last_well == element.well:
+                    wells[-1][1] += box
+                else:
+                    wells.append([element.well, box])
+            last_well = element.well
+        sides.append({"upper": upper, "lower": lower, "top": max(tops), "bottom": min(bottoms),
+                      "wells": wells})
+    return sides
 
 
 def pack(intervals, rank):
@@ -365,193 +559,455 @@ def pack(intervals, rank):
     return levels
 
 
-def place_spines(arranged, sides, presence, spined):
-    """A metal4 spine for each net with tracks in several channels, at the
-    free column nearest the middle of its terminals. Bands alternate rows and
-    channels from the top; metal4 is found at the terminals that face down,
-    which stack up to it, and over the capacitors."""
-    bands = []
-    for index, ((_, _, items, _), (upper, lower, _, _)) in enumerate(zip(arranged, sides)):
-        blocked = [(x - SPINE_CLEAR, x + SPINE_CLEAR) for _, x, _, _ in lower]
-        blocked += [(x - SPINE_CLEAR, x + SPINE_CLEAR) for _, x, _, metal in upper if metal == "metal4"]
-        for element, x in items:
-            if element.kind == "cap":
-                bbox = element.cell.dbbox()
-                blocked.append((x + bbox.left - SPINE_CLEAR, x + bbox.right + SPINE_CLEAR))
-        bands.append(blocked)
-        if index < len(sides) - 1:
-            bands.append([(x - SPINE_CLEAR, x + SPINE_CLEAR) for _, x, _, _ in lower])
-    terminals = {}
-    for upper, lower, _, _ in sides:
-        for net, x, _, _ in upper + lower:
-            terminals.setdefault(net, []).append(x)
-    spine_x = {}
-    for net in spined:
-        first, last = 2 * min(presence[net]) + 1, 2 * max(presence[net]) + 1
-        xs = sorted(terminals[net])
-        centre = round(xs[len(xs) // 2] / SPINE_STEP) * SPINE_STEP
-        for step in range(100000):
-            x = centre + (step + 1) // 2 * SPINE_STEP * (1 if step % 2 else -1)
-            if all(not start < x < end for band in bands[first:last + 1] for start, end in band):
-                break
-        spine_x[net] = round(x, 3)
-        for band in bands[first:last + 1]:
-            band.append((x - SPINE_PITCH + 0.01, x + SPINE_PITCH - 0.01))
-    return spine_x
+def blocked_at(x, bands, net=None):
+    """Whether a band blocks x. A stub of the spine's own net lets it run
+    straight over the stub, so that their vias coincide."""
+    return any(start < x < end and (owner != [net] or abs(x - (start + end) / 2) > 0.001)
+               for band in bands for start, end, *owner in band)
+
+
+def free_x(preferred, bands, low, high, net=None):
+    """The x nearest the preferred one that no band blocks, on the spine
+    grid or over a stub of the net."""
+    centre = round(preferred / SPINE_STEP) * SPINE_STEP
+    steps = round(2 * STRIP_WIDTH / SPINE_STEP)
+    candidates = [round(centre + (step + 1) // 2 * SPINE_STEP * (1 if step % 2 else -1), 3)
+                  for step in range(steps)]
+    candidates += [round((start + end) / 2, 3) for band in bands for start, end, *owner in band
+                   if owner == [net]]
+    for x in sorted(candidates, key=lambda x: abs(x - preferred)):
+        if low <= x <= high and not blocked_at(x, bands, net):
+            return x
+    return None
+
+
+def column_left(side, width):
+    """The left edge of a column's metal5 plates."""
+    plate = width + 1.2
+    return {"left": EDGE, "right": STRIP_WIDTH - EDGE - plate,
+            "centre": snap((STRIP_WIDTH - plate) / 2)}[side]
+
+
+def column_nets(names, capacitors):
+    tops = {capacitors[name][2] for name in names}
+    if len(tops) != 1 or next(iter(tops)) not in BARS:
+        fail(f"the units {', '.join(names)} must share one top plate net with a bar")
+    return next(iter(tops))
+
+
+class Strip:
+    """The rows, channels, spines, bars and columns of the drawing. Channel
+    i lies below row i and the last one above the last row; in the bands
+    that spines cross, channel i is band 2i and row i is band 2i + 1."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.capacitors = {name: tuple(columns) for name, *columns in CAPACITORS}
+        self.arranged = arrange_rows(draw_elements(drawing, self.capacitors))
+        self.sides = row_sides(self.arranged, drawing.layer["nwell"])
+        self.row_index = {row_name: index for index, (row_name, _, _) in enumerate(self.arranged)}
+        self.count = len(self.arranged)
+        self.input_net = column_nets(INPUT_COLUMN, self.capacitors)
+
+        sides = self.sides
+        self.channels = [([], sides[0]["lower"])]
+        for index in range(1, self.count):
+            self.channels.append((sides[index - 1]["upper"], sides[index]["lower"]))
+        self.channels.append((sides[-1]["upper"], []))
+        self.presence = {}
+        self.terminals = {}
+        for index, (below, above) in enumerate(self.channels):
+            for net, x, _, _ in below + above:
+                self.presence.setdefault(net, set()).add(index)
+                self.terminals.setdefault(net, []).append(x)
+
+    def block_stubs(self):
+        # in each channel the side with fewer terminals stacks up to metal4
+        # and the other stays on metal2, so that the stubs cross and the
+        # busier row leaves room for spines
+        self.lifted = [len(above) <= len(below) for below, above in self.channels]
+        self.bands = [[] for _ in range(2 * self.count + 1)]
+        self.noisy_bands = [[] for _ in self.bands]
+        self.sensitive_bands = [[] for _ in self.bands]
+        for index, (below, above) in enumerate(self.channels):
+            for terminals, row_band in ((above, 2 * index + 1), (below, 2 * index - 1)):
+                if self.lifted[index] != (terminals is above):
+                    continue
+                stubs = [(x - SPINE_CLEAR, x + SPINE_CLEAR, net) for net, x, _, _ in terminals]
+                self.bands[2 * index] += stubs
+                if 0 <= row_band < len(self.bands):
+                    self.bands[row_band] += stubs
+
+    def place_bars(self):
+        # the band span of each bar, from its channels and columns, and the
+        # part of it that no column plate covers
+        self.bar_bands = {}
+        bare_bands = {}
+        for net in BARS:
+            exposed = [2 * index for index in self.presence.get(net, ())]
+            spots = list(exposed)
+            if net == self.input_net:
+                spots.append(-1)
+            for anchor, _, names in COLUMNS:
+                if column_nets(names, self.capacitors) == net:
+                    spots.append(2 * self.row_index[anchor] + 1)
+            if exposed:
+                self.bar_bands[net] = (max(min(spots), 0), max(spots))
+                bare_bands[net] = (min(exposed), max(exposed))
+
+        # a bar runs over the top plates of its columns
+        reach = {net: [EDGE + BAR / 2, STRIP_WIDTH - EDGE - BAR / 2] for net in BARS}
+        for side, names in [("centre", INPUT_COLUMN)] + [(side, names) for _, side, names in COLUMNS]:
+            net = column_nets(names, self.capacitors)
+            for name in names:
+                width, length = self.capacitors[name][:2]
+                inset = self.drawing.top_inset(width, length)
+                left = column_left(side, width) + inset + BAR / 2
+                right = column_left(side, width) + width + 1.2 - inset - BAR / 2
+                reach[net] = [max(reach[net][0], left), min(reach[net][1], right)]
+
+        self.bar_x = {}
+        for net, (first, last) in sorted(self.bar_bands.items(), key=lambda item: item[1]):
+            blocked = [self.bands[2 * index] for index in self.presence[net]]
+            blocked.append([(x - BAR_SPACE, x + BAR_SPACE) for other, x in self.bar_x.items()
+                            if self.bar_bands[other][0] <= last and first <= self.bar_bands[other][1]])
+            x = free_x(BARS[net], blocked, *reach[net])
+            if x is None:
+                fail(f"no room for the bar of {net}")
+            self.bar_x[net] = x
+
+            # spines keep clear of a bar where no column plate lies between
+            # them, and noisy ones leave the side between the bar and its
+            # edge as well
+            first, last = bare_bands[net]
+            side = (0.0, x + BAR_CLEAR) if x < STRIP_WIDTH / 2 else (x - BAR_CLEAR, STRIP_WIDTH)
+            for band, noisy in zip(self.bands[first:last + 1], self.noisy_bands[first:last + 1]):
+                band.append((x - BAR_CLEAR, x + BAR_CLEAR))
+                if net not in NOISY:
+                    noisy.append(side)
+
+    def place_spines(self):
+        # spines on metal4 for nets in several channels, and for the top
+        # port. The side spines go first, then always the spine with the
+        # fewest free columns left, at the free column nearest the middle of
+        # its terminals.
+        spined = [net for net, where in self.presence.items()
+                  if net not in BARS and (len(where) > 1 or net == TOP_PORT)]
+        self.spans = {net: (2 * min(self.presence[net]),
+                            len(self.bands) - 1 if net == TOP_PORT else 2 * max(self.presence[net]))
+                      for net in spined}
+
+        self.spine_x = {}
+        while len(self.spine_x) < len(spined):
+            waiting = [net for net in spined if net not in self.spine_x]
+            fixed = [net for net in waiting if net in SIDE_SPINES]
+            net = fixed[0] if fixed else min(waiting, key=lambda net: (
+                self.columns_free(net),
+                SPINE_FIRST.index(net) if net in SPINE_FIRST else len(SPINE_FIRST), net))
+            if net in SIDE_SPINES:
+                x = SIDE_SPINES[net]
+            else:
+                xs = sorted(self.terminals[net])
+                x = free_x(SPINE_AT.get(net, xs[len(xs) // 2]), self.blocking(net), EDGE,
+                           STRIP_WIDTH - EDGE, net)
+            if x is None:
+                fail(f"no room for the spine of {net}")
+            self.spine_x[net] = x
+
+            first, last = self.spans[net]
+            for band in self.bands[first:last + 1]:
+                band.append((x - SPINE_PITCH + 0.01, x + SPINE_PITCH - 0.01))
+            others = (self.noisy_bands if net in SENSITIVE
+                      else self.sensitive_bands if net in NOISY else [])
+            for band in others[first:last + 1]:
+                band.append((x - SEPARATION, x + SEPARATION))
+
+    def blocking(self, net):
+        first, last = self.spans[net]
+        blocked = self.bands[first:last + 1]
+        if net in NOISY:
+            blocked = blocked + self.noisy_bands[first:last + 1]
+        if net in SENSITIVE:
+            blocked = blocked + self.sensitive_bands[first:last + 1]
+        return blocked
+
+    def columns_free(self, net):
+        steps = round((STRIP_WIDTH - 2 * EDGE) / SPINE_STEP)
+        return sum(not blocked_at(EDGE + step * SPINE_STEP, self.blocking(net), net)
+                   for step in range(steps + 1))
+
+    def pack_tracks(self):
+        # port lines: the supplies in every channel, the other ports in the
+        # channel that holds most of their terminals
+        self.line_channel = {}
+        for net in PORTS:
+            if net in self.presence and net not in (BOTTOM_PORT, TOP_PORT) and net not in SIDE_SPINES:
+                self.line_channel[net] = max(sorted(self.presence[net]), key=lambda index: sum(
+                    other == net for other, *_ in self.channels[index][0] + self.channels[index][1]))
+
+        self.channel_levels = []
+        for index, (below, above) in enumerate(self.channels):
+            spans = {}
+            rank = {}
+            for net, x, *_ in below + above:
+                spans.setdefault(net, []).append(x)
+            for net in spans:
+                if net in self.spine_x:
+                    spans[net].append(self.spine_x[net])
+                if net in self.bar_x:
+                    spans[net].append(self.bar_x[net])
+                if net in SIDE_SPINES or self.line_channel.get(net) == index:
+                    spans[net] += [0.0, STRIP_WIDTH]
+                up = sum(other == net for other, *_ in above)
+                down = sum(other == net for other, *_ in below)
+                rank[net] = round(up / (up + down), 1)
+
+                # a bar that ends here puts its track at the side it comes
+                # from, and the supplies sit in the middle, between the bars'
+                # tracks
+                if net in self.bar_x:
+                    from_above = self.bar_bands[net][1] > 2 * index
+                    if from_above != (self.bar_bands[net][0] < 2 * index):
+                        rank[net] = 1.0 if from_above else 0.0
+                elif net in SIDE_SPINES:
+                    rank[net] = 0.5
+            self.channel_levels.append(pack([(min(xs), max(xs), net) for net, xs in spans.items()],
+                                            rank))
+
+    def place_vertically(self):
+        # the input column from the bottom, then channels and rows
+        drawing = self.drawing
+        self.input_units = []
+        y = INPUT_BOTTOM
+        for name in INPUT_COLUMN:
+            width, length, _, bottom_net = self.capacitors[name]
+            plate = drawing.capacitor(width, length, column_left("centre", width), y)
+            self.input_units.append((bottom_net, plate))
+            y = plate.top + CAP_GAP
+        self.input_top = y - CAP_GAP
+
+        # a channel where a bar drops to its track starts above any column
+        # that would cover it
+        heights = {}
+        for anchor, _, names in COLUMNS:
+            heights[self.row_index[anchor]] = (sum(self.capacitors[name][1] + MIM_GAP for name in names)
+                                               + 1.2 - MIM_GAP)
+        column_tops = []
+
+        y = self.input_top + INPUT_CLEAR
+        self.channel_tracks = []
+        self.origins = []
+        for index in range(self.count + 1):
+            levels = self.channel_levels[index]
+            if any(net in self.bar_x for _, _, net in sum(levels, [])):
+                y = max([y] + [top + COLUMN_CLEAR for top in column_tops])
+            tracks = {}
+            if levels:
+                # an isolated net's track keeps an empty level on either side
+                steps = [TRACK_PITCH * (2 if any(net in ISOLATED for _, _, net in upper + lower)
+                                        else 1)
+                         for upper, lower in zip(levels, levels[1:])]
+                level_y = y + CHANNEL_MARGIN + sum(steps)
+                for level, step in zip(levels, steps + [0]):
+                    for start, end, net in level:
+                        tracks[net] = (round(level_y, 3), start, end)
+                    level_y -= step
+                y += 2 * CHANNEL_MARGIN + sum(steps)
+            elif index < self.count:
+                y += EMPTY_CHANNEL
+            self.channel_tracks.append(tracks)
+            if index < self.count:
+                origin = round(y - self.sides[index]["bottom"], 3)
+                if index:
+                    origin = max(origin, self.well_clearance(index))
+                self.origins.append(origin)
+                y = origin + self.sides[index]["top"]
+                if index in heights:
+                    column_tops.append(y - self.sides[index]["top"] + self.sides[index]["bottom"]
+                                       + COLUMN_LIFT + heights[index])
+        self.strip_top = y if self.channel_levels[-1] else y + CHANNEL_MARGIN
+
+        self.track_ys = {}
+        for tracks in self.channel_tracks:
+            for net, (track_y, _, _) in tracks.items():
+                self.track_ys.setdefault(net, []).append(track_y)
+
+    def well_clearance(self, index):
+        """The lowest origin of a row whose nwells keep the spacing of
+        different nets from those of the row below."""
+        lowest = 0.0
+        below = self.origins[index - 1]
+        for net, box in self.sides[index]["wells"]:
+            for other, other_box in self.sides[index - 1]["wells"]:
+                if (net != other and box.left < other_box.right + WELL_SPACE
+                        and other_box.left < box.right + WELL_SPACE):
+                    lowest = max(lowest, round(below + other_box.top + WELL_SPACE - box.bottom, 3))
+        return lowest
+
+    def draw_columns(self):
+        # columns over the rows
+        drawing = self.drawing
+        top = drawing.top
+        self.bar_spans = {self.input_net: [INPUT_BOTTOM - BAR_TAIL, self.input_top]}
+        self.columns = []
+        for anchor, side, names in COLUMNS:
+            index = self.row_index[anchor]
+            y = self.origins[index] + self.sides[index]["bottom"] + COLUMN_LIFT
+            plates = []
+            for name in names:
+                width, length, _, _ = self.capacitors[name]
+                plates.append(drawing.capacitor(width, length, column_left(side, width), y))
+                y = plates[-1].top - 1.2 + MIM_GAP
+            slab = plates[0]
+            for plate in plates[1:]:
+                slab += plate
+            net = column_nets(names, self.capacitors)
+            self.bar_spans.setdefault(net, []).extend([slab.bottom, slab.top])
+            self.columns.append((slab, {self.capacitors[name][3] for name in names}))
+            self.strip_top = max(self.strip_top, slab.top + CHANNEL_MARGIN)
+
+            # the top plates are one piece too, as their gaps would be notches
+            narrowest = min(names, key=lambda name: self.capacitors[name][0])
+            margin = drawing.top_inset(*self.capacitors[narrowest][:2])
+            inset = margin + (slab.width() - self.capacitors[narrowest][0] - 1.2) / 2
+            drawing.rect(top, "topmetal1", slab.left + inset, slab.bottom + margin,
+                         slab.right - inset, slab.top - margin)
+
+            # the bottom plates are one piece of metal5
+            drawing.rect(top, "metal5", slab.left, slab.bottom, slab.right, slab.top)
+
+    def draw_rows(self):
+        drawing = self.drawing
+        nwell = drawing.layer["nwell"]
+        for (_, mirror, items), origin, sides in zip(self.arranged, self.origins, self.sides):
+            for element, x in items:
+                trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x, origin))
+                drawing.top.insert(db.DCellInstArray(element.cell.cell_index(), trans))
+            for _, box in sides["wells"]:
+                drawing.top.shapes(nwell).insert(box.moved(0, origin))
+
+    def draw_wiring(self):
+        drawing = self.drawing
+        top = drawing.top
+
+        # stubs from the terminals to the tracks
+        for index, (below, above) in enumerate(self.channels):
+            tracks = self.channel_tracks[index]
+            low, high = ("metal2", "metal4") if self.lifted[index] else ("metal4", "metal2")
+            for terminals, row, stub in ((below, index - 1, low), (above, index, high)):
+                for net, x, ty, metal in terminals:
+                    ty += self.origins[row]
+                    track_y = tracks[net][0]
+                    drawing.stack(top, x, ty, metal, stub)
+                    drawing.rect(top, stub, x - WIRE / 2, ty, x + WIRE / 2, track_y)
+                    drawing.via(top, "metal2" if stub == "metal2" else "metal3", x, track_y)
+
+            # tracks, at least long enough for the minimum area
+            for net, (track_y, start, end) in tracks.items():
+                if start == 0.0 and end == STRIP_WIDTH:
+                    reach = 0.0
+                else:
+                    reach = max(PAD / 2, snap((PAD_LONG - end + start) / 2 + 0.0025))
+                drawing.rect(top, "metal3", start - reach, track_y - WIRE / 2,
+                             end + reach, track_y + WIRE / 2)
+
+        # spines
+        for net, x in self.spine_x.items():
+            ys = self.track_ys[net] + ([self.strip_top] if net == TOP_PORT else [])
+            drawing.rect(top, "metal4", x - WIRE / 2, min(ys), x + WIRE / 2, max(ys))
+            for track_y in self.track_ys[net]:
+                drawing.via(top, "metal3", x, track_y)
+
+    def draw_input_column(self):
+        # one metal3 lane for each bottom plate net, under the plates and
+        # away from the bar
+        drawing = self.drawing
+        left = min(plate.left for _, plate in self.input_units)
+        right = max(plate.right for _, plate in self.input_units)
+        lanes = {}
+        for net, _ in self.input_units:
+            if net not in lanes:
+                offset = LANE_INSET + len(lanes) * LANE_PITCH
+                lanes[net] = left + offset if self.bar_x[self.input_net] > STRIP_WIDTH / 2 else right - offset
+        for net, x in lanes.items():
+            centres = [plate.center().y for other, plate in self.input_units if other == net]
+            end = PAD_LONG + PAD_LONG / 2
+            low = 0.0 if net == BOTTOM_PORT else min(centres) - end
+            drawing.rect(drawing.top, "metal3", x - LANE / 2, low, x + LANE / 2, max(centres) + end)
+            for centre in centres:
+                for offset in (-PAD_LONG, PAD_LONG):
+                    drawing.plate_drop(x, centre + offset)
+
+            # the bottom port leaves at the lane's end, and a port line
+            # crosses the strip under the net's first plate
+            if net == BOTTOM_PORT:
+                drawing.label("metal3", net, x - LANE / 2, 0.0, x + LANE / 2, LANE)
+            elif net in PORTS:
+                line_y = centres[0]
+                drawing.rect(drawing.top, "metal4", 0.0, line_y - LINE / 2, STRIP_WIDTH,
+                             line_y + LINE / 2)
+                drawing.label("metal4", net, 0.0, line_y - LINE / 2, LINE, line_y + LINE / 2)
+
+    def draw_bars(self):
+        drawing = self.drawing
+        plates = [slab for slab, _ in self.columns]
+        for net, x in self.bar_x.items():
+            ys = self.bar_spans.get(net, [])
+            for tracks in self.channel_tracks:
+                if net in tracks:
+                    track_y = tracks[net][0]
+                    drawing.descent(x, track_y)
+                    ys += [track_y - BAR / 2, track_y + BAR / 2]
+                    island = db.DBox(x - ISLAND / 2, track_y - ISLAND / 2,
+                                     x + ISLAND / 2, track_y + ISLAND / 2)
+                    if any(plate.enlarged(db.DVector(0.6, 0.6)).overlaps(island) for plate in plates):
+                        fail(f"a column covers the descent of {net}; start it higher")
+            drawing.rect(drawing.top, "topmetal1", x - BAR / 2, min(ys), x + BAR / 2, max(ys))
+
+    def drop_plates(self):
+        # column plates down to a track of their net in the channels that
+        # they cover
+        for slab, nets in self.columns:
+            for net in nets:
+                found = 0
+                for index, tracks in enumerate(self.channel_tracks):
+                    if net not in tracks or found == PLATE_PINS:
+                        continue
+                    track_y, start, end = tracks[net]
+                    if not slab.bottom + 1.0 < track_y < slab.top - 1.0:
+                        continue
+                    x = free_x(slab.center().x, [self.bands[2 * index]],
+                               max(start, slab.left + 1.0), min(end, slab.right - 1.0))
+                    if x is not None:
+                        self.drawing.plate_drop(x, track_y)
+                        self.bands[2 * index].append((x - SPINE_CLEAR, x + SPINE_CLEAR))
+                        found += 1
+                if not found:
+                    fail(f"no channel under a column holds a track of {net}")
+
+    def label_ports(self):
+        drawing = self.drawing
+        x = self.spine_x[TOP_PORT]
+        drawing.label("metal4", TOP_PORT, x - WIRE / 2, self.strip_top - 0.5, x + WIRE / 2,
+                      self.strip_top)
+        lines = dict(self.line_channel)
+        lines.update({net: min(self.presence[net]) for net in SIDE_SPINES})
+        for net, index in lines.items():
+            track_y = self.channel_tracks[index][net][0]
+            drawing.label("metal3", net, 0.0, track_y - WIRE / 2, WIRE, track_y + WIRE / 2)
 
 
 def main():
     drawing = Drawing()
-    top = drawing.top
-    rows = draw_elements(drawing)
-
-    # horizontal placement, rows centred on the widest
-    arranged = []
-    for row_name, facing, elements in rows:
-        x = 0.0
-        items = []
-        for index, element in enumerate(elements):
-            bbox = element.cell.dbbox()
-            if index:
-                x += max(elements[index - 1].spacing, element.spacing)
-            items.append([element, x - bbox.left])
-            x += bbox.width()
-        arranged.append((row_name, facing == "up", items, x))
-    width = max(row[3] for row in arranged)
-    for _, _, items, row_width in arranged:
-        for item in items:
-            item[1] += round((width - row_width) / 2, 2)
-    anchors = {}
-    for row_name, _, items, _ in arranged:
-        if row_name in ALIGNED:
-            anchors[row_name] = next(x for element, x in items if element.kind == "dummy")
-    for row_name, _, items, _ in arranged:
-        if row_name in ALIGNED:
-            for item in items:
-                item[1] += anchors[ALIGNED[0]] - anchors[row_name]
-
-    # terminals per row and side, in row coordinates (y from the row's origin)
-    sides = []
-    for _, mirror, items, _ in arranged:
-        upper, lower = [], []
-        tops, bottoms = [], []
-        for element, x in items:
-            trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x, 0))
-            box = trans * element.cell.dbbox()
-            tops.append(box.top)
-            bottoms.append(box.bottom)
-            for terminals, faces_up in ((element.upper, not mirror), (element.lower, mirror)):
-                for net, tx, ty, metal in terminals:
-                    point = trans * db.DPoint(tx, ty)
-                    (upper if faces_up else lower).append((net, point.x, point.y, metal))
-        sides.append((upper, lower, max(tops), min(bottoms)))
-
-    # channels between rows: the lower side of one row meets the upper side of the next
-    channels = []
-    for index in range(len(arranged) - 1):
-        channels.append((sides[index][1], sides[index + 1][0]))
-    if sides[0][0] or sides[-1][1]:
-        sys.exit("the first row must face down and the last up")
-    presence = {}
-    for index, (above, below) in enumerate(channels):
-        for net, *_ in above + below:
-            presence.setdefault(net, set()).add(index)
-    spined = sorted(net for net, where in presence.items() if len(where) > 1)
-    spined.sort(key=lambda net: SPINE_FIRST.index(net) if net in SPINE_FIRST else len(SPINE_FIRST))
-    spine_x = place_spines(arranged, sides, presence, spined)
-
-    # tracks in each channel
-    channel_levels = []
-    for above, below in channels:
-        spans = {}
-        rank = {}
-        for net, x, *_ in above + below:
-            spans.setdefault(net, []).append(x)
-            if net in spine_x:
-                spans[net].append(spine_x[net])
-        for net in spans:
-            up = sum(other == net for other, *_ in above)
-            down = sum(other == net for other, *_ in below)
-            rank[net] = round(up / (up + down), 1)
-        levels = pack([(min(xs), max(xs), net) for net, xs in spans.items()], rank)
-        channel_levels.append(levels)
-
-    # vertical placement
-    y = 0.0
-    origins = []
-    channel_tracks = []
-    for index, (upper, lower, row_top, row_bottom) in enumerate(sides):
-        origin = y - row_top
-        origins.append(origin)
-        y = origin + row_bottom
-        if index < len(channels):
-            levels = channel_levels[index]
-            tracks = {}
-            level_y = y - CHANNEL_MARGIN
-            for level in levels:
-                for start, end, net in level:
-                    tracks[net] = (level_y, start, end)
-                level_y -= TRACK_PITCH
-            channel_tracks.append(tracks)
-            y = level_y + TRACK_PITCH - CHANNEL_MARGIN
-
-    # place the rows
-    nwell = drawing.layer["nwell"]
-    for (_, mirror, items, _), origin in zip(arranged, origins):
-        run = None
-        for element, x in items:
-            trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x, origin))
-            top.insert(db.DCellInstArray(element.cell.cell_index(), trans))
-
-            # one nwell over each run of pmos and ntap
-            if element.kind in ("pmos", "dummy", "ntap"):
-                box = trans * element.cell.dbbox_per_layer(nwell)
-                run = box if run is None else run + box
-            elif run is not None:
-                top.shapes(nwell).insert(run)
-                run = None
-        if run is not None:
-            top.shapes(nwell).insert(run)
-
-    # stubs from the terminals to the tracks: metal4 from the row above, metal2 from below
-    track_ys = {}
-    for index, (above, below) in enumerate(channels):
-        tracks = channel_tracks[index]
-        for terminals, row, stub in ((above, index, "metal4"), (below, index + 1, "metal2")):
-            for net, x, ty, metal in terminals:
-                ty += origins[row]
-                track_y = tracks[net][0]
-                drawing.stack(top, x, ty, metal, stub)
-                drawing.rect(top, stub, x - WIRE / 2, ty, x + WIRE / 2, track_y)
-                drawing.via(top, "metal2" if stub == "metal2" else "metal3", x, track_y)
-        for net, (track_y, start, end) in tracks.items():
-            drawing.rect(top, "metal3", start - PAD / 2, track_y - WIRE / 2,
-                         end + PAD / 2, track_y + WIRE / 2)
-            track_ys.setdefault(net, []).append(track_y)
-
-    # spines
-    for net, x in spine_x.items():
-        ys = track_ys[net]
-        drawing.rect(top, "metal4", x - WIRE / 2, min(ys), x + WIRE / 2, max(ys))
-        for track_y in ys:
-            drawing.via(top, "metal3", x, track_y)
-
-    # port labels on the first track of each port
-    for net in PORTS:
-        for tracks in channel_tracks:
-            if net in tracks:
-                track_y, start, _ = tracks[net]
-                pin = drawing.layout.layer(LAYERS["metal3"][0], 2)
-                top.shapes(pin).insert(db.Box(um(start - PAD / 2), um(track_y - WIRE / 2),
-                                              um(start + PAD / 2), um(track_y + WIRE / 2)))
-                top.shapes(pin).insert(db.Text(net, db.Trans(db.Vector(um(start), um(track_y)))))
-                break
-        else:
-            sys.exit(f"port {net} has no track")
+    strip = Strip(drawing)
+    for step in (strip.block_stubs, strip.place_bars, strip.place_spines, strip.pack_tracks,
+                 strip.place_vertically, strip.draw_columns, strip.draw_rows, strip.draw_wiring,
+                 strip.draw_input_column, strip.draw_bars, strip.drop_plates, strip.label_ports):
+        step()
 
     os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
     drawing.layout.write(OUTPUT)
-    bbox = top.dbbox()
+    bbox = drawing.top.dbbox()
     print(f"wrote {OUTPUT}: {bbox.width():.1f} x {bbox.height():.1f} um")
 
 
