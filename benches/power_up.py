@@ -43,7 +43,7 @@ def main(run):
 
     later = conversions[JUDGED - 1:]
     point = decision(table, later[0].results["t_reset"])
-    check_decisions(table, later, balance(run, point, "power_up_balance"), run.vdd, "power_up")
+    check_decisions(table, later, balance(run, point, code, "power_up_balance"), run.vdd, "power_up")
     for conversion in later:
         problem = lost_decision(conversion, clipped_ok=False)
         if problem:

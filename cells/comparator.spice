@@ -10,7 +10,7 @@ XNreset out1_reset_n ramp_rst az_n vdd vss comparator_nand
 XIreset out1_reset out1_reset_n vdd vss comparator_inverter
 
 * input network, top plates on the floating nodes
-* cs and cr in two units each, interleaved in the drawn column; ch in four
+* cs and cr in two units each, interleaved in the drawn column; ch in six
 * units of the same size, so that every unit fits the column strip
 XCs1 sum pix cap_cmim w=12.87u l=12.87u
 XCs2 sum pix cap_cmim w=12.87u l=12.87u
@@ -20,6 +20,15 @@ XCh1 hold vss cap_cmim w=12.87u l=12.87u
 XCh2 hold vss cap_cmim w=12.87u l=12.87u
 XCh3 hold vss cap_cmim w=12.87u l=12.87u
 XCh4 hold vss cap_cmim w=12.87u l=12.87u
+XCh5 hold vss cap_cmim w=12.87u l=12.87u
+XCh6 hold vss cap_cmim w=12.87u l=12.87u
+
+* auto-zero offset
+* the smallest cmim (1.3 um2 of mim at least) lifts hold by about 1.7 mV
+* as az opens, which puts the reset crossing 13 to 21 codes into the reset
+* ramp, so a restart after a bright idle still crosses after stage 1 has
+* left its reset state
+XCoffset hold az_n_late cap_cmim w=1.14u l=1.15u
 
 * auto-zero switches
 * each is a tee whose middle sits on the tee level while open, so no switch
@@ -45,32 +54,31 @@ XMtee_level4 tee_step3 tee_level vss vss sg13_lv_nmos w=0.15u l=15u
 XMtail tail vbp_cmp vdd vdd sg13_lv_pmos w=1u l=4u m=8
 
 * auto-zero boost to 4 uA
-* the mirror grows with the tail, so the stored level and the headroom at slow stay put
+* the mirror carries it alone, so the offset that auto-zero stores is the
+* one that the mirror keeps after it; a switched boost mirror of its own
+* left 0.8 mV of mismatch between the two
 XMboost boost vbp_cmp vdd vdd sg13_lv_pmos w=1u l=4u m=12
 XMboost_sw tail az_n boost vdd sg13_lv_pmos w=1u l=0.13u
-XM3b out1 mirror boost3 vss sg13_lv_nmos w=0.5u l=10u m=2
-XM4b mirror mirror boost4 vss sg13_lv_nmos w=0.5u l=10u m=2
-XM3b_sw boost3 az_p vss vss sg13_lv_nmos w=0.5u l=0.13u
-XM4b_sw boost4 az_p vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * input pair, weak inversion, in a well of its own on the tail
-* 5 um2 of gate a side sets the balance of 1/f noise against gate
+* 6 um2 of gate a side sets the balance of 1/f noise against gate
 * leakage at fast; the well on the tail lowers vgs, and with it the leakage
 * four units a side, common-centroid in the drawn pair
-XM1a out1 sum tail tail sg13_lv_pmos w=1.25u l=1u
-XM1b out1 sum tail tail sg13_lv_pmos w=1.25u l=1u
-XM1c out1 sum tail tail sg13_lv_pmos w=1.25u l=1u
-XM1d out1 sum tail tail sg13_lv_pmos w=1.25u l=1u
-XM2a mirror hold tail tail sg13_lv_pmos w=1.25u l=1u
-XM2b mirror hold tail tail sg13_lv_pmos w=1.25u l=1u
-XM2c mirror hold tail tail sg13_lv_pmos w=1.25u l=1u
-XM2d mirror hold tail tail sg13_lv_pmos w=1.25u l=1u
+XM1a out1 sum tail tail sg13_lv_pmos w=1.5u l=1u
+XM1b out1 sum tail tail sg13_lv_pmos w=1.5u l=1u
+XM1c out1 sum tail tail sg13_lv_pmos w=1.5u l=1u
+XM1d out1 sum tail tail sg13_lv_pmos w=1.5u l=1u
+XM2a mirror hold tail tail sg13_lv_pmos w=1.5u l=1u
+XM2b mirror hold tail tail sg13_lv_pmos w=1.5u l=1u
+XM2c mirror hold tail tail sg13_lv_pmos w=1.5u l=1u
+XM2d mirror hold tail tail sg13_lv_pmos w=1.5u l=1u
 
 * mirror load
-* strong inversion near its zero-tc point holds the auto-zero level at
-* 0.44 to 0.51 V, which keeps the summing node above 0.19 V over the span
-XM3 out1 mirror vss vss sg13_lv_nmos w=0.5u l=10u
-XM4 mirror mirror vss vss sg13_lv_nmos w=0.5u l=10u
+* sized for the boosted 2 uA a side, in strong inversion near its zero-tc
+* point, which holds the auto-zero level at 0.48 to 0.51 V and keeps the
+* summing node above 0.23 V over the span
+XM3 out1 mirror vss vss sg13_lv_nmos w=1.25u l=10u
+XM4 mirror mirror vss vss sg13_lv_nmos w=1.25u l=10u
 
 * summing-node clamp
 * while the summing node sits below hold, out1 would rise to the tail and put
@@ -102,10 +110,11 @@ XCbl3 out2 vss cap_cmim w=12u l=12u
 XCbl4 out2 vss cap_cmim w=12u l=12u
 
 * buffer
-* the first inverter draws at most 0.2 uA while out2 slews through it
-XMbuffer_limit buffer_source vbp_cmp2 vdd vdd sg13_lv_pmos w=1u l=4u
-XMbuffer_p out2_n out2 buffer_source vdd sg13_lv_pmos w=0.5u l=0.13u
-XMbuffer_n out2_n out2 vss vss sg13_lv_nmos w=0.3u l=4u
+* the weak pmos grows with the supply and falls with the nmos threshold, so
+* the first inverter trips at 0.32 to 0.37 V over the corners and t_i stays
+* within 10 %; it draws under 0.8 uA while out2 slews through it
+XMbuffer_p out2_n out2 vdd vdd sg13_lv_pmos w=0.15u l=6u
+XMbuffer_n out2_n out2 vss vss sg13_lv_nmos w=0.3u l=3u
 XIbuffer cmp out2_n vdd vss comparator_inverter
 .ends comparator
 

@@ -5,21 +5,22 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import noise, timing
+from . import bench, noise, timing
 from .conversion import Conversion, decision_order, run as convert
 from .bench import CYCLE
 from .spice import SimulationError, measures, read_table
 
+COMPARATOR = "xchannel.xcmp"
 SUM = "sum"
 HOLD = "hold"
 STAGE2 = "out2"
 # inner nodes whose transient voltages at the decision start the fixture's operating point
 INNER = ["out1", "tail", "mirror", "clamp_sense"]
-PROBES = [f"v(xchannel.xcmp.{node})" for node in [SUM, HOLD, STAGE2] + INNER]
-# the servo's reach about hold and its gain, one volt on the summing node for a
-# volt of stage-2 error; a higher gain stalls the operating point
+PROBES = [f"v({COMPARATOR}.{node})" for node in [SUM, HOLD, STAGE2] + INNER]
+# the servo's reach about hold and its gain on stage 2's error; the operating
+# point converges only from the nodesets at the transient's inner voltages
 SERVO_RANGE = 0.05
-SERVO_GAIN = 1
+SERVO_GAIN = 100
 # a holding choke that is open over the whole .noise sweep
 CHOKE = 1e12
 # stage 2 off its trip level or a low peak gain means that the operating
@@ -43,52 +44,55 @@ def decision(table, time):
     def at(name):
         return float(np.interp(time, table["time"], table[name]))
     return Decision(time=time,
-                    hold=at(f"v(xchannel.xcmp.{HOLD})"),
+                    hold=at(f"v({COMPARATOR}.{HOLD})"),
                     ramp=at("v(ramp)"),
                     pix=at("v(pix)"),
-                    stage2=at(f"v(xchannel.xcmp.{STAGE2})"),
-                    inner={node: at(f"v(xchannel.xcmp.{node})") for node in [STAGE2] + INNER})
+                    stage2=at(f"v({COMPARATOR}.{STAGE2})"),
+                    inner={node: at(f"v({COMPARATOR}.{node})") for node in [STAGE2] + INNER})
 
 
-def fixture(point, vdd):
+def fixture(point, vdd, trim_code):
     """The comparator alone at a decision, open loop over the band.
 
-    Both floating gates are held through chokes, which close every dc path and
-    leave the gates open and silent at every swept frequency. A servo on the
-    summing node's choke holds stage 2 at the level at which it tripped cmp in
-    the transient.
+    The channel is instantiated as the conversion benches instantiate it, with
+    the same devices in the same order, so that a mismatch sample draws the
+    same values here as in the transient. Both floating gates are held through
+    chokes, which close every dc path and leave the gates open and silent at
+    every swept frequency. A servo on the summing node's choke holds stage 2 at
+    the level at which it tripped cmp in the transient.
     """
+    def node(name):
+        return f"{COMPARATOR}.{name}"
+
     return [
-        "vdd vdd 0 {vdd}",
-        "vss vss 0 0",
-        "iref vdd iref 1u",
-        "xbias vdd vss iref vbp_cmp vbp_cmp2 vbp_ramp vcp_ramp bias",
-        "xcmp vdd vss pix ramp az ramp_rst vbp_cmp vbp_cmp2 cmp comparator",
+        bench.supplies(),
+        bench.trim_sources(trim_code, vdd),
+        f"vpixel pixel_open vss dc {point.pix:.6f} ac 1",
+        "rpixel pixel_open pix 20k noisy=0",
+        "cpixel pix vss 1p",
         "* the ramp is common to every column and is left out of this figure",
         f"vramp ramp vss {point.ramp:.6f}",
         "vaz az vss 0",
         "vramp_rst ramp_rst vss 0",
-        f"vpixel pixel_open vss dc {point.pix:.6f} ac 1",
-        "rpixel pixel_open pix 20k noisy=0",
-        "cpixel pix vss 1p",
+        bench.channel(),
         f"vhold hold_level vss {point.hold:.6f}",
         "rhold_dc hold_level hold_choke 1 noisy=0",
-        f"lhold_dc hold_choke xcmp.{HOLD} {CHOKE:g}",
+        f"lhold_dc hold_choke {node(HOLD)} {CHOKE:g}",
         f"vtrip trip vss {point.stage2:.6f}",
         f"bservo sum_level vss v=v(hold_level)+{SERVO_RANGE}*tanh({SERVO_GAIN / SERVO_RANGE:g}"
-        f"*(v(trip)-v(xcmp.{STAGE2})))",
+        f"*(v(trip)-v({node(STAGE2)})))",
         "rsum_dc sum_level sum_choke 1 noisy=0",
-        f"lsum_dc sum_choke xcmp.{SUM} {CHOKE:g}",
-        f".nodeset v(xcmp.{SUM})={point.hold:.6f} "
-        + " ".join(f"v(xcmp.{node})={level:.6f}" for node, level in point.inner.items()),
+        f"lsum_dc sum_choke {node(SUM)} {CHOKE:g}",
+        f".nodeset v({node(SUM)})={point.hold:.6f} "
+        + " ".join(f"v({node(name)})={level:.6f}" for name, level in point.inner.items()),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
         "op",
-        f"let offset = v(xcmp.{SUM}) - v(xcmp.{HOLD})",
+        f"let offset = v({node(SUM)}) - v({node(HOLD)})",
         "echo \"balance_offset = $&offset\"",
-        f"let level = v(xcmp.{STAGE2})",
+        f"let level = v({node(STAGE2)})",
         "echo \"op_stage2 = $&level\"",
         "let level = v(cmp)",
         "echo \"op_cmp = $&level\"",
@@ -105,10 +109,10 @@ def check_operating_point(values, trip):
                               f"off its trip level of {trip:.4f} V; the comparator is not linear there")
 
 
-def balance(run, point, name):
+def balance(run, point, trim_code, name):
     """Summing node less hold where stage 2 sits at its trip level, hold at its decision level."""
-    body = "\n".join(fixture(point, run.vdd) + [".endc"])
-    values = measures(run.simulate(name, body, channel=False), OPERATING_POINT)
+    body = "\n".join(fixture(point, run.vdd, trim_code) + [".endc"])
+    values = measures(run.simulate(name, body), OPERATING_POINT)
     check_operating_point(values, point.stage2)
     return values["balance_offset"]
 
@@ -124,18 +128,18 @@ class SmallSignal:
     cmp: float
 
 
-def small_signal(run, point, name="noise_small_signal"):
+def small_signal(run, point, trim_code, name="noise_small_signal"):
     """Balance offset, input-referred spectrum and stage-2 response at a decision."""
-    body = "\n".join(fixture(point, run.vdd) + [
-        f"noise v(xcmp.{STAGE2}) vpixel dec 40 100 1e9",
+    body = "\n".join(fixture(point, run.vdd, trim_code) + [
+        f"noise v({COMPARATOR}.{STAGE2}) vpixel dec 40 100 1e9",
         "setplot noise1",
         f"wrdata {name}_noise.txt onoise_spectrum",
         "ac dec 40 100 1e9",
-        f"let gain = mag(v(xcmp.{STAGE2}))",
+        f"let gain = mag(v({COMPARATOR}.{STAGE2}))",
         f"wrdata {name}_ac.txt gain",
         ".endc",
     ])
-    values = measures(run.simulate(name, body, channel=False), OPERATING_POINT)
+    values = measures(run.simulate(name, body), OPERATING_POINT)
     check_operating_point(values, point.stage2)
     f, output = noise.read_spectrum(run.path(f"{name}_noise.txt"))
     response = read_table(run.path(f"{name}_ac.txt"), ["frequency", "gain"])
@@ -156,7 +160,7 @@ def small_signal(run, point, name="noise_small_signal"):
 
 def input_difference(table, offset):
     """The summing node less hold less the balance offset, over a probed transient."""
-    return table[f"v(xchannel.xcmp.{SUM})"] - table[f"v(xchannel.xcmp.{HOLD})"] - offset
+    return table[f"v({COMPARATOR}.{SUM})"] - table[f"v({COMPARATOR}.{HOLD})"] - offset
 
 
 def decision_delay(table, offset, after, vdd):
@@ -168,7 +172,7 @@ def decision_delay(table, offset, after, vdd):
     """
     t = table["time"]
     difference = input_difference(table, offset)
-    output = table[f"v(xchannel.xcmp.{STAGE2})"]
+    output = table[f"v({COMPARATOR}.{STAGE2})"]
     try:
         start = timing.first_crossing(t, difference, 0.0, after)
         decided = timing.first_crossing(t, table["v(cmp)"], vdd / 2, start)
@@ -224,7 +228,7 @@ def checked_conversions(run, name, conversions, trim_code, **options):
     """Conversions whose every decision follows a real summing-node crossing."""
     table = probed(run, name, conversions, trim_code, **options)
     point = decision(table, conversions[0].results["t_reset"])
-    offset = balance(run, point, f"{name}_balance")
+    offset = balance(run, point, trim_code, f"{name}_balance")
     check_decisions(table, conversions, offset, run.vdd, name)
     return table
 
@@ -234,7 +238,7 @@ def noise_at_decision(run, trim_code, name):
     dark = Conversion(signal=0.0, ramp_len=64)
     table = probed(run, f"{name}_transient", [dark], trim_code)
     point = decision(table, dark.results["t_reset"])
-    small = small_signal(run, point, f"{name}_small_signal")
+    small = small_signal(run, point, trim_code, f"{name}_small_signal")
     f, psd = noise.resample(*noise.band_limited(small.f, small.psd))
     check_decisions(table, [dark], small.offset, run.vdd, f"{name}_transient")
     t_i, _ = decision_delay(table, small.offset, dark.results["reset_ramp"], run.vdd)

@@ -245,6 +245,8 @@ SYNCHRONISER_CODES = 0.5
 # in a transient led by 19 to 81 ns at slow, typical and fast in the first-cut
 # comparator, so cmp may lead the crossing by 3 codes (0.7 mV at the summing node)
 DECISION_LEAD_CODES = 3
+# cmp counts as low at a fifth of the supply, and level is half of it
+CMP_LOW = 0.4
 RESET_CROSSING_FIRST = 2
 WINDOW_MARGIN = 4
 
@@ -259,27 +261,45 @@ def decision_order(t, difference, cmp, level, conversion):
     """Why the comparator's decisions in a conversion are not real ones, or None.
 
     difference is the summing node less hold less the balance offset. In each
-    window cmp must be low when the summing node rises through its balance and
-    must rise only after it, less a lead of 3 codes. The reset crossing must
-    fall between code 2 and 64 - L - 4, where L is the latency from the
-    crossing to the counter. Fills in the crossing code and L.
+    window cmp must rise only after the summing node has risen through its
+    balance, less a lead of 3 codes, must be low at that crossing, and the
+    summing node must not fall back below its balance before cmp rises. The
+    crossing that a decision follows is the last one before cmp rises, because
+    the stage-1 reset can kick the summing node across its balance for a moment
+    as the ramp is released. A rise counts only once cmp has fallen to a fifth
+    of the supply in the window, because cmp falls from the last decision
+    slowly enough to bounce through its threshold as the ramp is released. The
+    reset crossing must fall between code 2 and
+    64 - L - 4, where L is the latency from the crossing to the counter. Fills
+    in the crossing code and L.
     """
     crossings = timing.crossings(t, difference, 0.0, rising=True)
+    falls = timing.crossings(t, difference, 0.0, rising=False)
     rises = timing.crossings(t, cmp, level, rising=True)
+    lows = timing.crossings(t, cmp, CMP_LOW * level, rising=False)
+    lead = DECISION_LEAD_CODES * CYCLE
     for window, (start, stop) in windows(conversion).items():
-        crossing = crossings[(crossings >= start) & (crossings < stop)]
-        if crossing.size == 0:
+        inside = crossings[(crossings >= start) & (crossings < stop)]
+        if inside.size == 0:
             return f"the summing node does not cross its balance in the {window} window"
-        rise = rises[rises >= start]
+        settled = start if np.interp(start, t, cmp) < CMP_LOW * level else lows[lows >= start]
+        if np.size(settled) == 0 or np.min(settled) >= stop:
+            return f"cmp does not fall low in the {window} window"
+        rise = rises[rises >= np.min(settled)]
         if rise.size == 0 or rise[0] >= stop:
             return f"cmp does not rise in the {window} window"
-        if rise[0] < crossing[0] - DECISION_LEAD_CODES * CYCLE:
-            return f"cmp rose {(crossing[0] - rise[0]) * 1e9:.0f} ns before the summing node crossed in the {window} window"
-        if np.interp(crossing[0] - DECISION_LEAD_CODES * CYCLE, t, cmp) > level:
+        rise = rise[0]
+        before = inside[inside < rise + lead]
+        if before.size == 0:
+            return f"cmp rose {(inside[0] - rise) * 1e9:.0f} ns before the summing node crossed in the {window} window"
+        crossing = before[-1]
+        if np.any((falls > crossing) & (falls < rise)):
+            return f"the summing node fell back below its balance before cmp rose in the {window} window"
+        if np.interp(crossing - lead, t, cmp) > level:
             return f"cmp is still high when the summing node crosses in the {window} window"
         if window == "reset":
-            code = (crossing[0] - start) / CYCLE
-            latency = (rise[0] - crossing[0]) / CYCLE + SYNCHRONISER_CODES
+            code = (crossing - start) / CYCLE
+            latency = (rise - crossing) / CYCLE + SYNCHRONISER_CODES
             conversion.results["reset_crossing_code"] = code
             conversion.results["latency_codes"] = latency
             last = RESET_CYCLES - latency - WINDOW_MARGIN

@@ -257,3 +257,105 @@ the logic was run in Icarus. These cases followed.
        The noise row stays judged on the estimate, as the specification
        sets it, and the datasheet gives both.
      - ``make noise-reference`` (doc/noise_reference.rst, commit 42b2716).
+
+Review of the second landing
+----------------------------
+
+The netlists, the extracted comparator, the benches and the run's waveforms of
+the second landing (run of 2a15e7a) were read again, single benches were rerun
+at single corners, a seeded full-scale noise reference was made at fast, and
+the logic was exercised in Icarus against a reference written from the port
+table. The logic, its reset test and the flow held. These cases followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The .noise operating point came from a swept balance of the open-loop
+       comparator, not from the decision: at fast out2 sat at 1.141 V with
+       cmp at vdd, while the transient tripped at 0.280 V. The referral
+       through the passband gain and one pole read 24 to 36 % low, because
+       the second pole is near 0.3 MHz. Referred as the transient-based AC
+       noise paper does, the full-scale noise at fast was 210.2 uVrms against
+       a seeded reference of 222.4.
+     - serious
+     - .noise at the transient's node voltages where cmp rises, with stage 2
+       held at that level by a servo through chokes that are open and silent
+       over the sweep, and the same channel instance, so that a mismatch
+       sample is the transient's own. The spectrum is referred through the
+       full response and integrated to 2 MHz. A fixture whose stage 2 sits
+       more than 5 mV off its trip level fails the run. The comparator was
+       redesigned for 170 uVrms at every corner: a 1.6 uA tail, 5 um2 of
+       pair a side and a decision delay of about 1.2 us.
+     - ``noise`` at every corner (``noise_cds`` and ``noise_cds_margin``,
+       which prints out2 and cmp at the operating point); ``make
+       noise-reference`` at dark and full scale (the noise reference record).
+   * - E2
+     - With sum below hold the mirror capped M1 at M2's current, out1 rose to
+       the tail and M1 sat in triode with its whole gate swing across the
+       oxide, 72 of the 76 pA of leakage at fast.
+     - serious
+     - A clamp takes the tail current from out1 once the tail comes within
+       about 0.2 V of it, so M1 stays saturated at its weak-inversion vgs. The
+       pair sits in a well on the tail, the tee middles get a level of their
+       own, and the stage-2 nmos trips below the clamp's level at every
+       corner. The attempts that failed are in the design failures.
+     - ``az_leakage`` at every corner; ``convert`` (``gain_remainder``).
+   * - E3
+     - The ramp's row noise after CDS equals the comparator's temporal noise.
+     - serious
+     - Not in this landing: the ramp's bias is to be sampled or filtered during
+       the ramp reset, with a quieter source. It stays printed as row noise.
+     - ``noise`` (``row_cds_uvrms``); listed in ``signoff/pending``.
+   * - E4
+     - A decision and a bright undecided channel disturb the shared ramp, which
+       a fixed 4 pF load cannot show.
+     - moderate
+     - Not in this landing: a measurement of the ramp's disturbance per channel
+       comes with the ramp's redesign, and an array of channels later.
+     - listed in ``signoff/pending``.
+   * - E5
+     - hold to az_n_late was 2.24 fF beside the 2.15 fF of XCoffset, so the
+       reset crossing sat at codes 23 to 31; ramp to sum was 4.91 fF against
+       pix to sum 3.48 fF, about -3.8 LSB at 1024 codes.
+     - moderate
+     - The comparator is redrawn with symmetric top-plate wiring of Cs and Cr
+       (2.54 and 2.57 fF), hold shielded from the switch drivers (0.02 fF to
+       az_n_late), and no offset capacitor: the mirror alone carries the
+       auto-zero boost, which leaves the balance offset that places the reset
+       crossing.
+     - ``convert`` (``gain_remainder`` within 0.25 %); ``dark``
+       (``reset_margin``, 12 codes over every mismatch sample).
+   * - E6
+     - The model converts ideal codes at every level, the transistors read 4 to
+       8 codes low at 475 to 500 mV.
+     - medium
+     - Not in this landing: gain and leakage against level are to be taken from
+       the transistors.
+     - listed in ``signoff/pending``.
+   * - E7
+     - comparator:spec:az_loop_stability was listed as a tool fault, but
+       signoff fails a row whose bench holds an undrawn block by design.
+     - process
+     - The pending row names bias and ramp_gen as not drawn yet; it closes when
+       they are drawn.
+     - ``signoff/pending``.
+   * - E8
+     - No circuit fault moves a figure of the model.
+     - specification
+     - Not in this landing: the fault comes with the model's full-scale terms.
+     - listed in ``signoff/pending``.
+   * - E9
+     - The comparator was drawn 110.1 x 91.4 um, which no column can hold.
+     - moderate
+     - The comparator is a strip 20.0 um wide, pix entering at one end and cmp
+       leaving at the other, with the ramp, the biases, az, ramp_rst and the
+       supplies on lines across the strip. The logic's split into a shared
+       sequencer and a per-column counter comes with the column array.
+     - ``comparator.area_um2``, DRC of four strips side by side (scratch run).

@@ -28,14 +28,10 @@ DUMMY_NETS = ("tail", "tail", "tail")
 # drain, which puts it on the middle stripe.
 TRANSISTORS = [
     ("XMtail", "pmos", 1.0, 4.0, 8, "tail", "vbp_cmp", "vdd", "vdd"),
-    ("XMboost", "pmos", 1.0, 4.0, 12, "boost", "vbp_cmp", "vdd", "vdd"),
+    ("XMboost", "pmos", 1.0, 4.0, 4, "boost", "vbp_cmp", "vdd", "vdd"),
     ("XMboost_sw", "pmos", 1.0, 0.13, 1, "tail", "az_n", "boost", "vdd"),
-    ("XM3b", "nmos", 0.5, 10.0, 2, "out1", "mirror", "boost3", "vss"),
-    ("XM4b", "nmos", 0.5, 10.0, 2, "mirror", "mirror", "boost4", "vss"),
-    ("XM3b_sw", "nmos", 0.5, 0.13, 1, "boost3", "az_p", "vss", "vss"),
-    ("XM4b_sw", "nmos", 0.5, 0.13, 1, "boost4", "az_p", "vss", "vss"),
-    ("XM3", "nmos", 0.5, 10.0, 1, "out1", "mirror", "vss", "vss"),
-    ("XM4", "nmos", 0.5, 10.0, 1, "mirror", "mirror", "vss", "vss"),
+    ("XM3", "nmos", 0.75, 10.0, 1, "out1", "mirror", "vss", "vss"),
+    ("XM4", "nmos", 0.75, 10.0, 1, "mirror", "mirror", "vss", "vss"),
     ("XMclamp_bias", "pmos", 0.3, 12.0, 1, "clamp_bias", "vbp_cmp", "vdd", "vdd"),
     ("XMclamp_mirror", "nmos", 0.3, 2.0, 1, "clamp_bias", "clamp_bias", "vss", "vss"),
     ("XMclamp_sink", "nmos", 0.15, 2.0, 1, "clamp_sense", "clamp_bias", "vss", "vss"),
@@ -107,10 +103,11 @@ CAPACITORS = [
     ("XCbl2", 12.0, 12.0, "out2", "vss"),
     ("XCbl3", 12.0, 12.0, "out2", "vss"),
     ("XCbl4", 12.0, 12.0, "out2", "vss"),
+    ("XCbl5", 12.0, 12.0, "out2", "vss"),
 ]
 
 # devices drawn in parts of equal fingers, placed as NAME.1, NAME.2 and so on
-PARTS = {"XMtail": 4, "XMboost": 4, "XM3b": 2, "XM4b": 2}
+PARTS = {"XMtail": 4, "XMboost": 2}
 
 # taps: kind and net
 TAPS = {"ntap": ("ntap", "vdd"), "ptap": ("ptap", "vss"), "tail_tap": ("ntap", "tail")}
@@ -124,11 +121,7 @@ ROWS = [
                         "XShold1.XMn", "XShold2.XMn", "XSsum1.XMn", "XSsum2.XMn", "XSsum3",
                         "XShold3", "ptap"]),
     ("mirror", "down", ["ptap", "XM4"]),
-    ("mirror_out", "down", ["ptap", "XM3"]),
-    ("boost_mirror_1", "down", ["ptap", "XM4b.1", "XM4b_sw"]),
-    ("boost_mirror_out_1", "down", ["ptap", "XM3b.1", "XM3b_sw", "tail_tap", "XMclamp"]),
-    ("boost_mirror_2", "down", ["ptap", "XM4b.2"]),
-    ("boost_mirror_out_2", "down", ["ptap", "XM3b.2"]),
+    ("mirror_out", "down", ["ptap", "XM3", "tail_tap", "XMclamp"]),
     ("clamp", "down", ["ntap", "XMreset", "XMclamp_sense"]),
     ("stage2_n", "down", ["XMclamp_mirror", "XMclamp_sink", "XMclear", "XM8", "ptap"]),
     ("stage2_p", "down", ["ntap", "XM9", "XMbuffer_limit"]),
@@ -145,8 +138,6 @@ ROWS = [
                          "XNreset.XMnb", "XIreset.XMn"]),
     ("boost_1", "down", ["ntap", "XMboost.1"]),
     ("boost_2", "down", ["ntap", "XMboost.2"]),
-    ("boost_3", "down", ["ntap", "XMboost.3"]),
-    ("boost_4", "down", ["ntap", "XMboost.4"]),
     ("tee_source", "down", ["ntap", "XMtee_source"]),
     ("tee_1", "down", ["ptap", "XMtee_level1"]),
     ("tee_2", "up", ["ptap", "XMtee_level2"]),
@@ -167,7 +158,7 @@ ALIGNED = ["pair_lower", "pair_upper"]
 INPUT_COLUMN = ["XCs1", "XCr1", "XCr2", "XCs2"]
 COLUMNS = [
     ("switches", "left", ["XCh1", "XCh2", "XCh3", "XCh4"]),
-    ("clamp_bias", "right", ["XCbl1", "XCbl2", "XCbl3", "XCbl4"]),
+    ("clamp_bias", "right", ["XCbl1", "XCbl2", "XCbl3", "XCbl4", "XCbl5"]),
 ]
 
 # nets on TopMetal1 bars, near these x; a bar joins its net's top plates and

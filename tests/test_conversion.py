@@ -55,7 +55,8 @@ def test_ramp_length_is_clamped():
     assert short.end_edge - short.first_edge == 77
 
 
-def dark_with_crossings(reset_code, reset_delay, signal_code, signal_delay, early_glitch=None):
+def dark_with_crossings(reset_code, reset_delay, signal_code, signal_delay, early_glitch=None,
+                        kick=None):
     """Waveforms of a dark conversion: the summing node rises through its
     balance at the given codes of each ramp, and cmp follows after its delays."""
     from cinder.bench import CYCLE
@@ -74,6 +75,9 @@ def dark_with_crossings(reset_code, reset_delay, signal_code, signal_delay, earl
         cmp[(t >= crossing + delay) & (t < stop)] = 1.2
     if early_glitch is not None:
         cmp[(t >= early_glitch) & (t < early_glitch + 20e-9)] = 1.2
+    if kick is not None:
+        # the summing node kicked above its balance for 10 ns
+        difference[(t >= kick) & (t < kick + 10e-9)] = 0.5e-3
     return conversion, t, difference, cmp, spans
 
 
@@ -94,6 +98,45 @@ def test_glitch_before_the_crossing_is_caught():
     conversion, t, difference, cmp, spans = dark_with_crossings(15, 1e-6, 15, 1e-6)
     _, _, _, glitched, _ = dark_with_crossings(15, 1e-6, 15, 1e-6, early_glitch=spans["signal"][0] + 100e-9)
     assert decision_order(t, difference, glitched, 0.6, conversion)
+
+
+def test_bounce_of_the_falling_cmp_at_the_release_passes():
+    conversion, t, difference, cmp, spans = dark_with_crossings(15, 1e-6, 15, 1e-6)
+    start = spans["signal"][0]
+    # cmp still falling from the reset decision, through its threshold twice
+    cmp[(t >= start - 40e-9) & (t < start)] = 1.2
+    cmp[(t >= start) & (t < start + 2e-9)] = 0.5
+    cmp[(t >= start + 2e-9) & (t < start + 4e-9)] = 0.7
+    cmp[(t >= start + 4e-9) & (t < start + 20e-9)] = 0.4
+    assert decision_order(t, difference, cmp, 0.6, conversion) is None
+
+
+def test_cmp_that_never_falls_is_caught():
+    conversion, t, difference, cmp, spans = dark_with_crossings(15, 1e-6, 15, 1e-6)
+    cmp[(t >= spans["signal"][0] - 40e-9) & (t < spans["signal"][1])] = 1.2
+    assert "does not fall low in the signal" in decision_order(t, difference, cmp, 0.6, conversion)
+
+
+def test_kick_at_the_ramp_release_passes():
+    conversion, t, difference, cmp, spans = dark_with_crossings(7, 1e-6, 7, 1e-6)
+    _, _, kicked, _, _ = dark_with_crossings(7, 1e-6, 7, 1e-6, kick=spans["signal"][0] + 2e-9)
+    assert decision_order(t, kicked, cmp, 0.6, conversion) is None
+    assert conversion.results["reset_crossing_code"] == pytest.approx(7, abs=0.1)
+
+
+def test_kick_does_not_hide_a_comparator_that_ignores_its_input():
+    # a kick at the release, then cmp rising at a fixed time before the real crossing
+    conversion, t, difference, cmp, spans = dark_with_crossings(30, -0.5e-6, 30, -0.5e-6)
+    _, _, kicked, _, _ = dark_with_crossings(30, -0.5e-6, 30, -0.5e-6, kick=spans["reset"][0] + 2e-9)
+    assert "fell back below its balance" in decision_order(t, kicked, cmp, 0.6, conversion)
+
+
+def test_last_crossing_before_the_decision_sets_the_code():
+    # the node crosses, falls back and crosses again before cmp rises
+    conversion, t, difference, cmp, spans = dark_with_crossings(15, 1e-6, 15, 1e-6)
+    _, _, kicked, _, _ = dark_with_crossings(15, 1e-6, 15, 1e-6, kick=spans["reset"][0] + 200e-9)
+    assert decision_order(t, kicked, cmp, 0.6, conversion) is None
+    assert conversion.results["reset_crossing_code"] == pytest.approx(15, abs=0.1)
 
 
 @pytest.mark.parametrize("reset_code, delay", [(1.0, 0.4e-6), (46, 0.6e-6), (23, 1.5e-6)])
