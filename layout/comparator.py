@@ -154,11 +154,12 @@ ALIGNED = ["pair_lower", "pair_upper"]
 # capacitor columns, bottom unit first. The input column stands centred
 # below the rows; the others lie over the rows from the bottom of the named
 # row, at the left, the right or the centre, and their bottom plates shield
-# the rows from the top plates.
+# the rows from the top plates. Small capacitors beside a column share its
+# top plate and stand on the spine of their bottom plate's net.
 INPUT_COLUMN = ["XCs1", "XCr1", "XCr2", "XCs2"]
 COLUMNS = [
-    ("switches", "left", ["XCh1", "XCh2", "XCh3", "XCh4"]),
-    ("clamp_bias", "right", ["XCbl1", "XCbl2", "XCbl3", "XCbl4", "XCbl5"]),
+    ("switches", "left", ["XCh1", "XCh2", "XCh3", "XCh4"], []),
+    ("clamp_bias", "right", ["XCbl1", "XCbl2", "XCbl3", "XCbl4", "XCbl5"], []),
 ]
 
 # nets on TopMetal1 bars, near these x; a bar joins its net's top plates and
@@ -191,6 +192,7 @@ GAP_SAME = 0.4
 WELL_SPACE = 1.8
 CAP_GAP = 1.0
 MIM_GAP = 0.6
+BESIDE_GAP = 0.3
 INPUT_BOTTOM = 2.0
 INPUT_CLEAR = 1.5
 COLUMN_LIFT = 0.2
@@ -366,6 +368,9 @@ class Drawing:
         device = self.pcell("cmim", {"model": "cap_cmim", "w": fmt(width), "l": fmt(length)})
         return round(device.dbbox_per_layer(self.layer["topmetal1"]).left + 0.6, 3)
 
+    def region(self, layer, region):
+        self.top.shapes(self.layer[layer]).insert(region)
+
     def plate_drop(self, x, y):
         # metal5 plate down to a metal3 track
         self.square(self.top, "via3", x, y, VIA / 2)
@@ -412,7 +417,7 @@ def draw_elements(drawing, capacitors):
     devices = device_table()
     pairs = pair_rows(devices)
     fillers = dict.fromkeys(list(TAPS) + ["dummy"], 0)
-    stacked = INPUT_COLUMN + [name for _, _, names in COLUMNS for name in names]
+    stacked = INPUT_COLUMN + [name for _, _, names, beside in COLUMNS for name in names + beside]
     placed = set(stacked)
     if len(placed) < len(stacked):
         fail("a capacitor stands in two columns")
@@ -639,7 +644,7 @@ class Strip:
             spots = list(exposed)
             if net == self.input_net:
                 spots.append(-1)
-            for anchor, _, names in COLUMNS:
+            for anchor, _, names, _ in COLUMNS:
                 if column_nets(names, self.capacitors) == net:
                     spots.append(2 * self.row_index[anchor] + 1)
             if exposed:
@@ -648,7 +653,7 @@ class Strip:
 
         # a bar runs over the top plates of its columns
         reach = {net: [EDGE + BAR / 2, STRIP_WIDTH - EDGE - BAR / 2] for net in BARS}
-        for side, names in [("centre", INPUT_COLUMN)] + [(side, names) for _, side, names in COLUMNS]:
+        for side, names in [("centre", INPUT_COLUMN)] + [(side, names) for _, side, names, _ in COLUMNS]:
             net = column_nets(names, self.capacitors)
             for name in names:
                 width, length = self.capacitors[name][:2]
@@ -679,24 +684,44 @@ class Strip:
 
     def place_spines(self):
         # spines on metal4 for nets in several channels, and for the top
-        # port. The side spines go first, then always the spine with the
-        # fewest free columns left, at the free column nearest the middle of
-        # its terminals.
+        # port. The side spines and those beside a column go first, then
+        # always the spine with the fewest free columns left, at the free
+        # column nearest the middle of its terminals.
         spined = [net for net, where in self.presence.items()
                   if net not in BARS and (len(where) > 1 or net == TOP_PORT)]
         self.spans = {net: (2 * min(self.presence[net]),
                             len(self.bands) - 1 if net == TOP_PORT else 2 * max(self.presence[net]))
                       for net in spined}
 
+        # a capacitor beside a column stands on its bottom plate's spine,
+        # which is kept to the free side of the column, as far out as it can
+        # go, so that it keeps away from the top plate
+        self.beside_range = {}
+        for _, side, names, beside in COLUMNS:
+            if beside and side == "centre":
+                fail(f"a centred column leaves no side for {', '.join(beside)}")
+            plate = max(self.capacitors[name][0] for name in names) + 1.2
+            left = column_left(side, plate - 1.2)
+            free = ((left + plate + BESIDE_GAP, STRIP_WIDTH - EDGE, STRIP_WIDTH - EDGE)
+                    if side == "left" else (EDGE, left - BESIDE_GAP, EDGE))
+            for name in beside:
+                net = self.capacitors[name][3]
+                if net not in spined or free[1] - free[0] < self.capacitors[name][0] + 1.2:
+                    fail(f"{name} has no spine of {net} or no room beside its column")
+                self.beside_range[net] = free
+
         self.spine_x = {}
         while len(self.spine_x) < len(spined):
             waiting = [net for net in spined if net not in self.spine_x]
-            fixed = [net for net in waiting if net in SIDE_SPINES]
+            fixed = [net for net in waiting if net in SIDE_SPINES or net in self.beside_range]
             net = fixed[0] if fixed else min(waiting, key=lambda net: (
                 self.columns_free(net),
                 SPINE_FIRST.index(net) if net in SPINE_FIRST else len(SPINE_FIRST), net))
             if net in SIDE_SPINES:
                 x = SIDE_SPINES[net]
+            elif net in self.beside_range:
+                low, high, far = self.beside_range[net]
+                x = free_x(far, self.blocking(net), low + PAD, high - PAD, net)
             else:
                 xs = sorted(self.terminals[net])
                 x = free_x(SPINE_AT.get(net, xs[len(xs) // 2]), self.blocking(net), EDGE,
@@ -780,7 +805,7 @@ class Strip:
         # a channel where a bar drops to its track starts above any column
         # that would cover it
         heights = {}
-        for anchor, _, names in COLUMNS:
+        for anchor, _, names, _ in COLUMNS:
             heights[self.row_index[anchor]] = (sum(self.capacitors[name][1] + MIM_GAP for name in names)
                                                + 1.2 - MIM_GAP)
         column_tops = []
@@ -841,7 +866,8 @@ class Strip:
         top = drawing.top
         self.bar_spans = {self.input_net: [INPUT_BOTTOM - BAR_TAIL, self.input_top]}
         self.columns = []
-        for anchor, side, names in COLUMNS:
+        self.beside_plates = []
+        for anchor, side, names, beside in COLUMNS:
             index = self.row_index[anchor]
             y = self.origins[index] + self.sides[index]["bottom"] + COLUMN_LIFT
             plates = []
@@ -864,8 +890,42 @@ class Strip:
             drawing.rect(top, "topmetal1", slab.left + inset, slab.bottom + margin,
                          slab.right - inset, slab.top - margin)
 
-            # the bottom plates are one piece of metal5
-            drawing.rect(top, "metal5", slab.left, slab.bottom, slab.right, slab.top)
+            # a capacitor beside the column: its TopMetal1 covers exactly its
+            # metal5 plate, because an edge of either over the other costs
+            # more than the overlap, and a lead at mid height joins the
+            # column's
+            windows = []
+            for name in beside:
+                width, length, top_net, bottom_net = self.capacitors[name]
+                if top_net != net:
+                    fail(f"{name} does not share the top plate of its column")
+                low, high, _ = self.beside_range[bottom_net]
+                x = self.spine_x[bottom_net]
+                plate = drawing.capacitor(width, length,
+                                          snap(min(max(x - width / 2 - 0.6, low), high - width - 1.2)),
+                                          snap(slab.center().y - length / 2 - 0.6))
+                if not min(self.track_ys[bottom_net]) < plate.center().y < max(self.track_ys[bottom_net]):
+                    fail(f"the spine of {bottom_net} does not reach {name}")
+                edge = slab.right - inset if side == "left" else slab.left + inset
+                if min(abs(plate.left - edge), abs(plate.right - edge)) < BAR:
+                    fail(f"{name} stands too near its column, where the lead leaves a notch")
+                drawing.rect(top, "topmetal1", plate.left, plate.bottom, plate.right, plate.top)
+                drawing.square(top, "via4", x, plate.center().y, VIA / 2)
+                drawing.rect(top, "topmetal1", edge, plate.center().y - BAR / 2,
+                             plate.left if side == "left" else plate.right, plate.center().y + BAR / 2)
+                self.beside_plates.append(plate)
+                windows.append(plate.enlarged(db.DVector(BESIDE_GAP, BESIDE_GAP)))
+
+            # the bottom plates are one piece of metal5, which reaches over
+            # the free side too and shields the spines there, but for a
+            # window around each capacitor beside the column
+            shield = db.DBox(EDGE, slab.bottom, STRIP_WIDTH - EDGE, slab.top) if windows else slab
+            metal5 = db.Region(db.Box(um(shield.left), um(shield.bottom), um(shield.right),
+                                      um(shield.top)))
+            for window in windows:
+                metal5 -= db.Region(db.Box(um(window.left), um(window.bottom), um(window.right),
+                                           um(window.top)))
+            drawing.region("metal5", metal5)
 
     def draw_rows(self):
         drawing = self.drawing
@@ -941,7 +1001,7 @@ class Strip:
 
     def draw_bars(self):
         drawing = self.drawing
-        plates = [slab for slab, _ in self.columns]
+        plates = [slab for slab, _ in self.columns] + self.beside_plates
         for net, x in self.bar_x.items():
             ys = self.bar_spans.get(net, [])
             for tracks in self.channel_tracks:
