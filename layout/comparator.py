@@ -166,6 +166,10 @@ COLUMNS = [
 # drops to the net's track in every channel
 BARS = {"sum": 13.5, "hold": 2.5, "out2": 17.5}
 
+# bars that descend only from the channel below the named row upwards; a
+# spine joins the net's lower channels, which a column covers, to the bar
+BAR_START = {}
+
 # nets that keep off the side of the other nets' exposed bars
 NOISY = ["az", "ramp_rst", "az_n", "az_p", "az_n_late", "out1_reset_n", "out1_reset", "out2",
          "out2_n", "cmp", "clamp_sense"]
@@ -616,6 +620,10 @@ class Strip:
             for net, x, _, _ in below + above:
                 self.presence.setdefault(net, set()).add(index)
                 self.terminals.setdefault(net, []).append(x)
+        self.descents = {}
+        for net in BARS:
+            start = self.row_index[BAR_START[net]] if net in BAR_START else 0
+            self.descents[net] = {index for index in self.presence.get(net, ()) if index >= start}
 
     def block_stubs(self):
         # in each channel the side with fewer terminals stacks up to metal4
@@ -640,7 +648,7 @@ class Strip:
         self.bar_bands = {}
         bare_bands = {}
         for net in BARS:
-            exposed = [2 * index for index in self.presence.get(net, ())]
+            exposed = [2 * index for index in self.descents[net]]
             spots = list(exposed)
             if net == self.input_net:
                 spots.append(-1)
@@ -664,7 +672,7 @@ class Strip:
 
         self.bar_x = {}
         for net, (first, last) in sorted(self.bar_bands.items(), key=lambda item: item[1]):
-            blocked = [self.bands[2 * index] for index in self.presence[net]]
+            blocked = [self.bands[2 * index] for index in self.descents[net]]
             blocked.append([(x - BAR_SPACE, x + BAR_SPACE) for other, x in self.bar_x.items()
                             if self.bar_bands[other][0] <= last and first <= self.bar_bands[other][1]])
             x = free_x(BARS[net], blocked, *reach[net])
@@ -688,10 +696,13 @@ class Strip:
         # always the spine with the fewest free columns left, at the free
         # column nearest the middle of its terminals.
         spined = [net for net, where in self.presence.items()
-                  if net not in BARS and (len(where) > 1 or net == TOP_PORT)]
-        self.spans = {net: (2 * min(self.presence[net]),
-                            len(self.bands) - 1 if net == TOP_PORT else 2 * max(self.presence[net]))
-                      for net in spined}
+                  if (where - self.descents[net] if net in BARS
+                      else len(where) > 1 or net == TOP_PORT)]
+        self.spans = {}
+        for net in spined:
+            last = (len(self.bands) - 1 if net == TOP_PORT
+                    else 2 * min(self.descents[net]) if net in BARS else 2 * max(self.presence[net]))
+            self.spans[net] = (2 * min(self.presence[net]), last)
 
         # a capacitor beside a column stands on its bottom plate's spine,
         # which is kept to the free side of the column, as far out as it can
@@ -768,9 +779,10 @@ class Strip:
             for net, x, *_ in below + above:
                 spans.setdefault(net, []).append(x)
             for net in spans:
-                if net in self.spine_x:
+                descends = index in self.descents.get(net, ())
+                if net in self.spine_x and 2 * index <= self.spans[net][1]:
                     spans[net].append(self.spine_x[net])
-                if net in self.bar_x:
+                if descends:
                     spans[net].append(self.bar_x[net])
                 if net in SIDE_SPINES or self.line_channel.get(net) == index:
                     spans[net] += [0.0, STRIP_WIDTH]
@@ -781,7 +793,7 @@ class Strip:
                 # a bar that ends here puts its track at the side it comes
                 # from, and the supplies sit in the middle, between the bars'
                 # tracks
-                if net in self.bar_x:
+                if descends:
                     from_above = self.bar_bands[net][1] > 2 * index
                     if from_above != (self.bar_bands[net][0] < 2 * index):
                         rank[net] = 1.0 if from_above else 0.0
@@ -815,7 +827,7 @@ class Strip:
         self.origins = []
         for index in range(self.count + 1):
             levels = self.channel_levels[index]
-            if any(net in self.bar_x for _, _, net in sum(levels, [])):
+            if any(index in self.descents.get(net, ()) for _, _, net in sum(levels, [])):
                 y = max([y] + [top + COLUMN_CLEAR for top in column_tops])
             tracks = {}
             if levels:
@@ -964,9 +976,11 @@ class Strip:
 
         # spines
         for net, x in self.spine_x.items():
-            ys = self.track_ys[net] + ([self.strip_top] if net == TOP_PORT else [])
+            track_ys = [tracks[net][0] for index, tracks in enumerate(self.channel_tracks)
+                        if net in tracks and 2 * index <= self.spans[net][1]]
+            ys = track_ys + ([self.strip_top] if net == TOP_PORT else [])
             drawing.rect(top, "metal4", x - WIRE / 2, min(ys), x + WIRE / 2, max(ys))
-            for track_y in self.track_ys[net]:
+            for track_y in track_ys:
                 drawing.via(top, "metal3", x, track_y)
 
     def draw_input_column(self):
@@ -1004,9 +1018,9 @@ class Strip:
         plates = [slab for slab, _ in self.columns] + self.beside_plates
         for net, x in self.bar_x.items():
             ys = self.bar_spans.get(net, [])
-            for tracks in self.channel_tracks:
-                if net in tracks:
-                    track_y = tracks[net][0]
+            for index in sorted(self.descents[net]):
+                if net in self.channel_tracks[index]:
+                    track_y = self.channel_tracks[index][net][0]
                     drawing.descent(x, track_y)
                     ys += [track_y - BAR / 2, track_y + BAR / 2]
                     island = db.DBox(x - ISLAND / 2, track_y - ISLAND / 2,
