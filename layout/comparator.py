@@ -16,7 +16,7 @@ TOP_PORT = "cmp"
 # the row of that name, between two dummies. The pair and its dummies sit in
 # an nwell on the tail, and every terminal of a dummy is on the tail, so that
 # LVS drops it.
-PAIR_UNIT_W = 1.25
+PAIR_UNIT_W = 1.5
 PAIR_UNIT_L = 1.0
 PAIR_BODY = "tail"
 PAIR_ROWS = {"pair_lower": "BAAB", "pair_upper": "ABBA"}
@@ -28,10 +28,10 @@ DUMMY_NETS = ("tail", "tail", "tail")
 # drain, which puts it on the middle stripe.
 TRANSISTORS = [
     ("XMtail", "pmos", 1.0, 4.0, 8, "tail", "vbp_cmp", "vdd", "vdd"),
-    ("XMboost", "pmos", 1.0, 4.0, 4, "boost", "vbp_cmp", "vdd", "vdd"),
+    ("XMboost", "pmos", 1.0, 4.0, 12, "boost", "vbp_cmp", "vdd", "vdd"),
     ("XMboost_sw", "pmos", 1.0, 0.13, 1, "tail", "az_n", "boost", "vdd"),
-    ("XM3", "nmos", 0.75, 10.0, 1, "out1", "mirror", "vss", "vss"),
-    ("XM4", "nmos", 0.75, 10.0, 1, "mirror", "mirror", "vss", "vss"),
+    ("XM3", "nmos", 1.25, 10.0, 1, "out1", "mirror", "vss", "vss"),
+    ("XM4", "nmos", 1.25, 10.0, 1, "mirror", "mirror", "vss", "vss"),
     ("XMclamp_bias", "pmos", 0.3, 12.0, 1, "clamp_bias", "vbp_cmp", "vdd", "vdd"),
     ("XMclamp_mirror", "nmos", 0.3, 2.0, 1, "clamp_bias", "clamp_bias", "vss", "vss"),
     ("XMclamp_sink", "nmos", 0.15, 2.0, 1, "clamp_sense", "clamp_bias", "vss", "vss"),
@@ -41,9 +41,8 @@ TRANSISTORS = [
     ("XM8", "nmos", 0.3, 3.0, 1, "out2", "out1", "vss", "vss"),
     ("XM9", "pmos", 1.0, 4.0, 2, "out2", "vbp_cmp2", "vdd", "vdd"),
     ("XMclear", "nmos", 0.3, 0.13, 1, "out2", "out1_reset", "vss", "vss"),
-    ("XMbuffer_limit", "pmos", 1.0, 4.0, 1, "buffer_source", "vbp_cmp2", "vdd", "vdd"),
-    ("XMbuffer_p", "pmos", 0.5, 0.13, 1, "out2_n", "out2", "buffer_source", "vdd"),
-    ("XMbuffer_n", "nmos", 0.3, 4.0, 1, "out2_n", "out2", "vss", "vss"),
+    ("XMbuffer_p", "pmos", 0.15, 6.0, 1, "out2_n", "out2", "vdd", "vdd"),
+    ("XMbuffer_n", "nmos", 0.3, 3.0, 1, "out2_n", "out2", "vss", "vss"),
     ("XSsum3", "nmos", 0.15, 0.13, 1, "sum_tee", "az_n_late", "tee_level", "vss"),
     ("XShold3", "nmos", 0.15, 0.13, 1, "hold_tee", "az_n_late", "tee_level", "vss"),
     ("XMtee_source", "pmos", 0.3, 12.0, 1, "tee_level", "vbp_cmp", "vdd", "vdd"),
@@ -99,15 +98,17 @@ CAPACITORS = [
     ("XCh2", 12.87, 12.87, "hold", "vss"),
     ("XCh3", 12.87, 12.87, "hold", "vss"),
     ("XCh4", 12.87, 12.87, "hold", "vss"),
+    ("XCh5", 12.87, 12.87, "hold", "vss"),
+    ("XCh6", 12.87, 12.87, "hold", "vss"),
+    ("XCoffset", 1.14, 1.15, "hold", "az_n_late"),
     ("XCbl1", 12.0, 12.0, "out2", "vss"),
     ("XCbl2", 12.0, 12.0, "out2", "vss"),
     ("XCbl3", 12.0, 12.0, "out2", "vss"),
     ("XCbl4", 12.0, 12.0, "out2", "vss"),
-    ("XCbl5", 12.0, 12.0, "out2", "vss"),
 ]
 
 # devices drawn in parts of equal fingers, placed as NAME.1, NAME.2 and so on
-PARTS = {"XMtail": 4, "XMboost": 2}
+PARTS = {"XMtail": 4, "XMboost": 4}
 
 # taps: kind and net
 TAPS = {"ntap": ("ntap", "vdd"), "ptap": ("ptap", "vss"), "tail_tap": ("ntap", "tail")}
@@ -124,20 +125,22 @@ ROWS = [
     ("mirror_out", "down", ["ptap", "XM3", "tail_tap", "XMclamp"]),
     ("clamp", "down", ["ntap", "XMreset", "XMclamp_sense"]),
     ("stage2_n", "down", ["XMclamp_mirror", "XMclamp_sink", "XMclear", "XM8", "ptap"]),
-    ("stage2_p", "down", ["ntap", "XM9", "XMbuffer_limit"]),
     ("tail_1", "down", ["ntap", "XMtail.1", "XMboost_sw"]),
     ("tail_2", "down", ["ntap", "XMtail.2"]),
     ("tail_3", "down", ["ntap", "XMtail.3"]),
     ("tail_4", "down", ["ntap", "XMtail.4"]),
-    ("buffer", "down", ["ntap", "XMbuffer_p", "XIbuffer.XMp", "XMbuffer_n", "XIbuffer.XMn",
-                        "ptap"]),
-    ("clamp_bias", "down", ["ntap", "XMclamp_bias"]),
     ("logic_p", "up", ["ntap", "XIaz1.XMp", "XIaz2.XMp", "XIaz3.XMp", "XNreset.XMpa",
                        "XNreset.XMpb", "XIreset.XMp"]),
     ("logic_n", "down", ["ptap", "XIaz1.XMn", "XIaz2.XMn", "XIaz3.XMn", "XNreset.XMna",
                          "XNreset.XMnb", "XIreset.XMn"]),
     ("boost_1", "down", ["ntap", "XMboost.1"]),
     ("boost_2", "down", ["ntap", "XMboost.2"]),
+    ("boost_3", "down", ["ntap", "XMboost.3"]),
+    ("boost_4", "down", ["ntap", "XMboost.4"]),
+    ("clamp_bias", "down", ["ntap", "XMclamp_bias"]),
+    ("stage2_p", "down", ["ntap", "XM9"]),
+    ("buffer", "down", ["ntap", "XMbuffer_p", "XIbuffer.XMp", "XMbuffer_n", "XIbuffer.XMn",
+                        "ptap"]),
     ("tee_source", "down", ["ntap", "XMtee_source"]),
     ("tee_1", "down", ["ptap", "XMtee_level1"]),
     ("tee_2", "up", ["ptap", "XMtee_level2"]),
@@ -158,8 +161,8 @@ ALIGNED = ["pair_lower", "pair_upper"]
 # top plate and stand on the spine of their bottom plate's net.
 INPUT_COLUMN = ["XCs1", "XCr1", "XCr2", "XCs2"]
 COLUMNS = [
-    ("switches", "left", ["XCh1", "XCh2", "XCh3", "XCh4"], []),
-    ("clamp_bias", "right", ["XCbl1", "XCbl2", "XCbl3", "XCbl4", "XCbl5"], []),
+    ("switches", "left", ["XCh1", "XCh2", "XCh3", "XCh4", "XCh5", "XCh6"], ["XCoffset"]),
+    ("tee_source", "right", ["XCbl1", "XCbl2", "XCbl3", "XCbl4"], []),
 ]
 
 # nets on TopMetal1 bars, near these x; a bar joins its net's top plates and
@@ -168,7 +171,7 @@ BARS = {"sum": 13.5, "hold": 2.5, "out2": 17.5}
 
 # bars that descend only from the channel below the named row upwards; a
 # spine joins the net's lower channels, which a column covers, to the bar
-BAR_START = {}
+BAR_START = {"out2": "stage2_p"}
 
 # nets that keep off the side of the other nets' exposed bars
 NOISY = ["az", "ramp_rst", "az_n", "az_p", "az_n_late", "out1_reset_n", "out1_reset", "out2",
@@ -181,7 +184,7 @@ SENSITIVE = ["out1", "mirror"]
 SIDE_SPINES = {"vss": 0.45, "vdd": STRIP_WIDTH - 0.45}
 
 # spines drawn near this x rather than the middle of their terminals
-SPINE_AT = {"out1": 15.7}
+SPINE_AT = {"out1": 16.2}
 
 # tracks with an empty level on either side
 ISOLATED = ["out1", "sum_tee"]
