@@ -298,8 +298,8 @@ Area
      - Area (um2)
      - Source
    * - Comparator
-     - 4806
-     - drawn as a column strip, 20.0 x 240.3 um (``comparator.area_um2`` of
+     - 4803
+     - drawn as a column strip, 20.0 x 240.15 um (``comparator.area_um2`` of
        the sign-off)
    * - Conversion logic
      - 45069

@@ -424,3 +424,41 @@ Phase margin of 57.0 deg at slow
    a drain stub of the pair, and the out1 and sum_tee tracks with an empty
    level on either side. out1 carries 20.5 fF and the loop keeps 60.9 deg
    (``signoff sim`` az_loop at slow).
+
+No room for the az_n_late spine beside the hold column
+   Cause: with the tee level under the six Ch units and the logic above
+   stage 2, the az_n_late spine, on which XCoffset stands, had to pass the
+   out2 bar and the stubs of the buffer and the clamp row in the 3.8 um
+   beside the column. Fix: the logic rows lie under the hold column, so the
+   spine ends below its top.
+
+Phase margin of 63.9 deg at slow on the six-unit hold column
+   Cause: XM8's drain puts out2 in the channel above it, and a bar drops
+   only to channels above every column, so XM8 stood above the six Ch units
+   and the out1 spine ran 96 um, mostly under the hold column's metal5. out1
+   carried 31.7 fF, and at slow each femtofarad there costs about 0.4 deg
+   (az_loop on the extraction, with and without out1's wiring). Fix: XM8 directly above the clamp row, under the
+   hold column, with the drains of XM8 and XMclear joined by a metal4 spine to
+   the out2 bar, which starts above the column. out1 fell to 21.7 fF.
+
+Out1 coupled to mirror by 3.0 fF
+   Cause: the az_n_late spine stood in the middle of the space beside the
+   hold column, so out1, which keeps 2.5 um from it, went under the column
+   0.8 um from the mirror spine (``signoff extract``). Fix: a spine beside a
+   column takes the far side of the free space, and out1 runs between it and
+   the column. out1 carries 19.2 fF, 1.0 fF of it to mirror, and the loop
+   keeps 69.3 deg at slow.
+
+TopMetal1 notch at the offset capacitor's lead
+   Cause: XCoffset stood 1.35 um from the hold plate's TopMetal1, and its
+   lead, one bar wide, left notches against the taller plate (TM1.b). A lead
+   as tall as the plate mended the notch but raised hold to az_n_late from
+   0.193 to 0.205 fF. Fix: XCoffset stands at the far side of the free space
+   with the lead one bar wide, and the script refuses a place nearer than one
+   bar's width to the column.
+
+Hold coupled to az_n_late above the hold column
+   Cause: with the logic rows just above the hold column, the track of
+   XIaz3's output ran 3.6 um above the hold plate and added 7 aF (Magic on a
+   copy of the strip with that track cut). Fix: the logic rows lie under the column, where
+   its metal5 shields the track.

@@ -123,65 +123,75 @@ transistors, with the hold column and the load capacitor lying over the rows.
 The input column stacks Cs and Cr in 12.87 um units (Cs1, Cr1, Cr2, Cs2), so
 they share one centroid. pix enters at the bottom edge on a metal3 lane under
 the Cs plates, and ramp crosses the strip on a metal4 line under a Cr plate.
-The input pair above is split into four 1.25 x 1 um units a side, placed
+The input pair above is split into four 1.5 x 1 um units a side, placed
 common-centroid in two rows (BAAB under ABBA) and closed at both ends by
 dummies with every terminal on the tail. Each pair row sits in an nwell tied
 to the tail by a tap of its own. The script keeps nwells of different nets
 1.8 um apart, within a row and from one row to the next.
 
 The switches of both tees share the row above the pair. Every other device
-on out1 follows directly, so that the out1 spine stays short: the mirror and
-boost mirror rows, with XMclamp in a tail well of its own at the end of one,
-then XMreset with XMclamp_sense, and XM8 with the clamp's bias mirror. XM9,
-the tail, buffer, clamp bias, logic and boost rows come next, and the tee
-level's source and its four 15 um devices close the strip. The four Ch units
-lie over the rows from the switches to XM8, and the three Cbl units over the
-rows from the clamp bias upwards. The bottom plates of each column are one
-piece of vss metal5, which shields the rows from hold and out2. cmp leaves at
-the top edge on metal4.
+on out1 follows directly, so that the out1 spine stays short: the mirror rows,
+with XMclamp in a tail well of its own at the end of one, then XMreset with
+XMclamp_sense, and XM8 with XMclear and the clamp's bias mirror. The tail,
+logic and boost rows come next, then the clamp bias, XM9 and the buffer, and
+the tee level's source and its four 15 um devices close the strip. The six Ch
+units lie over the rows from the switches to the boost rows, and the four Cbl
+units over the rows from the tee level's source upwards. The bottom plates of
+each column are one piece of vss metal5, which shields the rows from hold and
+out2. cmp leaves at the top edge on metal4.
+
+XCoffset stands beside the hold column at its middle, on the az_n_late spine.
+Its TopMetal1 is exactly as large as its metal5 plate and joins the hold
+plate through a lead one bar wide, because an edge of either plate over the
+other couples more than their overlap. The hold column's vss metal5 reaches
+across the free side as well, with a 0.3 um window around XCoffset, so it
+covers the spines that run beside the column. The az_n_late spine takes the
+far side of that space.
 
 sum and hold run on TopMetal1 bars and drop to metal3 only in the two
 channels of the pair's gates, where the tail's track lies between theirs.
 The sum bar crosses every Cs and Cr unit in the same way, so both couple
-equally to sum. The out1 spine runs beside the hold column, outside its
-metal5, and the tracks of out1 and sum_tee keep an empty level on either
-side. At slow, each femtofarad on out1 or sum_tee costs the auto-zero loop
-0.2 to 0.25 deg of phase margin, and one between out1 and mirror twice that.
-The nets of az, ramp_rst, their drivers, out2, out2_n, cmp and clamp_sense
-keep off the side of the sum and hold bars and 2.5 um away from the out1 and
-mirror spines. Every port but pix and cmp runs on a line across the whole
-width, vss and vdd spines run along the sides, and no other shape comes
-nearer than 0.9 um to a side, so identical strips abut in either
-orientation.
+equally to sum. The out2 bar drops only once, between XM9 and the buffer,
+above the hold column. The drains of XM8 and XMclear, which lie under the
+hold column, reach it on a metal4 spine. The out1 spine runs beside the hold
+column, between it and the az_n_late spine, and the tracks of out1 and
+sum_tee keep an empty level on either side. At slow, each femtofarad on out1
+costs the auto-zero loop about 0.4 deg of phase margin. The nets of az,
+ramp_rst, their drivers, out2, out2_n, cmp and clamp_sense keep off the side
+of the sum and hold bars and 2.5 um away from the out1 and mirror spines.
+Every port but pix and cmp runs on a line across the whole width, vss and vdd
+spines run along the sides, and no other shape comes nearer than 0.9 um to a
+side, so identical strips abut in either orientation.
 
 ![Comparator layout, on its side with pix at the left](doc/layout.png)
 
-| Extracted wiring capacitance (fF) | Strip | Strip before the clamp |
+| Extracted wiring capacitance (fF) | Strip | Strip with four Ch units |
 |---|---|---|
-| sum to pix | 2.54 | 2.49 |
-| sum to ramp | 2.57 | 2.55 |
+| sum to pix | 2.54 | 2.54 |
+| sum to ramp | 2.57 | 2.57 |
 | hold to pix | 0.03 | 0.03 |
 | hold to ramp | 0.00 | 0.00 |
-| hold to az_n_late | 0.02 | 0.19 |
-| sum to hold | 0.80 | 2.34 |
-| total on sum | 21.6 | 21.1 |
-| total on hold | 21.8 | 22.4 |
-| total on out1 | 20.5 | 30.3 |
-| total on mirror | 39.2 | 49.0 |
-| total on tail | 49.7 | |
-| total on out2 | 26.1 | 15.1 |
-| total on clamp_sense | 18.2 | |
+| hold to az_n_late | 0.19 | 0.02 |
+| sum to hold | 0.77 | 0.80 |
+| total on sum | 22.1 | 21.6 |
+| total on hold | 28.8 | 21.8 |
+| total on out1 | 19.2 | 20.5 |
+| total on mirror | 20.8 | 39.2 |
+| total on tail | 37.9 | 49.7 |
+| total on out2 | 28.9 | 26.1 |
+| total on clamp_sense | 9.3 | 18.2 |
 
-The strip is 20.0 x 240.3 um (`comparator.area_um2` = 4806). It has no error
-in the kit's KLayout DRC deck, also with four strips side by side in both
-orientations, and matches its schematic in LVS. On its extraction the
-auto-zero loop keeps 60.9 deg of phase margin at slow (64.6 deg on the
-schematic), 100.6 deg at typical and 98.9 deg at fast. The figures under
-Results were measured on an earlier drawing, 110.1 x 91.4 um, before the
-clamp and the tee level were added. `signoff/comparator.toml` signs the
-drawing off (DRC, LVS, extraction and a planted layout fault), and its one
-row, the auto-zero loop's stability, is held open by the tool as
-`signoff/pending` explains.
+Of the coupling between hold and az_n_late, 0.18 fF is the overlap of
+XCoffset's own plates outside its MIM area. The strip is 20.0 x 240.15 um
+(`comparator.area_um2` = 4803). It has no error in the kit's KLayout DRC
+deck, also with four strips side by side in both orientations, and matches
+its schematic in LVS. On its extraction the auto-zero loop keeps 69.3 deg of
+phase margin at slow (76.8 deg on the schematic), 101.6 deg at typical and
+101.1 deg at fast. The figures under Results were measured on an earlier
+drawing, 110.1 x 91.4 um, before the clamp and the tee level were added.
+`signoff/comparator.toml` signs the drawing off (DRC, LVS, extraction and a
+planted layout fault), and its one row, the auto-zero loop's stability, is
+held open by the tool as `signoff/pending` explains.
 
 ## Plots
 
