@@ -75,7 +75,7 @@ XM2d mirror hold tail tail sg13_lv_pmos w=1.5u l=1u
 
 * mirror load
 * sized for the boosted 2 uA a side, in strong inversion near its zero-tc
-* point, which holds the auto-zero level at 0.48 to 0.51 V and keeps the
+* point, which holds the auto-zero level at 0.48 to 0.52 V and keeps the
 * summing node above 0.23 V over the span
 XM3 out1 mirror vss vss sg13_lv_nmos w=1.25u l=10u
 XM4 mirror mirror vss vss sg13_lv_nmos w=1.25u l=10u
@@ -110,10 +110,11 @@ XCbl3 out2 vss cap_cmim w=12u l=12u
 XCbl4 out2 vss cap_cmim w=12u l=12u
 
 * buffer
-* the weak pmos grows with the supply and falls with the nmos threshold, so
-* the first inverter trips at 0.32 to 0.37 V over the corners and t_i stays
-* within 10 %; it draws under 0.8 uA while out2 slews through it
-XMbuffer_p out2_n out2 vdd vdd sg13_lv_pmos w=0.15u l=6u
+* the weak pmos grows with the supply as the nmos threshold falls, so the
+* first inverter trips at 0.28 to 0.35 V over the corners, lowest at fast,
+* where the reset window is shortest; it draws under 0.6 uA while out2 slews
+* through it
+XMbuffer_p out2_n out2 vdd vdd sg13_lv_pmos w=0.15u l=10u
 XMbuffer_n out2_n out2 vss vss sg13_lv_nmos w=0.3u l=3u
 XIbuffer cmp out2_n vdd vss comparator_inverter
 .ends comparator
