@@ -291,8 +291,9 @@ table. The logic, its reset test and the flow held. These cases followed.
        sample is the transient's own. The spectrum is referred through the
        full response and integrated to 2 MHz. A fixture whose stage 2 sits
        more than 5 mV off its trip level fails the run. The comparator was
-       redesigned for 170 uVrms at every corner: a 1.6 uA tail, 5 um2 of
-       pair a side and a decision delay of about 1.2 us.
+       redesigned for 170 uVrms at every corner: a 1.6 uA tail, 6 um2 of
+       pair a side, and a decision delay of 1.0 to 1.1 us whose spread over
+       the corners a buffer that tracks the supply keeps small.
      - ``noise`` at every corner (``noise_cds`` and ``noise_cds_margin``,
        which prints out2 and cmp at the operating point); ``make
        noise-reference`` at dark and full scale (the noise reference record).
@@ -326,10 +327,11 @@ table. The logic, its reset test and the flow held. These cases followed.
        pix to sum 3.48 fF, about -3.8 LSB at 1024 codes.
      - moderate
      - The comparator is redrawn with symmetric top-plate wiring of Cs and Cr
-       (2.54 and 2.57 fF), hold shielded from the switch drivers (0.02 fF to
-       az_n_late), and no offset capacitor: the mirror alone carries the
-       auto-zero boost, which leaves the balance offset that places the reset
-       crossing.
+       (2.54 and 2.57 fF) and hold shielded from the switch drivers, so that
+       the hold to az_n_late coupling is the offset capacitor's own (0.19
+       fF). The offset capacitor lifts hold by 1.7 mV on a hold capacitor of
+       1.5 pF, and the mirror alone carries the auto-zero boost, so that no
+       switched mirror leaves its mismatch after auto-zero.
      - ``convert`` (``gain_remainder`` within 0.25 %); ``dark``
        (``reset_margin``, 12 codes over every mismatch sample).
    * - E6
