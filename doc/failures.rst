@@ -199,6 +199,42 @@ Auto-zero loop margin lost to out1's load
    3/0.15 um sense device, which left 79.3 deg (az_loop at slow, scratch
    run).
 
+Reset crossings spread by the switched boost mirror
+   Cause: the auto-zero boost switched two extra mirror units in with the
+   tail boost, so auto-zero stored the offset of a mirror that is gone once
+   az opens. Over 8 mismatch samples at slow the crossing spread with a sigma
+   of 3.7 codes (0.84 mV), and without the offset capacitor some samples
+   crossed before the reset ramp began (scratch runs of the dark transient
+   with its own fixture). With the boost on the tail alone the sigma was 0.9
+   codes. Fix: the mirror alone carries the boost, 1.25 um wide so that the
+   level that auto-zero stores at 2 uA a side stays at 0.48 to 0.52 V.
+
+Restart after a bright idle crossed too early at slow
+   Cause: with a 2.4 uA boost, auto-zero had not absorbed the pixel's 475 mV
+   return after 8 cycles at slow, and the restart's reset crossing fell 16
+   codes earlier than the dark one, before the ramp began (convert at slow
+   and typical on the extraction, scratch runs). Fix: the boost to 4 uA on
+   the wider mirror, and the offset capacitor back on a 1.5 pF hold
+   capacitor, which lifts hold by about 1.7 mV. The restart then reads 40
+   at every corner (convert, schematic, scratch runs).
+
+Decision delay 40 % longer at slow than at fast
+   Cause: stage 2 slews from near ground to the buffer's threshold, and the
+   threshold of a current-limited inverter follows the nmos threshold, 0.40
+   V at slow against 0.24 V at fast. With t_i long enough for the noise at
+   fast, the reset decision at slow left too little of the reset window.
+   Fix: a plain inverter with a weak 0.15/10 um pmos, whose strength grows
+   with the supply as the nmos threshold falls, so it trips at 0.28 to 0.35
+   V and t_i is 0.98 to 1.13 us over the corners on the extraction.
+
+Reset decision late at fast after a bright row
+   Cause: after a full-scale row the common mode of sum and hold was still
+   settling when az opened, 38 mV above its level after a dark row, and the
+   back-to-back conversion crossed at code 32.9 at fast, the last code that
+   its decision delay allows (convert at fast, extraction, scratch run).
+   Fix: the buffer that trips lowest at fast shortens t_i there by about
+   4 codes, which leaves the crossing at code 32.7 against a limit of 35.5.
+
 Integration and measurement
 ---------------------------
 
@@ -231,13 +267,36 @@ Noise estimate not taken at the decision
    sweep and silent; the spectrum is referred through the full measured
    response and integrated to 2 MHz.
 
+Fixture's mismatch sample not the transient's
+   Cause: the small-signal fixture instantiated the comparator on its own,
+   so the kit's mismatch draws, taken in the order of the devices, gave it
+   another sample than the channel of the transient. Over mismatch samples
+   the static balance then had no relation to the decision (the crossing
+   that it gave spread with a sigma of 12 codes, while the decisions spread
+   by 1 to 3.5). Fix: the fixture instantiates the channel with the same
+   devices in the same order, and the crossings then follow the decisions
+   to within 0.7 codes.
+
+Kicks and bounces at the ramp's release
+   Cause: the stage-1 reset kicks the summing node across its balance for a
+   few ns as the ramp is released, and cmp, falling slowly from the last
+   decision, can bounce through its threshold there. The decision checks
+   took the first crossing and the first rise in a window, so real
+   decisions of mismatch samples failed at slow and fast (dark, scratch
+   runs). Fix: the crossing that a decision follows is the last one before
+   cmp rises, the summing node must not fall back below its balance before
+   the rise, and a rise counts only once cmp has fallen to a fifth of the
+   supply in the window.
+
 Fixture's operating point stalled
    Cause: a servo of 20 V/V on the summing node's choke, with the new clamp
    in the comparator, made ngspice's operating point fail, and the transient
    operating point that it falls back to cannot settle through 1e12 H. The
-   fixture reported stage 2 at 1.2 V. Fix: a servo of 1 V/V and nodesets at
-   the transient's own inner node voltages. A fixture whose stage 2 is more
-   than 5 mV off its trip level fails the run.
+   fixture reported stage 2 at 1.2 V. A servo of 1 V/V converged, but left
+   stage 2 up to 5.1 mV off its trip level in mismatch samples at fast.
+   Fix: nodesets at the transient's own inner node voltages, from which a
+   servo of 100 V/V converges. A fixture whose stage 2 is more than 5 mV
+   off its trip level fails the run.
 
 Noise estimate five times too high
    Cause: the input-referred PSD from .noise rises above the second pole of

@@ -80,11 +80,18 @@ def bench_figures(run, bench, corner):
 
 
 def row_values(run):
+    """Each row's value at each corner; a row judged on every mismatch sample
+    gives its least sample."""
     values = {}
     with open(run / "spec" / "values.csv", newline="") as table:
         for record in csv.DictReader(table):
-            corner = record["where"].split(",")[0].strip()
-            values.setdefault((record["row"], corner), float(record["value"]))
+            where = record["where"].split(",")[0].strip()
+            corner = where.split()[0]
+            value = float(record["value"])
+            if " sample " in f" {where} ":
+                values[(record["row"], corner)] = min(value, values.get((record["row"], corner), value))
+            else:
+                values.setdefault((record["row"], corner), value)
     return values
 
 

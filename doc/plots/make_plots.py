@@ -81,7 +81,7 @@ def noise_plot(run):
     axis.set_xlim(1e3, noise.BAND_LIMIT)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise (nV/rtHz)")
-    axis.set_title("Pixel-referred comparator noise (extracted comparator)")
+    axis.set_title("Pixel-referred comparator noise, extracted")
     axis.legend()
     figure.tight_layout()
     figure.savefig(OUT / "noise.png", dpi=100)
