@@ -55,8 +55,7 @@ def test_ramp_length_is_clamped():
     assert short.end_edge - short.first_edge == 77
 
 
-def dark_with_crossings(reset_code, reset_delay, signal_code, signal_delay, early_glitch=None,
-                        kick=None):
+def dark_with_crossings(reset_code, reset_delay, signal_code, signal_delay, early_glitch=None):
     """Waveforms of a dark conversion: the summing node rises through its
     balance at the given codes of each ramp, and cmp follows after its delays."""
     from cinder.bench import CYCLE
@@ -75,10 +74,16 @@ def dark_with_crossings(reset_code, reset_delay, signal_code, signal_delay, earl
         cmp[(t >= crossing + delay) & (t < stop)] = 1.2
     if early_glitch is not None:
         cmp[(t >= early_glitch) & (t < early_glitch + 20e-9)] = 1.2
-    if kick is not None:
-        # the summing node kicked above its balance for 10 ns
-        difference[(t >= kick) & (t < kick + 10e-9)] = 0.5e-3
     return conversion, t, difference, cmp, spans
+
+
+def kicked_dark(code, delay, window, after):
+    """A dark conversion whose summing node is kicked above its balance for
+    10 ns, after the start of a window."""
+    conversion, t, difference, cmp, spans = dark_with_crossings(code, delay, code, delay)
+    kick = spans[window][0] + after
+    difference[(t >= kick) & (t < kick + 10e-9)] = 0.5e-3
+    return conversion, t, difference, cmp
 
 
 def test_real_decisions_pass_and_give_crossing_code_and_latency():
@@ -117,26 +122,18 @@ def test_cmp_that_never_falls_is_caught():
     assert "does not fall low in the signal" in decision_order(t, difference, cmp, 0.6, conversion)
 
 
-def test_kick_at_the_ramp_release_passes():
-    conversion, t, difference, cmp, spans = dark_with_crossings(7, 1e-6, 7, 1e-6)
-    _, _, kicked, _, _ = dark_with_crossings(7, 1e-6, 7, 1e-6, kick=spans["signal"][0] + 2e-9)
-    assert decision_order(t, kicked, cmp, 0.6, conversion) is None
-    assert conversion.results["reset_crossing_code"] == pytest.approx(7, abs=0.1)
+@pytest.mark.parametrize("code, window, after", [(7, "signal", 2e-9), (15, "reset", 200e-9)])
+def test_kick_before_the_crossing_passes(code, window, after):
+    # a kick at the release, or one that falls back before the real crossing
+    conversion, t, difference, cmp = kicked_dark(code, 1e-6, window, after)
+    assert decision_order(t, difference, cmp, 0.6, conversion) is None
+    assert conversion.results["reset_crossing_code"] == pytest.approx(code, abs=0.1)
 
 
 def test_kick_does_not_hide_a_comparator_that_ignores_its_input():
     # a kick at the release, then cmp rising at a fixed time before the real crossing
-    conversion, t, difference, cmp, spans = dark_with_crossings(30, -0.5e-6, 30, -0.5e-6)
-    _, _, kicked, _, _ = dark_with_crossings(30, -0.5e-6, 30, -0.5e-6, kick=spans["reset"][0] + 2e-9)
-    assert "fell back below its balance" in decision_order(t, kicked, cmp, 0.6, conversion)
-
-
-def test_last_crossing_before_the_decision_sets_the_code():
-    # the node crosses, falls back and crosses again before cmp rises
-    conversion, t, difference, cmp, spans = dark_with_crossings(15, 1e-6, 15, 1e-6)
-    _, _, kicked, _, _ = dark_with_crossings(15, 1e-6, 15, 1e-6, kick=spans["reset"][0] + 200e-9)
-    assert decision_order(t, kicked, cmp, 0.6, conversion) is None
-    assert conversion.results["reset_crossing_code"] == pytest.approx(15, abs=0.1)
+    conversion, t, difference, cmp = kicked_dark(30, -0.5e-6, "reset", 2e-9)
+    assert "fell back below its balance" in decision_order(t, difference, cmp, 0.6, conversion)
 
 
 @pytest.mark.parametrize("reset_code, delay", [(1.0, 0.4e-6), (46, 0.6e-6), (23, 1.5e-6)])
