@@ -99,15 +99,17 @@ XMclamp vss clamp_sense out1 tail sg13_lv_pmos w=4u l=0.3u
 XMreset out1 out1_reset_n tail vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * stage 2 and band limit
-* the short nmos trips below the level to which the clamp holds out1 at every
-* corner, with little gate on out1; cbl sets t_i by the 0.4 uA slew
-XM8 out2 out1 vss vss sg13_lv_nmos w=0.3u l=3u
-XM9 out2 vbp_cmp2 vdd vdd sg13_lv_pmos w=1u l=4u m=2
+* xm9's current flows through xm8 until the decision, so it is 0.2 uA, which
+* keeps the average over a bright conversion under the 2 uA of the
+* specification; cbl sets t_i by the 0.2 uA slew. xm8 is narrow and long, so
+* that it trips at 0.2 uA with out1 high, which leaves more of the reset
+* window after the reset decision, and still below the level to which the
+* clamp holds out1 at every corner, with 0.9 um2 of gate on out1
+XM8 out2 out1 vss vss sg13_lv_nmos w=0.15u l=6u
+XM9 out2 vbp_cmp2 vdd vdd sg13_lv_pmos w=1u l=4u
 XMclear out2 out1_reset vss vss sg13_lv_nmos w=0.3u l=0.13u
 XCbl1 out2 vss cap_cmim w=12u l=12u
 XCbl2 out2 vss cap_cmim w=12u l=12u
-XCbl3 out2 vss cap_cmim w=12u l=12u
-XCbl4 out2 vss cap_cmim w=12u l=12u
 
 * buffer
 * the weak pmos grows with the supply as the nmos threshold falls, so the

@@ -38,8 +38,8 @@ TRANSISTORS = [
     ("XMclamp_sense", "pmos", 1.0, 0.15, 3, "clamp_sense", "out1", "tail", "vdd"),
     ("XMclamp", "pmos", 2.0, 0.3, 2, "out1", "clamp_sense", "vss", "tail"),
     ("XMreset", "pmos", 0.5, 0.13, 1, "out1", "out1_reset_n", "tail", "vdd"),
-    ("XM8", "nmos", 0.3, 3.0, 1, "out2", "out1", "vss", "vss"),
-    ("XM9", "pmos", 1.0, 4.0, 2, "out2", "vbp_cmp2", "vdd", "vdd"),
+    ("XM8", "nmos", 0.15, 6.0, 1, "out2", "out1", "vss", "vss"),
+    ("XM9", "pmos", 1.0, 4.0, 1, "out2", "vbp_cmp2", "vdd", "vdd"),
     ("XMclear", "nmos", 0.3, 0.13, 1, "out2", "out1_reset", "vss", "vss"),
     ("XMbuffer_p", "pmos", 0.15, 10.0, 1, "out2_n", "out2", "vdd", "vdd"),
     ("XMbuffer_n", "nmos", 0.3, 3.0, 1, "out2_n", "out2", "vss", "vss"),
@@ -103,8 +103,6 @@ CAPACITORS = [
     ("XCoffset", 1.14, 1.15, "hold", "az_n_late"),
     ("XCbl1", 12.0, 12.0, "out2", "vss"),
     ("XCbl2", 12.0, 12.0, "out2", "vss"),
-    ("XCbl3", 12.0, 12.0, "out2", "vss"),
-    ("XCbl4", 12.0, 12.0, "out2", "vss"),
 ]
 
 # devices drawn in parts of equal fingers, placed as NAME.1, NAME.2 and so on
@@ -162,7 +160,7 @@ ALIGNED = ["pair_lower", "pair_upper"]
 INPUT_COLUMN = ["XCs1", "XCr1", "XCr2", "XCs2"]
 COLUMNS = [
     ("switches", "left", ["XCh1", "XCh2", "XCh3", "XCh4", "XCh5", "XCh6"], ["XCoffset"]),
-    ("tee_source", "right", ["XCbl1", "XCbl2", "XCbl3", "XCbl4"], []),
+    ("tee_source", "right", ["XCbl1", "XCbl2"], []),
 ]
 
 # nets on TopMetal1 bars, near these x; a bar joins its net's top plates and
