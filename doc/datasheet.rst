@@ -187,11 +187,12 @@ comparator's own noise. At a fixed slope its variance falls as the ramp's
 capacitance and current rise together, so doubling both (0.4 uA, still well
 inside the ramp's current limit) would take it down by about 30 %.
 
-The net leakage of the summing node against hold misses its own 15 pA limit
-at typical and fast. With the pixel 500 mV down, the input pair's summing-node
-device sits in triode with its whole gate voltage across the oxide, so a
-500 mV input reads 994 in place of 1000 at fast. The function row (12 LSB) holds
-this, and the design failures record the attempts to mend it.
+While the summing node sits below hold, a clamp takes the tail current from
+out1 once the tail comes within about 0.2 V of it, so the summing node's
+device stays saturated at its weak-inversion gate voltage. The net leakage of
+the summing node against hold stays under 11.5 pA over the span at every
+corner, and the full-scale conversions are within 0.10 % of the trimmed
+slope (.ci/run of 5d721c4).
 
 Ramp generator
 --------------
@@ -213,10 +214,11 @@ Input range
 
 The reset count D_rst spends part of each signal ramp, so the input range at a
 ramp length is that length less the reset crossing and the decision latency.
-The convert bench measures the range at ramp_len 1024 (965.7 codes at worst,
-at fast) and the ramp_len that covers the full 512 mV (1083 at worst) at every
-corner. The range at another length follows by the same offset of 58.3 codes,
-so the other rows of the table are derived, not measured.
+The convert bench measures the range at ramp_len 1024 (969.1 codes at worst,
+at fast) and the ramp_len that covers the full 512 mV (1079 at worst) at every
+corner (.ci/run of 5d721c4). The range at another length follows by the same
+offset of 54.9 codes, so the other rows of the table are derived, not
+measured.
 
 .. list-table::
    :header-rows: 1
@@ -226,10 +228,10 @@ so the other rows of the table are derived, not measured.
      - Input range, worst corner (codes)
    * - 128
      - 5.12
-     - 69
+     - 73
    * - 1024
      - 40.96
-     - 965
+     - 969
    * - 1088
      - 43.52
      - 1024
@@ -298,9 +300,9 @@ Area
      - Area (um2)
      - Source
    * - Comparator
-     - 4803
-     - drawn as a column strip, 20.0 x 240.15 um (``comparator.area_um2`` of
-       the sign-off)
+     - 4380
+     - drawn as a column strip, 20.0 x 219.0 um (``comparator.area_um2`` of
+       the .ci/run of 5d721c4)
    * - Conversion logic
      - 45069
      - stock OpenROAD flow, die of the routed block (14056 um2 of
@@ -311,7 +313,7 @@ Area
        decoupling) and 4383 um2 of gate area; both blocks are shared by the
        channels that the ramp drives
 
-The comparator and the logic are per column, so a channel takes 49875 um2
+The comparator and the logic are per column, so a channel takes 49449 um2
 as drawn and routed today. The logic's die comes from the stock flow at 40 %
 core utilisation, and a column layout would place its cells in the column's
 own pitch.

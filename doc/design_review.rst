@@ -361,3 +361,9 @@ table. The logic, its reset test and the flow held. These cases followed.
        supplies on lines across the strip. The logic's split into a shared
        sequencer and a per-column counter comes with the column array.
      - ``comparator.area_um2``, DRC of four strips side by side (scratch run).
+   * - E10
+     - The comparator averaged 2.09 uA over a 475 mV conversion at typical;
+       the current bench converted 256 mV only.
+     - moderate
+     - Stage 2 at 0.2 uA, Cbl halved, XM8 0.15 x 6 um.
+     - ``current`` at 475 mV (``current_comparator``).

@@ -235,6 +235,25 @@ Reset decision late at fast after a bright row
    Fix: the buffer that trips lowest at fast shortens t_i there by about
    4 codes, which leaves the crossing at code 32.7 against a limit of 35.5.
 
+Comparator above 2 uA over a bright conversion
+   Cause: until the signal decision, XM9's 0.4 uA flowed through XM8 beside
+   the 1.6 uA tail, 2.04 uA in all at typical, so a conversion's average grew
+   with the input. A 475 mV step averaged 2.09 uA against 1.93 uA for the
+   256 mV rows that the current bench had converted (current at typical,
+   schematic ramp and bias, extraction). Fix: XM9 at 0.2 uA with Cbl halved
+   to two units, so that out2 slews as before; 1.89 uA at 475 mV.
+
+Reset decision 8 to 11 codes later at fast with stage 2 at 0.2 uA
+   Cause: the 0.3 x 3 um XM8 sank 0.2 uA with out1 lower than it sank 0.4
+   uA, so out1 had to fall further before stage 2 tripped. The least reset
+   margin of 20 samples at fast fell from 12.7 to under 2 codes, and one
+   sample's reset decision left the window (dark at fast, extraction).
+   On the schematic (dark at fast, two samples each), where the 0.4 uA stage
+   left 20.1 codes, Cbl units of 10.5 to 11.5 um or an XM8 of 0.15 x 3 or
+   0.3 x 6 um left 13.7 to 18.0. Fix: XM8 0.15 x 6 um, a quarter of the width
+   over length, which trips with out1 higher: 22.2 codes on the schematic,
+   and 13.2 codes at least of 20 samples on the extraction.
+
 Integration and measurement
 ---------------------------
 

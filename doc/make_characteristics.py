@@ -50,8 +50,12 @@ ENTRIES = [
     ("Largest gate-oxide voltage, ramp", "", ("ramp_inl", "oxide_v"), "V", 2, EXTRACTED),
     ("Ramp current mismatch, sigma", "10 mismatch samples", ("ramp_mismatch_sigma", None), "%", 2,
      EXTRACTED),
-    ("Comparator supply current", "average over a conversion", ("current_comparator", None), "uA", 2,
+    ("Comparator supply current", "average over a conversion of a 475 mV step, the worst input in range",
+     ("current_comparator", None), "uA", 2, EXTRACTED),
+    ("Comparator supply current", "average over a dark conversion", ("current", "comparator_dark_ua"), "uA", 2,
      EXTRACTED),
+    ("Comparator supply current", "average over a conversion of a 256 mV step", ("current", "comparator_256mv_ua"),
+     "uA", 2, EXTRACTED),
     ("Ramp and bias supply current", "average, reference included", ("current_ramp_bias", None), "uA", 2,
      EXTRACTED),
     ("First good conversion after power-up", "2 us supply rise, from the start of the rise",
@@ -68,7 +72,10 @@ LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 def bench_figures(run, bench, corner):
     for folder in (run / "spec" / bench / corner, run / "spec" / bench / "typical"):
+        # a command bench prints to command.log, a plain deck to run.log
         log = folder / "command.log"
+        if not log.is_file():
+            log = folder / "run.log"
         if log.is_file():
             values = {}
             for line in log.read_text(errors="replace").splitlines():

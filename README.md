@@ -14,7 +14,10 @@ through two equal MIM capacitors, and the other gate holds its auto-zero level.
 Every decision therefore happens with the summing node back at its auto-zero
 level, so the pair needs no common-mode range over the span and the decision
 delay cancels in the CDS subtraction. The comparator is sized for noise by a
-transient-based AC estimate, because ngspice devices are silent in a transient.
+transient-based AC estimate taken at the decision bias, because ngspice
+devices are silent in a transient. While the summing node sits below hold, a
+clamp takes the tail current from the pair's output, so the summing node's
+device stays saturated and its gate leakage stays small.
 It is the drawn core of the channel: it is laid out from the kit's PCells and
 simulated from its extraction, while the ramp generator and the bias block are
 simulated from their schematics.
@@ -28,7 +31,7 @@ simulated from their schematics.
                   | vbp_ramp, vcp_ramp    pix ---->| Cs 0.5p --+             |
                   v                                |           +- sum -> M1  |
  trim[4:0] -> +----------+  ramp (+4 pF) -------->| Cr 0.5p --+     stage 1 |-> stage 2 -> buffer -> cmp
- ramp_rst --> | ramp_gen |                         | Ch 1.0p ---- hold -> M2 |
+ ramp_rst --> | ramp_gen |                         | Ch 1.5p ---- hold -> M2 |
               +----------+         az, ramp_rst -->| auto-zero switches      |
                                                    +-------------------------+
  clk, rst_n, start, ramp_len[10:0], cmp --> [ ctrl ] --> az, ramp_rst, tx, code[9:0], cds[11:0], valid, over, under
@@ -36,30 +39,33 @@ simulated from their schematics.
 
 ## Results
 
-Every figure below comes from `.ci/run` in a clean clone of commit 423ffa0 on
-2026-12-21 (`signoff run` on both configurations, 21.5 minutes on 8 cores,
-157 core-minutes). The comparator is simulated from its extracted layout in
+Every figure below comes from `.ci/run` in a clean clone of commit 5d721c4 on
+2026-12-21 (`signoff run` on both configurations, 16.5 minutes on 8 cores,
+99 core-minutes). The comparator is simulated from its extracted layout in
 every row, and the ramp generator and the bias block from their schematics.
 The model rows come from the timed real-number model with its parameters
 measured on that netlist at the same corner, and the logic rows from Icarus
 and the stock OpenROAD flow. The noise figures are transient-based AC
-estimates, because ngspice devices are silent in a transient. The datasheet
-(`doc/datasheet.rst`) holds the same figures as electrical characteristics.
+estimates at the decision bias, because ngspice devices are silent in a
+transient. The datasheet (`doc/datasheet.rst`) holds the same figures as
+electrical characteristics.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| function: worst code error of four conversions (LSB) | at most 12 | 4 | 1 | 6 | met |
-| function_typical (LSB) | at most 7 | 4 | | | met |
+| function: worst code error of four conversions (LSB) | at most 12 | 0 | 2 | 1 | met |
+| function_typical (LSB) | at most 7 | 0 | | | met |
 | conversion_time, back to back (us) | at most 44 | 43.96 | | | met |
-| noise_cds, worst CDS interval from dark to full scale (uVrms) | at most 200 | 126.5 | 142.6 | 171.4 | met |
-| noise_cds_stretch (uVrms) | at most 120 | 126.5 | 142.6 | 171.4 | missed (stretch, gates nothing) |
-| dark_code_mean, 20 mismatch samples (LSB) | -1 to 1 | 0.05 | -0.05 | 0.10 | met |
-| dark_code_sigma, 20 mismatch samples (LSB) | at most 0.7 | 0.22 | 0.22 | 0.31 | met |
-| az_loop_stability, phase margin (deg) | at least 60 | 98.9 | 75.9 | 96.8 | met |
-| slope_trimmed (%) | -1 to 1 | +0.04 | -0.17 | -0.16 | met |
-| ramp_inl (LSB) | at most 0.5 | 0.066 | 0.072 | 0.026 | met |
+| noise_cds, worst CDS interval from dark to full scale, estimate at the decision bias (uVrms) | at most 200 | 142.3 | 123.0 | 165.5 | met |
+| noise_cds_margin, the project's own row (uVrms) | at most 170 | 142.3 | 123.0 | 165.5 | met |
+| noise_cds_stretch (uVrms) | at most 120 | 142.3 | 123.0 | 165.5 | missed (stretch, gates nothing) |
+| dark_code_mean, 20 mismatch samples (LSB) | -1 to 1 | 0.05 | 0.10 | 0.10 | met |
+| dark_code_sigma, 20 mismatch samples (LSB) | at most 0.7 | 0.39 | 0.31 | 0.45 | met |
+| reset_margin, least of 20 mismatch samples, the project's own row (codes) | at least 12 | 16.1 | 20.8 | 13.2 | met |
+| az_loop_stability, phase margin (deg) | at least 60 | 101.6 | 69.1 | 101.0 | met |
+| slope_trimmed (%) | -1 to 1 | +0.05 | -0.16 | -0.15 | met |
+| ramp_inl (LSB) | at most 0.5 | 0.092 | 0.100 | 0.044 | met |
 | step_20mv (LSB) | 37 to 43 | 40 | 40 | 40 | met |
-| current_comparator (uA) | at most 2 | 1.48 | | | met |
+| current_comparator, averaged over a conversion of a 475 mV step, the worst input in range (uA) | at most 2 | 1.89 | | | met |
 | current_ramp_bias, reference included (uA) | at most 8 | 2.03 | | | met |
 | model_agreement, model against transistors for the 20 mV step (LSB) | at most 1 | 0 | 0 | 0 | met |
 | logic_bench, failed checks | 0 | 0 | | | met |
@@ -68,47 +74,54 @@ estimates, because ngspice devices are silent in a transient. The datasheet
 | flow_violations | 0 | 0 | | | met |
 | flow_setup_slack, worst of slow and fast with a 5 % derate (ns) | at least 0 | 1.689 | | | met |
 | flow_hold_slack, worst of slow and fast with a 5 % derate (ns) | at least 0 | 0.099 | | | met |
-| restart_after_bright, the project's own row (LSB) | 37 to 43 | 40 | 40 | 40 | met |
+| gain_remainder, gain error of the full-scale conversions less the trimmed slope error, the project's own row (%) | -0.25 to 0.25 | +0.04 | +0.04 | -0.09 | met |
+| restart_after_bright, the project's own row (LSB) | 37 to 43 | 40 | 39 | 40 | met |
 | power_up_step, the project's own row, first conversion 20 us after the supply begins to rise (LSB) | 37 to 43 | 40 | 40 | 40 | met |
 | ramp_oxide, the project's own row (V) | at most 1.65 | 1.46 | 1.32 | 1.60 | met |
-| ramp_mismatch_sigma, 10 samples, the project's own row (%) | at most 1 | | 0.65 | 0.58 | met |
-| ramp_trim_margin, 10 samples, mean less 3 sigma, the project's own row (codes) | at least 0 | | 2.28 at the worse corner | | met |
-| az_leakage, the project's own row (pA) | at most 15 | 26.0 | 9.5 | 73.8 | missed, pending |
+| ramp_mismatch_sigma, 10 samples, the project's own row (%) | at most 1 | | 0.64 | 0.58 | met |
+| ramp_trim_margin, 10 samples, mean less 3 sigma, the project's own row (codes) | at least 0 | | 2.29 | 3.78 | met |
+| az_leakage, net leakage of sum and hold over the span, the project's own row (pA) | at most 15 | 2.96 | 1.07 | 11.44 | met |
 
-The same run printed these figures beside the rows.
+`signoff run` ended SIGNOFF PASS on `signoff/cinder_slope.toml` and SIGNOFF
+OPEN on `signoff/comparator.toml`, whose one row waits for the bias block and
+the ramp generator to be drawn (see Open items). The same run printed these
+figures beside the rows.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | trim code chosen by the search | 16 | 26 | 5 |
-| slope error at mid code 16, untrimmed (%) | +0.04 | -9.20 | +12.19 |
-| codes for 500 mV (1088), 256 mV (1024), 475 mV (1024) and the 20 mV restart | 996, 511, 946, 40 | 999, 512, 949, 40 | 994, 511, 945, 40 |
-| input range at ramp_len 1024 (codes) | 970 | 972 | 966 |
-| ramp_len that covers 512 mV | 1078 | 1077 | 1083 |
-| t_i, decision delay (us) | 0.89 | 0.96 | 0.87 |
-| tau_o, stage-2 time constant (us) | 40.6 | 6.1 | 1.8 |
-| noise after CDS at the dark interval (uVrms) | 103.6 | 117.9 | 142.7 |
+| slope error at mid code 16, untrimmed (%) | +0.05 | -9.19 | +12.20 |
+| codes for 500 mV (1088), 256 mV (1024), 475 mV (1024) and the 20 mV restart | 1000, 512, 950, 40 | 1002, 513, 952, 39 | 1001, 513, 951, 40 |
+| gain error of the 500 mV and 475 mV conversions (%) | -0.04, -0.01 | +0.18, +0.21 | +0.06, +0.09 |
+| input range at ramp_len 1024 (codes) | 975 | 981 | 969 |
+| ramp_len that covers 512 mV | 1073 | 1067 | 1079 |
+| comparator current averaged over a dark, a 256 mV and a 475 mV conversion (uA) | 1.71, 1.81, 1.89 | | |
+| t_i, decision delay (us) | 1.05 | 1.18 | 1.00 |
+| tau_o, stage-2 time constant at the decision bias (us) | 1470 | 1530 | 22.2 |
+| stage 2 at the operating point and its trip level (V) | 0.3375, 0.3375 | 0.3759, 0.3759 | 0.2915, 0.2915 |
+| noise after CDS at the dark interval (uVrms) | 124.9 | 105.3 | 147.6 |
 | row noise after CDS from the ramp, worst interval and dark (uVrms) | 157.7, 31.4 | 155.1, 29.1 | 175.2, 35.4 |
-| step bench: 1-code and 2-code inputs (cds), reset crossing code, latency L (codes) | 1, 2, 26.7, 22.9 | 1, 2, 23.0, 24.6 | 1, 2, 30.9, 22.2 |
+| step bench: 1-code and 2-code inputs (cds), reset crossing code, latency L (codes) | 1, 2, 14.6, 26.8 | 1, 2, 10.1, 30.0 | 1, 2, 19.3, 25.5 |
 | power-up: start of the first conversion that reads the step (us after the supply begins to rise) | 20.0 | 20.0 | 11.9 |
-| model: INL and DNL over the span, noise off, 4096 points (LSB) | 0.13, 0.25 | 0.13, 0.25 | 0.14, 0.25 |
-| comparator.area_um2 (um2) | 10058 | | |
+| model: INL and DNL over the span, noise off, 4096 points (LSB) | 0.14, 0.25 | 0.13, 0.25 | 0.13, 0.25 |
+| comparator.area_um2 (um2) | 4380 | | |
 
-The input range at ramp_len 1024 is 966 codes at worst, so a full 512 mV span
-needs ramp_len 1083 (46.3 us). After a 2 us supply rise the bias reference
+The input range at ramp_len 1024 is 969 codes at worst, so a full 512 mV span
+needs ramp_len 1079 (46.2 us). After a 2 us supply rise the bias reference
 charges from the 1 uA reference alone, so the stated wait before the first
 conversion is 20 us. The model's INL and DNL in the bench are the sweep's own
 resolution (a quarter code), and the long sweep (`make model-sweep`, recorded
-in `doc/model_sweep.rst`) puts them at 0.047 and 0.062 LSB at worst. The input
-pair's gate leakage is above its own budget at typical and fast, and the noise at fast is
-above the 170 uVrms aim that was to leave room for the layout. Both are listed
-in `signoff/pending`.
+in `doc/model_sweep.rst`) puts them at 0.047 and 0.062 LSB at worst. At the
+decision bias the dominant pole of stage 2 sits near 110 Hz at typical and
+slow and near 7 kHz at fast, so tau_o is far longer than t_i everywhere and
+the window H_OTA H_W tends to one of length t_i.
 
 The noise estimate refers the output through one fitted pole and reads low.
 A seeded transient reference (`make noise-reference`, recorded in
 `doc/noise_reference.rst`) measured 145.6 and 170.5 uVrms after CDS at the
 dark interval at typical and fast, against estimates of 103.6 and 143.4. The
 ramp's own noise is row noise, common to every column, and at full scale it is
-as large as the comparator's.
+as large as the comparator's; it is listed in `signoff/pending`.
 
 ## Comparator layout
 
@@ -135,7 +148,7 @@ with XMclamp in a tail well of its own at the end of one, then XMreset with
 XMclamp_sense, and XM8 with XMclear and the clamp's bias mirror. The tail,
 logic and boost rows come next, then the clamp bias, XM9 and the buffer, and
 the tee level's source and its four 15 um devices close the strip. The six Ch
-units lie over the rows from the switches to the boost rows, and the four Cbl
+units lie over the rows from the switches to the boost rows, and the two Cbl
 units over the rows from the tee level's source upwards. The bottom plates of
 each column are one piece of vss metal5, which shields the rows from hold and
 out2. cmp leaves at the top edge on metal4.
@@ -165,33 +178,33 @@ side, so identical strips abut in either orientation.
 
 ![Comparator layout, on its side with pix at the left](doc/layout.png)
 
-| Extracted wiring capacitance (fF) | Strip | Strip with four Ch units |
-|---|---|---|
-| sum to pix | 2.54 | 2.54 |
-| sum to ramp | 2.57 | 2.57 |
-| hold to pix | 0.03 | 0.03 |
-| hold to ramp | 0.00 | 0.00 |
-| hold to az_n_late | 0.19 | 0.02 |
-| sum to hold | 0.77 | 0.80 |
-| total on sum | 22.1 | 21.6 |
-| total on hold | 28.8 | 21.8 |
-| total on out1 | 19.2 | 20.5 |
-| total on mirror | 20.8 | 39.2 |
-| total on tail | 37.9 | 49.7 |
-| total on out2 | 28.9 | 26.1 |
-| total on clamp_sense | 9.3 | 18.2 |
+| Extracted wiring capacitance (fF), extraction of 5d721c4 | |
+|---|---|
+| sum to pix | 2.54 |
+| sum to ramp | 2.57 |
+| hold to pix | 0.03 |
+| hold to ramp | 0.00 |
+| hold to az_n_late | 0.19 |
+| sum to hold | 0.77 |
+| total on sum | 22.1 |
+| total on hold | 28.8 |
+| total on out1 | 19.8 |
+| total on mirror | 20.9 |
+| total on tail | 37.7 |
+| total on out2 | 28.8 |
+| total on clamp_sense | 9.6 |
 
 Of the coupling between hold and az_n_late, 0.18 fF is the overlap of
-XCoffset's own plates outside its MIM area. The strip is 20.0 x 240.15 um
-(`comparator.area_um2` = 4803). It has no error in the kit's KLayout DRC
-deck, also with four strips side by side in both orientations, and matches
-its schematic in LVS. On its extraction the auto-zero loop keeps 69.3 deg of
-phase margin at slow (76.8 deg on the schematic), 101.6 deg at typical and
-101.1 deg at fast. The figures under Results were measured on an earlier
-drawing, 110.1 x 91.4 um, before the clamp and the tee level were added.
-`signoff/comparator.toml` signs the drawing off (DRC, LVS, extraction and a
-planted layout fault), and its one row, the auto-zero loop's stability, is
-held open by the tool as `signoff/pending` explains.
+XCoffset's own plates outside its MIM area. The strip is 20.0 x 219.0 um
+(`comparator.area_um2` = 4380 in the run named under Results). It has no
+error in the kit's KLayout DRC deck and matches its schematic in LVS, and
+four strips side by side, alternately mirrored, had no DRC error either
+(scratch run on the drawing of 5d721c4). On its extraction the auto-zero loop
+keeps 69.1 deg of phase margin at slow, 101.6 deg at typical and 101.0 deg at
+fast. `signoff/comparator.toml` signs the drawing off (DRC, LVS, extraction
+and a planted layout fault). Its one row, the auto-zero loop's stability,
+stays open until the bias block and the ramp generator are drawn, because its
+bench holds both, as `signoff/pending` explains.
 
 ## Plots
 
