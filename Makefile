@@ -82,7 +82,8 @@ check: cosim layout
 crossings: cosim layout
 	python3 doc/record_crossings.py 4
 
-# the noise estimate against a seeded transient reference, recorded in doc/noise_reference.rst
+# the noise estimate against a seeded transient reference, dark at typical and
+# fast and full scale at fast, recorded in doc/noise_reference.rst
 noise-reference: cosim layout
 	python3 doc/record_noise_reference.py
 

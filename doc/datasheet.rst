@@ -20,8 +20,8 @@ ramp. The conversion logic is synthesisable SystemVerilog.
 
 The comparator is the drawn core of the channel. Its figures come from its
 extracted layout, while the ramp generator and the bias block are simulated
-from their schematics. Noise figures are transient-based AC estimates,
-because ngspice devices are silent in a transient.
+from their schematics. Noise figures are transient-based AC estimates at the
+decision bias, because ngspice devices are silent in a transient.
 
 Block diagram
 -------------
@@ -165,18 +165,18 @@ Electrical characteristics
 .. include:: characteristics.rst
 
 The noise row of the specification is judged on the transient-based AC
-estimate. Its estimator refers the output spectrum through the passband gain
-and a single fitted pole, so the comparator's later poles stay in the
-estimate. This reads below a referral through the full response, as the
-transient-based AC noise paper (Jung et al., noise analysis section) shows,
-by 3 to 26 % for a second pole between 0.5 and 5 MHz. A seeded transient
-reference, made with white and 1/f noise fitted through the full response at
-the comparator's input and 100 dark conversions of the whole channel a corner,
-measured 145.6 uVrms at typical (95 % interval 127.9 to 169.2) and 170.5 uVrms
-at fast (149.7 to 198.1), against estimates of 103.6 and 143.4 uVrms at the
-same dark interval (``make noise-reference`` at commit 42b2716, in the noise
-reference record). The estimate therefore reads 16 to 29 % low, and the
-noise at the full-scale interval at fast may reach the 200 uVrms limit.
+estimate at the decision bias. The conversion transient gives the node
+voltages where cmp rises, and .noise runs at them with stage 2 held at the
+level at which it tripped cmp, through chokes that leave the floating gates
+open and silent over the sweep. The output spectrum is referred to the input
+through the full measured response and integrated to 2 MHz, as the noise
+analysis section of the transient-based AC noise paper (Jung et al.) does.
+A seeded transient reference, with white and 1/f noise fitted at the
+comparator's input and 100 dark conversions of the whole channel a corner, is
+recorded in the noise reference record (``make noise-reference``). It was
+made at commit 42b2716, and its figures are of the comparator and the
+estimator of that commit. No reference of the present comparator, at dark or
+at full scale, has been recorded.
 
 Row noise is the ramp generator's own noise after CDS, referred to the input.
 It is common to every column that shares the ramp, so it shows as a row
@@ -264,7 +264,8 @@ Trim search
    its two neighbours, and keep the nearest of the measured codes. Repeat
    around the new nearest code until it no longer moves, with ten codes
    measured at most. The same search, with the ramp loaded by its own
-   comparator, sets the code in every bench.
+   comparator, sets the code in every bench. The 1 % step can leave up to
+   0.5 % of slope error, which is up to 5 LSB at 1000 codes.
 
 Dark code
    Hold the pixel at its reset level with no transfer and convert with

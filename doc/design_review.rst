@@ -292,11 +292,13 @@ table. The logic, its reset test and the flow held. These cases followed.
        full response and integrated to 2 MHz. A fixture whose stage 2 sits
        more than 5 mV off its trip level fails the run. The comparator was
        redesigned for 170 uVrms at every corner: a 1.6 uA tail, 6 um2 of
-       pair a side, and a decision delay of 1.0 to 1.1 us whose spread over
+       pair a side, and a decision delay of 1.0 to 1.2 us whose spread over
        the corners a buffer that tracks the supply keeps small.
      - ``noise`` at every corner (``noise_cds`` and ``noise_cds_margin``,
-       which prints out2 and cmp at the operating point); ``make
-       noise-reference`` at dark and full scale (the noise reference record).
+       which prints out2 and cmp at the operating point). The noise reference
+       record (``make noise-reference``) holds the comparator and estimator of
+       commit 42b2716; no reference of the present comparator, at dark or at
+       full scale, has been recorded.
    * - E2
      - With sum below hold the mirror capped M1 at M2's current, out1 rose to
        the tail and M1 sat in triode with its whole gate swing across the

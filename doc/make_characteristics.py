@@ -17,7 +17,8 @@ LOGIC = "logic, stock flow"
 
 # parameter, conditions, (bench, figure) or (row, None), unit, decimals, source
 ENTRIES = [
-    ("Worst code error", "500 mV at ramp_len 1088, 256 and 475 mV at 1024, after trim",
+    ("Worst code error", "500 mV at ramp_len 1088, 256 and 475 mV at 1024, code searched at that corner, "
+     "4 pF of cap_cmim on the ramp",
      ("convert", "code_error_lsb"), "LSB", 0, EXTRACTED),
     ("Conversion time", "64 reset and 1024 signal codes, back to back",
      ("convert", "conversion_us"), "us", 2, EXTRACTED),

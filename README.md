@@ -116,12 +116,16 @@ decision bias the dominant pole of stage 2 sits near 110 Hz at typical and
 slow and near 7 kHz at fast, so tau_o is far longer than t_i everywhere and
 the window H_OTA H_W tends to one of length t_i.
 
-The noise estimate refers the output through one fitted pole and reads low.
-A seeded transient reference (`make noise-reference`, recorded in
-`doc/noise_reference.rst`) measured 145.6 and 170.5 uVrms after CDS at the
-dark interval at typical and fast, against estimates of 103.6 and 143.4. The
-ramp's own noise is row noise, common to every column, and at full scale it is
-as large as the comparator's; it is listed in `signoff/pending`.
+The estimate takes .noise at the node voltages that the conversion transient
+had when cmp rose, with stage 2 held at that level, and refers the output
+spectrum to the input through the full measured response up to 2 MHz, as the
+noise analysis section of the transient-based AC noise paper (Jung et al.)
+does. The seeded transient reference in `doc/noise_reference.rst` (`make
+noise-reference`) was made at commit 42b2716, and its figures are of the
+comparator and the estimator of that commit; no reference of the present
+comparator, at dark or at full scale, has been recorded. The ramp's own noise
+is row noise, common to every column, and at full scale it is as large as the
+comparator's; it is listed in `signoff/pending`.
 
 ## Comparator layout
 
@@ -224,7 +228,7 @@ decision delay t_i. The stage-1 reset pulls stage 2 back before each ramp.
 ![Pixel-referred comparator noise](doc/plots/noise.png)
 
 The input-referred spectrum that the noise estimate integrates, referred from
-the output through the passband gain and the single-pole H_OTA.
+the output through the full response at the decision bias, up to 2 MHz.
 
 ![Model transfer and INL](doc/model_sweep.png)
 
@@ -249,7 +253,7 @@ scipy (`requirements.txt`).
 | `make layout-image` | renews `doc/layout.png` from that GDS |
 | `make convert` | converts four rows with the whole channel at the typical corner, printing each code |
 | `make crossings` | runs each block's shortest bench at the corner crossings and writes `doc/crossings.rst` |
-| `make noise-reference` | measures the noise estimate against a seeded transient reference at typical and fast and writes `doc/noise_reference.rst` |
+| `make noise-reference` | measures the noise estimate against a seeded transient reference, dark at typical and fast and full scale at fast, and writes `doc/noise_reference.rst` |
 | `make model-sweep` | records the model's long linearity sweep at every corner in `doc/model_sweep.rst` and `doc/model_sweep.png` |
 | `make logic`, `make reset-test` | the logic's self-checking bench around the model, and its reset test, in Icarus |
 | `make flow` | the logic through the kit's stock OpenROAD flow (`flow/run.py`), with its violations and slack at the slow and fast corners |
