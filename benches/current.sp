@@ -74,15 +74,17 @@ end
 * overflow and holds until the next conversion ends
 let over_time = end4 + 20e-9
 meas tran bright_over find v(over) at=$&over_time
+if bright_over ge 0.6
+  echo "the 475 mV conversion overflowed"
+  quit 1
+end
 let comparator_ua = -bright_avg * 1e6
 let comparator_dark_ua = -dark_avg * 1e6
 let comparator_256mv_ua = -mid_avg * 1e6
 let ramp_bias_ua = -ramp_avg * 1e6
-let bright_in_range = bright_over lt 0.6
 echo "comparator_ua = $&comparator_ua"
 echo "comparator_dark_ua = $&comparator_dark_ua"
 echo "comparator_256mv_ua = $&comparator_256mv_ua"
-echo "bright_in_range = $&bright_in_range"
 echo "ramp_bias_ua = $&ramp_bias_ua"
 .endc
 .end
