@@ -264,8 +264,12 @@ Trim search
    its two neighbours, and keep the nearest of the measured codes. Repeat
    around the new nearest code until it no longer moves, with ten codes
    measured at most. The same search, with the ramp loaded by its own
-   comparator, sets the code in every bench. The 1 % step can leave up to
-   0.5 % of slope error, which is up to 5 LSB at 1000 codes.
+   comparator, sets the code in every bench. The search can leave up to half
+   a step of slope error. A step is 1 % of the nominal slope at typical, but
+   it grows with the corner's slope, and at fast a step, the carry into
+   trim[3] most of all, can be larger than 1 %, so more than 0.5 % (5 LSB at
+   1000 codes) can remain. In the .ci/run of 5d721c4 the search left
+   +0.05 %, -0.16 % and -0.15 % at typical, slow and fast.
 
 Dark code
    Hold the pixel at its reset level with no transfer and convert with

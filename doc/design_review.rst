@@ -369,3 +369,9 @@ table. The logic, its reset test and the flow held. These cases followed.
      - moderate
      - Stage 2 at 0.2 uA, Cbl halved, XM8 0.15 x 6 um.
      - ``current`` at 475 mV (``current_comparator``).
+   * - E11
+     - The search was said to leave at most 0.5 % of slope error; at fast a
+       step, the carry into trim[3] most, can exceed 1 %.
+     - low
+     - Datasheet: half a step, more than 0.5 % at fast.
+     - ``slope_trimmed``.
