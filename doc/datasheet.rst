@@ -268,8 +268,8 @@ Trim search
    a step of slope error. A step is 1 % of the nominal slope at typical, but
    it grows with the corner's slope, and at fast a step, the carry into
    trim[3] most of all, can be larger than 1 %, so more than 0.5 % (5 LSB at
-   1000 codes) can remain. In the .ci/run of 5d721c4 the search left
-   +0.05 %, -0.16 % and -0.15 % at typical, slow and fast.
+   1000 codes) can remain. The characteristics' Ramp slope error after trim
+   row gives what the search left over the corners in the run they name.
 
 Dark code
    Hold the pixel at its reset level with no transfer and convert with
